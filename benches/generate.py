@@ -1,0 +1,288 @@
+#!/usr/bin/env python3
+"""Type out the macro benches from their access lists.
+
+Each deck drives the oraassistram pins through 1 kOhm with 100 ps edges, loads every Q with 10 fF,
+logs its schedule to BENCH.log and writes the measured nodes to BENCH.dat.
+"""
+
+import pathlib
+
+PERIOD = 30e-9
+EDGE = 100e-12
+SOURCE_OHMS = 1000
+Q_LOAD_FF = 10
+WORDS = 16
+BITS = 16
+SETUP = 7.5e-9
+
+HERE = pathlib.Path(__file__).parent
+
+
+def checkerboard(address, inverse=False):
+    word = 0x5555 if address % 2 == 0 else 0xAAAA
+    return word ^ 0xFFFF if inverse else word
+
+
+def edge_time(cycle):
+    """CLK rising edge of a cycle; cycle 0 is the settling low phase before the first edge."""
+    return cycle * PERIOD
+
+
+class Bench:
+    def __init__(self, name, title):
+        self.name = name
+        self.title = title
+        self.cycles = []
+        self.pd_changes = [(0.0, 0)]
+        self.events = {}
+        self.preload = {row: 0 for row in range(WORDS)}
+        self.expected = None
+        self.saves = ["v(clk)"] + [f"v(q{bit})" for bit in range(BITS)]
+        self.extra_lines = []
+        self.measure_supply = False
+        self.clock_stopped = False
+        self.tmax = "1n"
+        self.sample_cells = False
+
+    def access(self, kind, address=0, data=0, enable=True):
+        """Add one cycle: 'write', 'read' or 'idle', with pins set SETUP before its rising edge."""
+        self.cycles.append((kind, address, data, enable))
+        return edge_time(len(self.cycles))
+
+    def stop_time(self):
+        return edge_time(len(self.cycles) + 1)
+
+    def pin_levels(self):
+        """Level of every input pin in every cycle, as 0 or 1."""
+        levels = {pin: [] for pin in ["ce", "we"] + [f"a{a}" for a in range(4)] + [f"d{b}" for b in range(BITS)]}
+        for kind, address, data, enable in self.cycles:
+            levels["ce"].append(1 if kind != "idle" and enable else 0)
+            levels["we"].append(1 if kind == "write" else 0)
+            for a in range(4):
+                levels[f"a{a}"].append(address >> a & 1)
+            for b in range(BITS):
+                levels[f"d{b}"].append(data >> b & 1)
+        return levels
+
+    def pwl(self, values, first_change):
+        """PWL points that hold each cycle's value from SETUP before its edge."""
+        points = [(0.0, values[0] if values else 0)]
+        for index, value in enumerate(values):
+            change = edge_time(index + 1) - SETUP
+            if value != points[-1][1]:
+                points += [(change, points[-1][1]), (change + EDGE, value)]
+        return " ".join(f"{when * 1e9:.4f}n {'{vdd}' if level else '0'}" for when, level in points)
+
+    def pd_pwl(self):
+        points = [(0.0, self.pd_changes[0][1])]
+        for when, level in self.pd_changes[1:]:
+            points += [(when, points[-1][1]), (when + EDGE, level)]
+        return " ".join(f"{when * 1e9:.4f}n {'{vdd}' if level else '0'}" for when, level in points)
+
+    def log_lines(self):
+        lines = [f"period {PERIOD:.6e}", "vdd $&vdd_value"]
+        for index, (kind, address, data, enable) in enumerate(self.cycles):
+            if kind != "idle" and enable:
+                lines.append(f"{kind} {address} {data:04x} {edge_time(index + 1):.6e}")
+        lines += [f"event {name} {when:.6e}" for name, when in self.events.items()]
+        if self.expected is not None:
+            lines += [f"expect {row} {word:04x}" for row, word in sorted(self.expected.items())]
+        return lines
+
+    def deck(self):
+        levels = self.pin_levels()
+        ports = (["clk", "ce", "we"] + [f"a{a}" for a in range(4)] + [f"d{b}" for b in range(BITS)]
+                 + [f"q{b}" for b in range(BITS)] + ["assist0", "assist1", "pd", "vdd", "0"])
+        out = [
+            self.title,
+            "* Typed out by benches/generate.py; edit the generator, not this file.",
+            "",
+            ".include ../spice/oraassistram.spice",
+            "",
+            "* supply",
+            "vdd vdd 0 {vdd}",
+            "",
+            f"* clock and pins behind {SOURCE_OHMS} Ohm, {EDGE * 1e12:.0f} ps edges",
+        ]
+        if self.clock_stopped:
+            out.append("vclk clk_source 0 0")
+        else:
+            out.append(f"vclk clk_source 0 pulse(0 {{vdd}} {PERIOD * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+                       f"{(PERIOD / 2 - EDGE) * 1e9:.4f}n {PERIOD * 1e9:.4f}n)")
+        out.append(f"rclk clk_source clk {SOURCE_OHMS}")
+        for pin, values in levels.items():
+            out.append(f"v{pin} {pin}_source 0 pwl({self.pwl(values, 0)})")
+            out.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
+        out += [
+            f"vpd pd_source 0 pwl({self.pd_pwl()})",
+            f"rpd pd_source pd {SOURCE_OHMS}",
+            "",
+            "* static assist code",
+            "vassist0 assist0_source 0 {vdd*(assist-2*floor(assist/2))}",
+            f"rassist0 assist0_source assist0 {SOURCE_OHMS}",
+            "vassist1 assist1_source 0 {vdd*floor(assist/2)}",
+            f"rassist1 assist1_source assist1 {SOURCE_OHMS}",
+            "",
+            "* macro and its output loads",
+            "xdut " + " ".join(ports) + " oraassistram",
+        ]
+        out += [f"cq{b} q{b} 0 {Q_LOAD_FF}f" for b in range(BITS)]
+        out += ["", "* preloaded array"]
+        for row in range(WORDS):
+            word = self.preload[row]
+            nodes = []
+            for column in range(BITS):
+                bit = word >> column & 1
+                cell = f"xdut.xcol{column}.xcell{row}"
+                nodes.append(f"v({cell}.q)={'{vdd}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vdd}'}")
+            out.append(".ic " + " ".join(nodes))
+        out += self.extra_lines
+        out += [
+            "",
+            ".option method=gear reltol=1e-4",
+            ".csparam vdd_value={vdd}",
+            "",
+            ".control",
+            "set num_threads=1",
+            "",
+            "* log the schedule",
+        ]
+        for index, line in enumerate(self.log_lines()):
+            out.append(f"echo \"{line}\" {'>' if index == 0 else '>>'} {self.name}.log")
+        saves = list(self.saves)
+        sampled = []
+        if self.sample_cells:
+            sampled = [f"v(xdut.xcol{column}.xcell{row}.{side})" for row in range(WORDS) for column in range(BITS)
+                       for side in ("q", "qb")]
+        if self.measure_supply:
+            saves += ["v(vdd)", "i(vdd)"]
+        out += [
+            "",
+            "* run and write the measured nodes",
+            "save " + " ".join(saves + sampled),
+            f"tran 20p {self.stop_time() * 1e9:.4f}n 0 {self.tmax}",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=7",
+            f"wrdata {self.name}.dat " + " ".join(saves),
+        ]
+        if self.sample_cells:
+            out.append("* sample every cell for the retention check")
+            when = self.events["retention_check"]
+            for row in range(WORDS):
+                for column in range(BITS):
+                    cell = f"xdut.xcol{column}.xcell{row}"
+                    name = f"cell_{row}_{column}"
+                    out.append(f"meas tran {name}_q find v({cell}.q) at={when * 1e9:.4f}n")
+                    out.append(f"meas tran {name}_qb find v({cell}.qb) at={when * 1e9:.4f}n")
+                    out.append(f"echo \"cell {row} {column} $&{name}_q $&{name}_qb\" >> {self.name}.log")
+        out += [
+            f"echo \"end\" >> {self.name}.log",
+            ".endc",
+            "",
+            ".end",
+        ]
+        return "\n".join(out) + "\n"
+
+    def write(self):
+        path = HERE / f"{self.name}.sp"
+        path.write_text(self.deck())
+        print(f"generate: wrote {path} ({len(self.cycles)} cycles)")
+
+
+def pattern():
+    bench = Bench("pattern", "pattern: checkerboard and inverse over 16 words")
+    for inverse in (False, True):
+        for address in range(WORDS):
+            bench.access("write", address, checkerboard(address, inverse))
+        for address in range(WORDS):
+            bench.access("read", address, checkerboard(address, inverse))
+    bench.preload = {row: 0xFFFF if row % 3 == 0 else 0x0000 for row in range(WORDS)}
+    return bench
+
+
+def pattern_burst():
+    bench = Bench("pattern_burst", "pattern_burst: back-to-back accesses across rows and data")
+    bench.preload = {row: 0x0F0F if row % 2 else 0xF0F0 for row in range(WORDS)}
+    bench.access("write", 0, 0x5555)
+    bench.access("write", 15, 0xAAAA)
+    bench.access("read", 0, 0x5555)
+    bench.access("read", 15, 0xAAAA)
+    bench.access("write", 15, 0x5555)
+    bench.access("read", 15, 0x5555)
+    bench.access("read", 0, 0x5555)
+    bench.access("write", 0, 0xAAAA)
+    bench.access("read", 0, 0xAAAA)
+    bench.access("read", 7, 0x0F0F)
+    return bench
+
+
+def read_access():
+    bench = Bench("read_access", "read_access: both data values on every bit")
+    bench.access("write", 3, 0x5555)
+    bench.access("write", 12, 0xAAAA)
+    for address in (3, 12, 3, 3, 12, 12):
+        bench.access("read", address, 0x5555 if address == 3 else 0xAAAA)
+    return bench
+
+
+def write_energy():
+    bench = Bench("write_energy", "write_energy: word writes that flip every bit")
+    bench.preload = {row: 0x0000 for row in range(WORDS)}
+    bench.access("idle")
+    bench.events["counted_from"] = edge_time(2)
+    for data in (0xFFFF, 0x0000, 0xFFFF, 0x0000):
+        bench.access("write", 6, data)
+    bench.measure_supply = True
+    return bench
+
+
+def wake_up():
+    bench = Bench("wake_up", "wake_up: power-down entered during a write, wake-up from the collapsed rail")
+    bench.preload = {row: (0x3C5A * (row + 1)) & 0xFFFF for row in range(WORDS)}
+    expected = dict(bench.preload)
+
+    # write during which PD rises, with CE high and pins toggling through power-down
+    write_edge = bench.access("write", 5, 0xF00F)
+    expected[5] = 0xF00F
+    bench.pd_changes.append((write_edge + 4e-9, 1))
+    bench.events["pd_entry"] = write_edge + 4e-9
+    for index in range(3):
+        bench.access("write", 9 + index, 0xFFFF if index % 2 else 0x0000)
+
+    # release at a CLK falling edge, then read the word written during entry
+    release = edge_time(len(bench.cycles)) + PERIOD / 2
+    bench.pd_changes.append((release, 0))
+    bench.events["pd_release"] = release
+    first_read = bench.access("read", 5, 0xF00F)
+    bench.events["quiet_from_1"] = write_edge + PERIOD / 2
+    bench.events["quiet_to_1"] = first_read
+    bench.access("read", 10, expected[10])
+
+    # second power-down, released late in the low phase with CE low at that edge
+    entry = edge_time(len(bench.cycles)) + PERIOD / 2 + 2e-9
+    bench.pd_changes.append((entry, 1))
+    bench.access("write", 2, 0x0F0F)
+    bench.access("write", 3, 0xFFFF)
+    late = edge_time(len(bench.cycles) + 1) - 3e-9
+    bench.pd_changes.append((late, 0))
+    bench.access("idle")
+    bench.events["quiet_from_2"] = entry
+    bench.events["quiet_to_2"] = edge_time(len(bench.cycles)) + PERIOD / 2
+    bench.access("read", 7, expected[7])
+    bench.events["retention_check"] = edge_time(len(bench.cycles)) + 0.9 * PERIOD
+
+    bench.expected = expected
+    bench.sample_cells = True
+    lines = [f"v({kind}{row})" for kind in ("xdut.wwl", "xdut.rwl") for row in range(WORDS)]
+    bench.saves += ["v(pd)", "v(xdut.vddp)"] + lines
+    return bench
+
+
+def main():
+    for build in (pattern, pattern_burst, read_access, write_energy, wake_up):
+        build().write()
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,189 @@
+"""Figures of the macro and column benches, printed as signoff reads them."""
+
+import argparse
+import os
+import sys
+
+from oraassistram import MeasureError
+from oraassistram.measure import (disturb, first_crossing, mean_current, read_access, rise_after_minimum,
+                                  stored_bit, supply_energy, write_trip)
+from oraassistram.schedule import WORD_BITS, read_schedule
+from oraassistram.waveform import read_wrdata
+
+WORDS = 16
+
+
+def outputs(wave):
+    return [wave[f"q{bit}"] for bit in range(WORD_BITS)]
+
+
+def write_margin(schedule, wave):
+    """Lowest write trip margin of the cells written by wordline ramps, and the NBL rise."""
+    lowest = None
+    rise = 0.0
+    unwritten = 0
+    for access in schedule.accesses:
+        row = access.address
+        start, stop = access.edge, access.edge + 0.5 * schedule.period
+        q, qb = wave[f"xdut.xcell{row}.q"], wave[f"xdut.xcell{row}.qb"]
+        margin, flip = write_trip(wave.time, wave[f"wwl{row}"], q, qb, schedule.vdd, start, stop)
+        if margin is None:
+            unwritten += 1
+            print(f"write_margin: cell {row} did not flip")
+            margin = -schedule.vdd
+        else:
+            rise = max(rise, rise_after_minimum(wave.time, wave["xdut.xwd.nbl"], start, flip))
+        print(f"write_margin: cell {row} margin {margin * 1e3:.1f} mV")
+        lowest = margin if lowest is None else min(lowest, margin)
+    if lowest is None:
+        raise MeasureError("the log holds no write")
+    return {"margin_mv": lowest * 1e3, "nbl_rise_mv": rise * 1e3, "unwritten_cells": unwritten}
+
+
+def read_figures(schedule, wave):
+    """Slowest access over the reads, wrong bits and the most changes of one Q bit in a read."""
+    slowest, wrong_bits, most_changes = 0.0, 0, 0
+    for access in schedule.reads():
+        delay, wrong, changes = read_access(wave.time, wave["clk"], outputs(wave), access.data, schedule.vdd,
+                                            access.edge, schedule.period)
+        for bit in wrong:
+            print(f"read_access: word {access.address} bit {bit} is wrong")
+        slowest = max(slowest, delay)
+        wrong_bits += len(wrong)
+        most_changes = max(most_changes, changes)
+    if not schedule.reads():
+        raise MeasureError("the log holds no read")
+    return {"access_ns": slowest * 1e9, "wrong_bits": wrong_bits, "q_changes_max": most_changes}
+
+
+def wake_up(schedule, wave):
+    """Wake time, bits lost across power-down and the highest wordline while the rail was down."""
+    release = first_crossing(wave.time, wave["pd"], 0.5 * schedule.vdd, -1, schedule.events["pd_release"] - 1e-9)
+    if release is None:
+        raise MeasureError("PD never falls after the release time in the log")
+    reads = [access for access in schedule.reads() if access.edge > release]
+    if not reads:
+        raise MeasureError("the log holds no read after the PD release")
+    first = reads[0]
+    delay, wrong, _ = read_access(wave.time, wave["clk"], outputs(wave), first.data, schedule.vdd, first.edge,
+                                  schedule.period)
+    rise = first_crossing(wave.time, wave["clk"], 0.5 * schedule.vdd, +1, first.edge - 0.25 * schedule.period)
+    for bit in wrong:
+        print(f"wake_up: first read after wake-up, word {first.address} bit {bit} is wrong")
+    figures = {"wake_ns": (rise + delay - release) * 1e9}
+
+    if len(schedule.expected_words) != WORDS:
+        raise MeasureError(f"the log expects {len(schedule.expected_words)} words, not {WORDS}")
+    if len(schedule.cells) != WORDS * WORD_BITS:
+        raise MeasureError(f"the log samples {len(schedule.cells)} cells, not {WORDS * WORD_BITS}")
+    lost = 0
+    for (row, column), (q, qb) in sorted(schedule.cells.items()):
+        if int(q > qb) != schedule.expected_words[row] >> column & 1:
+            lost += 1
+            print(f"wake_up: word {row} bit {column} lost")
+    figures["lost_bits"] = lost + len(wrong)
+
+    highest = None
+    windows = sorted(name[len("quiet_from_"):] for name in schedule.events if name.startswith("quiet_from_"))
+    if not windows:
+        raise MeasureError("the log gives no power-down window")
+    for window in windows:
+        start, stop = schedule.events[f"quiet_from_{window}"], schedule.events[f"quiet_to_{window}"]
+        span = (wave.time >= start) & (wave.time <= stop)
+        for kind in ("xdut.wwl", "xdut.rwl"):
+            for row in range(WORDS):
+                peak = float(wave[f"{kind}{row}"][span].max())
+                highest = peak if highest is None else max(highest, peak)
+    figures["max_wordline_v"] = highest
+    return figures
+
+
+def standby(schedule, wave):
+    """Supply current in power-down, averaged over the settled end of the run."""
+    start = schedule.events["settled"]
+    current = mean_current(wave.time, wave["i(vdd)"], start, wave.time[-1])
+    return {"current_na": current * 1e9, "leakage_per_bit_na": current * 1e9 / (WORDS * WORD_BITS)}
+
+
+def write_energy(schedule, wave):
+    """Largest supply energy of one write cycle."""
+    writes = [access for access in schedule.accesses if access.kind == "write" and access.address >= 0]
+    counted = [access for access in writes if schedule.events.get("counted_from", 0.0) <= access.edge]
+    if not counted:
+        raise MeasureError("the log holds no counted write")
+    energies = [supply_energy(wave.time, wave["vdd"], wave["i(vdd)"], access.edge, access.edge + schedule.period)
+                for access in counted]
+    for access, energy in zip(counted, energies):
+        print(f"write_energy: word {access.address} data {access.data:04x} {energy * 1e12:.4f} pJ")
+    return {"energy_pj": max(energies) * 1e12, "energy_mean_pj": sum(energies) / len(energies) * 1e12}
+
+
+def column_write(schedule, wave):
+    """Bitline floor, bitline at the kick, half-select disturb and flips of the written column."""
+    selected = {access.address for access in schedule.accesses}
+    if len(selected) != 1:
+        raise MeasureError("column_write must write exactly one row")
+    row = selected.pop()
+    reference = schedule.events["settled"]
+    end = wave.time[-1]
+    span = wave.time >= reference
+    lowest = min(float(wave["xdut.wbl"][span].min()), float(wave["xdut.wblb"][span].min()))
+
+    kick_mv, degree = 0.0, 0.0
+    kick_level = 0.5 * schedule.vdd
+    for access in schedule.accesses:
+        low = "xdut.wblb" if access.data & 1 else "xdut.wbl"
+        kick = None
+        for line in ("kick1", "kick2"):
+            when = first_crossing(wave.time, wave[line], kick_level, -1, access.edge, access.edge + 0.5 * schedule.period)
+            if when is not None:
+                kick = when if kick is None else min(kick, when)
+        if kick is None:
+            continue
+        kick_mv = max(kick_mv, 1e3 * wave.at(low, kick))
+        before = wave.at("xdut.xwd.nbl", kick)
+        window = (wave.time >= kick) & (wave.time <= access.edge + 0.5 * schedule.period)
+        drop = before - float(wave["xdut.xwd.nbl"][window].min())
+        degree = max(degree, 100.0 * drop / schedule.vdd)
+
+    others = [other for other in range(WORDS) if other != row]
+    nodes = [wave[f"xdut.xcell{other}.{side}"] for other in others for side in ("q", "qb")]
+    worst = disturb(wave.time, nodes, reference, end)
+    flips = sum(1 for other in others
+                if stored_bit(wave.time, wave[f"xdut.xcell{other}.q"], wave[f"xdut.xcell{other}.qb"], reference)
+                != stored_bit(wave.time, wave[f"xdut.xcell{other}.q"], wave[f"xdut.xcell{other}.qb"], end))
+    return {"bitline_min_v": lowest, "bitline_at_kick_mv": kick_mv, "disturb_mv": worst * 1e3, "flips": flips,
+            "kick_pct": degree}
+
+
+BENCHES = {
+    "write_margin": write_margin,
+    "read_access": read_figures,
+    "wake_up": wake_up,
+    "standby": standby,
+    "write_energy": write_energy,
+    "column_write": column_write,
+}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Print the figures of one bench run.")
+    parser.add_argument("bench", choices=sorted(BENCHES))
+    parser.add_argument("--folder", default=os.environ.get("SIGNOFF_DIR", "."), help="run folder")
+    args = parser.parse_args(argv)
+    log = os.path.join(args.folder, f"{args.bench}.log")
+    data = os.path.join(args.folder, f"{args.bench}.dat")
+    try:
+        schedule = read_schedule(log)
+        wave = read_wrdata(data)
+        figures = BENCHES[args.bench](schedule, wave)
+    except (MeasureError, KeyError) as error:
+        print(f"{args.bench}: measurement failed: {error}", file=sys.stderr)
+        return 2
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
