@@ -43,6 +43,7 @@ class Bench:
         self.clock_stopped = False
         self.tmax = "1n"
         self.sample_cells = False
+        self.stop = None
 
     def access(self, kind, address=0, data=0, enable=True):
         """Add one cycle: 'write', 'read' or 'idle', with pins set SETUP before its rising edge."""
@@ -50,7 +51,7 @@ class Bench:
         return edge_time(len(self.cycles))
 
     def stop_time(self):
-        return edge_time(len(self.cycles) + 1)
+        return self.stop if self.stop else edge_time(len(self.cycles) + 1)
 
     def pin_levels(self):
         """Level of every input pin in every cycle, as 0 or 1."""
@@ -279,8 +280,22 @@ def wake_up():
     return bench
 
 
+def standby():
+    bench = Bench("standby", "standby: macro in power-down, supply current from a settled transient")
+    bench.preload = {row: checkerboard(row) for row in range(WORDS)}
+    bench.clock_stopped = True
+    bench.cycles = [("idle", 0, 0, False)]
+    bench.pd_changes.append((5e-9, 1))
+    bench.events["settled"] = 1.5e-6
+    bench.stop = 2e-6
+    bench.tmax = "20n"
+    bench.saves = ["v(xdut.vddp)"]
+    bench.measure_supply = True
+    return bench
+
+
 def main():
-    for build in (pattern, pattern_burst, read_access, write_energy, wake_up):
+    for build in (pattern, pattern_burst, read_access, write_energy, wake_up, standby):
         build().write()
 
 

@@ -87,3 +87,32 @@ def pattern_run(folder, access_ns=6.0, slow=None, flip=None):
     write_log(folder / "pattern.log", accesses)
     write_data(folder / "pattern.dat", time, columns)
     return accesses
+
+
+def margin_run(folder, margins_mv, unwritten=()):
+    """write_margin log and waveform: cell k flips where VDD minus its wordline is margins_mv[k].
+
+    Even rows are written 0 over 1 and odd rows 1 over 0.
+    """
+    time = numpy.arange(0, 17 * PERIOD, STEP)
+    columns = {"vdd": numpy.full_like(time, VDD)}
+    nbl = numpy.zeros_like(time)
+    accesses = []
+    for row in range(16):
+        edge = row * PERIOD + PERIOD / 2
+        accesses.append(("write", row, 1, edge))
+        ramp_start = edge + 5e-9
+        columns[f"wwl{row}"] = numpy.clip((time - ramp_start) * 0.2e9, 0, VDD) * (time < edge + 0.9 * PERIOD)
+        nbl += numpy.interp(time, [edge + 4e-9, edge + 4.5e-9, edge + 9e-9, edge + 12e-9],
+                            [0, -0.2, -0.17, 0], left=0, right=0)
+        flip = ramp_start + (VDD - margins_mv[row] * 1e-3) / 0.2e9
+        q = VDD * numpy.clip(0.5 + (time - flip) / 0.2e-9, 0, 1)
+        if row in unwritten:
+            q = numpy.zeros_like(time)
+        if row % 2 == 0:
+            q = VDD - q
+        columns[f"xdut.xcell{row}.q"] = q
+        columns[f"xdut.xcell{row}.qb"] = VDD - q
+    columns["xdut.xwd.nbl"] = nbl
+    write_log(folder / "write_margin.log", accesses)
+    write_data(folder / "write_margin.dat", time, columns)

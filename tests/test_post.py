@@ -1,0 +1,100 @@
+import numpy
+import pytest
+
+import synthetic
+from oraassistram import post
+
+
+def figures(capsys, *args):
+    code = post.main(list(args))
+    out = capsys.readouterr()
+    values = {}
+    for line in out.out.splitlines():
+        if " = " in line:
+            name, value = line.split(" = ")
+            values[name] = float(value)
+    return code, values, out
+
+
+def margins(lowest_row, lowest_mv=150.0):
+    values = [200.0 + 5 * row for row in range(16)]
+    values[lowest_row] = lowest_mv
+    return values
+
+
+@pytest.mark.parametrize("row", [2, 13])
+def test_write_margin_takes_the_lowest_cell(tmp_path, capsys, row):
+    synthetic.margin_run(tmp_path, margins(row))
+    code, values, _ = figures(capsys, "write_margin", "--folder", str(tmp_path))
+    assert code == 0
+    assert values["margin_mv"] == pytest.approx(150.0, abs=2.0)
+    assert values["unwritten_cells"] == 0
+
+
+def test_write_margin_nbl_rise(tmp_path, capsys):
+    synthetic.margin_run(tmp_path, margins(4))
+    _, values, _ = figures(capsys, "write_margin", "--folder", str(tmp_path))
+    # NBL rises from -0.2 V at 4.5 ns towards -0.17 V at 9 ns; the latest crossing is about 8.2 ns
+    assert 10.0 < values["nbl_rise_mv"] < 30.0
+
+
+def test_write_margin_counts_a_cell_that_never_flips(tmp_path, capsys):
+    synthetic.margin_run(tmp_path, margins(4), unwritten=(7,))
+    code, values, out = figures(capsys, "write_margin", "--folder", str(tmp_path))
+    assert code == 0
+    assert values["unwritten_cells"] == 1
+    assert values["margin_mv"] < 0
+    assert "cell 7 did not flip" in out.out
+
+
+def test_missing_waveform_fails(tmp_path, capsys):
+    synthetic.margin_run(tmp_path, margins(4))
+    (tmp_path / "write_margin.dat").unlink()
+    code, values, out = figures(capsys, "write_margin", "--folder", str(tmp_path))
+    assert code != 0
+    assert values == {}
+    assert "cannot read" in out.err
+
+
+def supply_run(folder, name, current, events, accesses=()):
+    time = numpy.arange(0, 6 * synthetic.PERIOD, synthetic.STEP)
+    synthetic.write_log(folder / f"{name}.log", list(accesses), events=events)
+    synthetic.write_data(folder / f"{name}.dat", time,
+                         {"vdd": numpy.full_like(time, synthetic.VDD), "i(vdd)": current(time)})
+
+
+def test_standby_current_and_per_bit(tmp_path, capsys):
+    supply_run(tmp_path, "standby", lambda t: numpy.where(t > 60e-9, -25.6e-9, -1e-6), {"settled": 90e-9})
+    code, values, _ = figures(capsys, "standby", "--folder", str(tmp_path))
+    assert code == 0
+    assert values["current_na"] == pytest.approx(25.6, rel=0.01)
+    assert values["leakage_per_bit_na"] == pytest.approx(0.1, rel=0.01)
+
+
+def pulses(charges):
+    """Supply current with one 1 ns pulse per cycle carrying the given charges (C)."""
+    def current(time):
+        total = numpy.zeros_like(time)
+        for index, charge in enumerate(charges):
+            start = (index + 1) * synthetic.PERIOD + 2e-9
+            total -= numpy.where((time >= start) & (time < start + 1e-9), charge / 1e-9, 0.0)
+        return total
+    return current
+
+
+@pytest.mark.parametrize("charges", [[1.0e-12, 1.5e-12, 1.2e-12], [1.5e-12, 1.0e-12, 1.2e-12]])
+def test_write_energy_takes_the_largest_write(tmp_path, capsys, charges):
+    accesses = [("write", 6, 0xFFFF if index % 2 == 0 else 0, (index + 1) * synthetic.PERIOD)
+                for index in range(3)]
+    supply_run(tmp_path, "write_energy", pulses(charges), {"counted_from": 0.0}, accesses)
+    code, values, _ = figures(capsys, "write_energy", "--folder", str(tmp_path))
+    assert code == 0
+    assert values["energy_pj"] == pytest.approx(1.5e-12 * synthetic.VDD * 1e12, rel=0.02)
+    assert values["energy_mean_pj"] == pytest.approx(sum(charges) / 3 * synthetic.VDD * 1e12, rel=0.02)
+
+
+def test_write_energy_without_writes_fails(tmp_path, capsys):
+    supply_run(tmp_path, "write_energy", pulses([1e-12]), {"counted_from": 0.0})
+    code, _, out = figures(capsys, "write_energy", "--folder", str(tmp_path))
+    assert code != 0
+    assert "no counted write" in out.err
