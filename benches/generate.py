@@ -137,10 +137,14 @@ class Bench:
                 cell = f"xdut.xcol{column}.xcell{row}"
                 nodes.append(f"v({cell}.q)={'{vdd}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vdd}'}")
             out.append(".ic " + " ".join(nodes))
+        out += [
+            "",
+            "* start as just after a power-up, with the ready delay running",
+            ".ic v(xdut.xpower.delay)={vdd}",
+        ]
         out += self.extra_lines
         out += [
             "",
-            ".option method=gear reltol=1e-4",
             ".csparam vdd_value={vdd}",
             "",
             ".control",
@@ -161,7 +165,7 @@ class Bench:
             "",
             "* run and write the measured nodes",
             "save " + " ".join(saves + sampled),
-            f"tran 20p {self.stop_time() * 1e9:.4f}n 0 {self.tmax}",
+            f"tran 20p {self.stop_time() * 1e9:.4f}n 0 {self.tmax} uic",
             "set wr_singlescale",
             "set wr_vecnames",
             "option numdgt=7",

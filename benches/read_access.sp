@@ -99,7 +99,9 @@ cq15 q15 0 10f
 .ic v(xdut.xcol0.xcell14.q)=0 v(xdut.xcol0.xcell14.qb)={vdd} v(xdut.xcol1.xcell14.q)=0 v(xdut.xcol1.xcell14.qb)={vdd} v(xdut.xcol2.xcell14.q)=0 v(xdut.xcol2.xcell14.qb)={vdd} v(xdut.xcol3.xcell14.q)=0 v(xdut.xcol3.xcell14.qb)={vdd} v(xdut.xcol4.xcell14.q)=0 v(xdut.xcol4.xcell14.qb)={vdd} v(xdut.xcol5.xcell14.q)=0 v(xdut.xcol5.xcell14.qb)={vdd} v(xdut.xcol6.xcell14.q)=0 v(xdut.xcol6.xcell14.qb)={vdd} v(xdut.xcol7.xcell14.q)=0 v(xdut.xcol7.xcell14.qb)={vdd} v(xdut.xcol8.xcell14.q)=0 v(xdut.xcol8.xcell14.qb)={vdd} v(xdut.xcol9.xcell14.q)=0 v(xdut.xcol9.xcell14.qb)={vdd} v(xdut.xcol10.xcell14.q)=0 v(xdut.xcol10.xcell14.qb)={vdd} v(xdut.xcol11.xcell14.q)=0 v(xdut.xcol11.xcell14.qb)={vdd} v(xdut.xcol12.xcell14.q)=0 v(xdut.xcol12.xcell14.qb)={vdd} v(xdut.xcol13.xcell14.q)=0 v(xdut.xcol13.xcell14.qb)={vdd} v(xdut.xcol14.xcell14.q)=0 v(xdut.xcol14.xcell14.qb)={vdd} v(xdut.xcol15.xcell14.q)=0 v(xdut.xcol15.xcell14.qb)={vdd}
 .ic v(xdut.xcol0.xcell15.q)=0 v(xdut.xcol0.xcell15.qb)={vdd} v(xdut.xcol1.xcell15.q)=0 v(xdut.xcol1.xcell15.qb)={vdd} v(xdut.xcol2.xcell15.q)=0 v(xdut.xcol2.xcell15.qb)={vdd} v(xdut.xcol3.xcell15.q)=0 v(xdut.xcol3.xcell15.qb)={vdd} v(xdut.xcol4.xcell15.q)=0 v(xdut.xcol4.xcell15.qb)={vdd} v(xdut.xcol5.xcell15.q)=0 v(xdut.xcol5.xcell15.qb)={vdd} v(xdut.xcol6.xcell15.q)=0 v(xdut.xcol6.xcell15.qb)={vdd} v(xdut.xcol7.xcell15.q)=0 v(xdut.xcol7.xcell15.qb)={vdd} v(xdut.xcol8.xcell15.q)=0 v(xdut.xcol8.xcell15.qb)={vdd} v(xdut.xcol9.xcell15.q)=0 v(xdut.xcol9.xcell15.qb)={vdd} v(xdut.xcol10.xcell15.q)=0 v(xdut.xcol10.xcell15.qb)={vdd} v(xdut.xcol11.xcell15.q)=0 v(xdut.xcol11.xcell15.qb)={vdd} v(xdut.xcol12.xcell15.q)=0 v(xdut.xcol12.xcell15.qb)={vdd} v(xdut.xcol13.xcell15.q)=0 v(xdut.xcol13.xcell15.qb)={vdd} v(xdut.xcol14.xcell15.q)=0 v(xdut.xcol14.xcell15.qb)={vdd} v(xdut.xcol15.xcell15.q)=0 v(xdut.xcol15.xcell15.qb)={vdd}
 
-.option method=gear reltol=1e-4
+* start as just after a power-up, with the ready delay running
+.ic v(xdut.xpower.delay)={vdd}
+
 .csparam vdd_value={vdd}
 
 .control
@@ -119,7 +121,7 @@ echo "read 12 aaaa 2.400000e-07" >> read_access.log
 
 * run and write the measured nodes
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 20p 270.0000n 0 1n
+tran 20p 270.0000n 0 1n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -11,6 +11,8 @@ GLOBAL_WIRE_FF = 13
 WORDLINE_WIRE_FF = 13
 READYB_WIRE_FF = 26
 LATCH_GATE_WIRE_FF = 20
+CLOCK_PIN_WIRE_FF = 13
+INPUT_PIN_WIRE_FF = 4
 
 
 def main():
@@ -21,6 +23,10 @@ def main():
     lines = [
         "* oraassistram top level",
         "* Typed out by spice/generate_top.py; edit the generator, not this file.",
+        "",
+        ".include column.spice",
+        ".include row_decoder.spice",
+        ".include control.spice",
         "",
         ".subckt oraassistram " + " ".join(ports),
         "",
@@ -56,6 +62,13 @@ def main():
     lines += [
         f"cwire_readyb READYB VSS {READYB_WIRE_FF}f",
         f"cwire_latch LATCH VSS {LATCH_GATE_WIRE_FF}f",
+        "",
+        "* pin wires to the latches, the control and the power control",
+        f"cwire_clk CLK VSS {CLOCK_PIN_WIRE_FF}f",
+    ]
+    lines += [f"cwire_{pin.lower()} {pin} VSS {INPUT_PIN_WIRE_FF}f"
+              for pin in ["CE", "WE", "PD", "ASSIST0", "ASSIST1"] + [f"A{a}" for a in range(4)] + [f"D{b}" for b in range(BITS)]]
+    lines += [
         "",
         ".ends oraassistram",
     ]

@@ -1,6 +1,10 @@
 * oraassistram top level
 * Typed out by spice/generate_top.py; edit the generator, not this file.
 
+.include column.spice
+.include row_decoder.spice
+.include control.spice
+
 .subckt oraassistram CLK CE WE A0 A1 A2 A3 D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 ASSIST0 ASSIST1 PD VDD VSS
 
 * always-on power control and periphery header
@@ -117,5 +121,33 @@ cwire_kick2 KICK2 VSS 13f
 cwire_qen QEN VSS 13f
 cwire_readyb READYB VSS 26f
 cwire_latch LATCH VSS 20f
+
+* pin wires to the latches, the control and the power control
+cwire_clk CLK VSS 13f
+cwire_ce CE VSS 4f
+cwire_we WE VSS 4f
+cwire_pd PD VSS 4f
+cwire_assist0 ASSIST0 VSS 4f
+cwire_assist1 ASSIST1 VSS 4f
+cwire_a0 A0 VSS 4f
+cwire_a1 A1 VSS 4f
+cwire_a2 A2 VSS 4f
+cwire_a3 A3 VSS 4f
+cwire_d0 D0 VSS 4f
+cwire_d1 D1 VSS 4f
+cwire_d2 D2 VSS 4f
+cwire_d3 D3 VSS 4f
+cwire_d4 D4 VSS 4f
+cwire_d5 D5 VSS 4f
+cwire_d6 D6 VSS 4f
+cwire_d7 D7 VSS 4f
+cwire_d8 D8 VSS 4f
+cwire_d9 D9 VSS 4f
+cwire_d10 D10 VSS 4f
+cwire_d11 D11 VSS 4f
+cwire_d12 D12 VSS 4f
+cwire_d13 D13 VSS 4f
+cwire_d14 D14 VSS 4f
+cwire_d15 D15 VSS 4f
 
 .ends oraassistram

@@ -1,0 +1,118 @@
+Design review
+=============
+
+The plan was reviewed twice before and during the first cut. Each finding below gives the failing
+case, its severity, the fix and the run that covers it in this project. Figures named in the last
+column are printed by ``signoff run signoff/oraassistram.toml`` and listed in the README.
+
+First review
+------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - A slow wordline ramp in the write margin bench lets the pass gate feed charge into the floating
+       NBL node before the flip, so the bench measures an unassisted cell.
+     - fatal
+     - The wordline is held low until the kick has landed and then ramped at 0.2 V/ns. The flip is
+       taken at the Q/QB crossing. NBL carries MIM units and a ballast, so a returned 2 fC costs
+       about 20 mV.
+     - ``write_margin`` row with ``nbl_rise_mv``; unit tests of the margin measurement
+       (``tests/test_measure.py``, ``tests/test_post.py``)
+   * - R2
+     - With minimum MIM units and a small ballast the NBL node is mostly bitline, so wcs MIM, a
+       light bitline and the clamp's turn-off charge push the bitline below -0.30 V at 1.0 V.
+     - fatal
+     - NBL is more than 80 % MIM, the clamp turns off on a slow edge, and code 3 is centred below
+       30 % with the clamp charge included.
+     - ``bitline_floor`` and ``bitline_floor_code3`` at every corner, ``assist_degree_code*``
+   * - R3
+     - The whole-macro pattern bench costs 20 to 60 CPU-minutes, so the planned CI time is exceeded.
+     - fatal
+     - Few events per cycle, tmax of 1 ns, default tolerances except gear integration, only the
+       measured nodes saved, planted faults aimed at the column benches.
+     - CPU time of the pattern bench at tt and of the whole CI run, recorded in the README
+   * - R4
+     - After a long power-down the periphery rail has collapsed. Decoded lines at 0 V select every
+       row, so wordlines can rise with the bitlines at 0 V and flip stored ones.
+     - fatal
+     - An always-on NMOS discharges VDDP in power-down. READY holds the wordline clamps, the Q
+       clamps and the VDD-powered last gate of each phase enable until the rail is up.
+     - ``wake_up``, ``wake_up_retention`` and ``wake_up_wordlines`` (``max_wordline_v``) at every
+       corner, with all 256 cells compared
+   * - R5
+     - PD rising during a write grounds the wordline while only some cells have flipped, leaving a
+       mixed word, and the next edge with CE high starts another access.
+     - serious
+     - PD passes an always-on latch that is transparent only while CLK is low. An access starts
+       only when the latched CE and READY are both high.
+     - ``wake_up`` bench with PD rising 4 ns into a write and CE high with toggling data during
+       power-down, counted in ``lost_bits``
+   * - R6
+     - An inverter-chain kick delay set at ss runs short at sf, so the kick lands on a bitline that
+       is still 40 mV up and loses part of the assist.
+     - serious
+     - The kick delay is a replica NMOS pull-down discharging a replica bitline load.
+     - ``bitline_at_kick`` row at ss and sf (``bitline_at_kick_mv``)
+   * - R7
+     - Two reads in a row of a conducting bit. The Q latch opens while RBL is still precharged, so
+       Q shows the wrong value for a few ns.
+     - minor
+     - The Q latch opens a sense delay after the read enable.
+     - ``read_output_changes`` row (``q_changes_max``) on the ``read_access`` bench
+
+Second review
+-------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - PD released 3 ns before CLK rises lets VDDP come up inside the high phase, with the input
+       latches closed on random contents, and READY could start a write from them.
+     - serious
+     - READY passes an always-on latch that is transparent only while CLK is low, so the first
+       access starts at a whole CLK rising edge.
+     - ``wake_up`` bench, second power-down released 3 ns before a rising edge, counted in
+       ``lost_bits``
+   * - S2
+     - The rows that the specification binds to the extracted column are judged on the schematic
+       only, so extra layout parasitics would not show.
+     - serious
+     - The pattern, write margin and read access rows must also run on the extracted column in the
+       column's analog configuration.
+     - not built yet, listed in ``signoff/pending``
+   * - S3
+     - PD raised just after the edge of a read clears Q at the falling edge, before a rising-edge
+       user captures it.
+     - serious
+     - PD may rise only after Q has been captured (see the README's power-down section). The
+       sequencer must wait for that, and the model must include the Q clamp.
+     - rule stated in the README; sequencer and model not built yet, listed in ``signoff/pending``
+   * - S4
+     - No row writes and reads at 1.2 V or 1.32 V, so a race between consecutive accesses with fast
+       gates would pass every row.
+     - serious
+     - A short burst of back-to-back accesses across rows runs at each corner's own supply with
+       code 2.
+     - ``pattern_supply_tt`` (1.2 V) and ``pattern_supply_ff`` (1.32 V, ff and fs)
+   * - S5
+     - The planned units give 8.9 % per unit, so code 2 delivers 17.7 % and the binding disturb row
+       is measured below its 20 %. Swapped kick lines would pass every row.
+     - serious
+     - Four equal MIM units, one on KICK1 and three on KICK2, so code 2 delivers at least 20 % while
+       code 3 stays below the floor. The delivered degree of each code is held to a window.
+     - ``assist_degree_code1``, ``assist_degree_code2`` and ``assist_degree_code3``
