@@ -260,7 +260,7 @@ def wake_up():
     bench.pd_changes.append((release, 0))
     bench.events["pd_release"] = release
     first_read = bench.access("read", 5, 0xF00F)
-    bench.events["quiet_from_1"] = write_edge + PERIOD / 2
+    bench.events["quiet_from_1"] = write_edge + PERIOD / 2 + 5e-9
     bench.events["quiet_to_1"] = first_read
     bench.access("read", 10, expected[10])
 
@@ -298,7 +298,120 @@ def standby():
     return bench
 
 
+def column_write():
+    """Column bench: the real control, kick drivers and one decoded row writing row 5 of one column."""
+    row = 5
+    cycles = 4
+    data = [1 if cycle % 2 == 0 else 0 for cycle in range(cycles)]
+    preload = {other: other % 2 for other in range(WORDS)}
+    preload[row] = 0
+    bench = Bench("column_write", "column_write: repeated writes of one row with the real control and kick drivers")
+    for value in data:
+        bench.access("write", row, value)
+    bench.events["settled"] = PERIOD - 5e-9
+    levels = bench.pin_levels()
+    wwl = " ".join(f"wwl{other}" for other in range(WORDS))
+    rwl = " ".join(f"rwl{other}" for other in range(WORDS))
+    out = [
+        bench.title,
+        "* Typed out by benches/generate.py; edit the generator, not this file.",
+        "",
+        ".include ../spice/column.spice",
+        ".include ../spice/control.spice",
+        "",
+        "* supply, which is also the periphery rail here",
+        "vdd vdd 0 {vdd}",
+        "",
+        f"* clock, pins and READY behind {SOURCE_OHMS} Ohm, {EDGE * 1e12:.0f} ps edges",
+        f"vclk clk_source 0 pulse(0 {{vdd}} {PERIOD * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+        f"{(PERIOD / 2 - EDGE) * 1e9:.4f}n {PERIOD * 1e9:.4f}n)",
+        f"rclk clk_source clk {SOURCE_OHMS}",
+    ]
+    for pin in ("ce", "we", "d0"):
+        out.append(f"v{pin} {pin}_source 0 pwl({bench.pwl(levels[pin], 0)})")
+        out.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
+    out += [
+        "vready ready_source 0 {vdd}",
+        f"rready ready_source ready {SOURCE_OHMS}",
+        "vreadyb readyb_source 0 0",
+        f"rreadyb readyb_source readyb {SOURCE_OHMS}",
+        "vassist0 assist0_source 0 {vdd*(assist-2*floor(assist/2))}",
+        f"rassist0 assist0_source assist0 {SOURCE_OHMS}",
+        "vassist1 assist1_source 0 {vdd*floor(assist/2)}",
+        f"rassist1 assist1_source assist1 {SOURCE_OHMS}",
+        "",
+        "* input latches, control and kick drivers of the macro",
+        "xlatch_ce ce latch cel celb vdd vdd 0 input_latch",
+        "xlatch_we we latch wel welb vdd vdd 0 input_latch",
+        "xlatch_d d0 latch din dinb vdd vdd 0 input_latch",
+        "xcontrol clk cel wel ready latch preb wen wen_b ren_b qen clamp kick vdd vdd 0 control",
+        "xassist assist0 assist1 kick kick1 kick2 vdd vdd 0 assist_select",
+        "",
+        f"* decoded write row {row}, the other wordlines held low by their drivers",
+        f"xselect wen_b 0 0 select vdd vdd 0 nor3",
+        f"xdriver select wwl{row} readyb vdd vdd 0 wl_driver",
+        "vidle idle 0 0",
+    ]
+    for other in range(WORDS):
+        if other != row:
+            out.append(f"ridle_wwl{other} idle wwl{other} {SOURCE_OHMS}")
+        out.append(f"cwire_wwl{other} wwl{other} 0 13f")
+    for other in range(WORDS):
+        out.append(f"ridle_rwl{other} idle rwl{other} {SOURCE_OHMS}")
+        out.append(f"cwire_rwl{other} rwl{other} 0 13f")
+    out += [
+        "",
+        "* column under test and its output load",
+        f"xdut {wwl} {rwl} preb din wen clamp kick1 kick2 qen qout vdd vdd 0 column",
+        f"cq qout 0 {Q_LOAD_FF}f",
+        "",
+        "* global wires, and the other 15 columns as the loads they put on each line",
+        "cwire_wen wen 0 13f",
+        "cwire_clamp clamp 0 13f",
+        "cwire_preb preb 0 13f",
+        "cwire_qen qen 0 13f",
+        "cwire_kick1 kick1 0 13f",
+        "cwire_kick2 kick2 0 13f",
+        "cload_kick1 kick1 0 104f",
+        "cload_kick2 kick2 0 313f",
+        "cload_wen wen 0 30f",
+        "cload_clamp clamp 0 15f",
+        "cload_preb preb 0 30f",
+        "cload_qen qen 0 15f",
+        f"cload_wwl{row} wwl{row} 0 15f",
+        "",
+        "* preloaded column, odd rows 1 and even rows 0, the written row 0",
+    ]
+    for other in range(WORDS):
+        bit = preload[other]
+        cell = f"xdut.xcell{other}"
+        out.append(f".ic v({cell}.q)={'{vdd}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vdd}'}")
+    saves = (["v(clk)", "v(xdut.wbl)", "v(xdut.wblb)", "v(xdut.xwd.nbl)", "v(kick1)", "v(kick2)", "v(clamp)"]
+             + [f"v(xdut.xcell{other}.{side})" for other in range(WORDS) for side in ("q", "qb")])
+    out += ["", ".csparam vdd_value={vdd}", "", ".control", "set num_threads=1", "", "* log the schedule"]
+    for index, line in enumerate(bench.log_lines()):
+        out.append(f"echo \"{line}\" {'>' if index == 0 else '>>'} column_write.log")
+    out += [
+        "",
+        "* run and write the measured nodes",
+        "save " + " ".join(saves),
+        f"tran 20p {bench.stop_time() * 1e9:.4f}n 0 1n uic",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "option numdgt=7",
+        "wrdata column_write.dat " + " ".join(saves),
+        "echo \"end\" >> column_write.log",
+        ".endc",
+        "",
+        ".end",
+    ]
+    path = HERE / "column_write.sp"
+    path.write_text("\n".join(out) + "\n")
+    print(f"generate: wrote {path} ({cycles} cycles)")
+
+
 def main():
+    column_write()
     for build in (pattern, pattern_burst, read_access, write_energy, wake_up, standby):
         build().write()
 

@@ -1,7 +1,7 @@
 Write trip margin
 .include ../spice/column.spice
 
-* Assist bits
+* Decode the assist code
 .param kick1_on = {assist - 2*floor(assist/2)}
 .param kick2_on = {floor(assist/2)}
 .param period = 30n
@@ -48,7 +48,7 @@ vwwl15 wwl15_drv 0 pwl(0 0 {15*period+4.5n} 0 {15*period+4.5n+ramp} {vdd} {15*pe
 vidle idle 0 0
 * End of stimulus
 
-* Bench drivers and global wires
+* Drive through 1 kOhm onto 13 fF of wire
 rpreb preb_drv preb 1k
 cpreb preb 0 13f
 rwen wen_drv wen 1k
@@ -128,7 +128,7 @@ crwl14 rwl14 0 13f
 rrwl15 idle rwl15 1k
 crwl15 rwl15 0 13f
 
-* Stored pattern
+* Preload the pattern
 * Even rows hold 0 and are written 1, odd rows hold 1 and are written 0.
 .ic v(xdut.xcell0.q)=0 v(xdut.xcell0.qb)={vdd} v(xdut.xcell1.q)={vdd} v(xdut.xcell1.qb)=0
 .ic v(xdut.xcell2.q)=0 v(xdut.xcell2.qb)={vdd} v(xdut.xcell3.q)={vdd} v(xdut.xcell3.qb)=0
@@ -139,7 +139,7 @@ crwl15 rwl15 0 13f
 .ic v(xdut.xcell12.q)=0 v(xdut.xcell12.qb)={vdd} v(xdut.xcell13.q)={vdd} v(xdut.xcell13.qb)=0
 .ic v(xdut.xcell14.q)=0 v(xdut.xcell14.qb)={vdd} v(xdut.xcell15.q)={vdd} v(xdut.xcell15.qb)=0
 
-.option method=gear reltol=1e-4
+.csparam supply_value={vdd}
 
 .control
 set num_threads=1
@@ -168,43 +168,25 @@ wrdata write_margin.dat v(vdd) v(xdut.xwd.nbl)
 + v(wwl12) v(xdut.xcell12.q) v(xdut.xcell12.qb) v(wwl13) v(xdut.xcell13.q) v(xdut.xcell13.qb)
 + v(wwl14) v(xdut.xcell14.q) v(xdut.xcell14.qb) v(wwl15) v(xdut.xcell15.q) v(xdut.xcell15.qb)
 
-* Margin of each cell at its first Q and QB crossing
-* A cell that never crosses inside its own cycle gets a margin of minus VDD.
-let supply = v(vdd)[0]
-let margin_mv = 1e6
-let nbl_rise_mv = -1e6
-let kick_pct = 0
-let cell = 0
-while cell < 16
-  let t_start = cell*30e-9
-  let t_clamp = t_start + 3.5e-9
-  let t_kick = t_start + 4e-9
-  let t_ramp = t_start + 4.5e-9
-  let t_end = t_start + 30e-9
-  meas tran nbl_clamped find v(xdut.xwd.nbl) at=$&t_clamp
-  meas tran nbl_kicked min v(xdut.xwd.nbl) from=$&t_kick to=$&t_ramp
-  let degree = 100*(nbl_clamped - nbl_kicked)/supply
-  let kick_pct = (kick_pct + degree + abs(kick_pct - degree))/2
-  let t_cross = -1
-  meas tran t_cross when v(xdut.xcell{$&cell}.q)=v(xdut.xcell{$&cell}.qb) cross=1 from=$&t_ramp to=$&t_end
-  if t_cross > t_ramp
-    meas tran wordline find v(wwl{$&cell}) at=$&t_cross
-    meas tran nbl_cross find v(xdut.xwd.nbl) at=$&t_cross
-    meas tran nbl_low min v(xdut.xwd.nbl) from=$&t_kick to=$&t_cross
-    let margin = 1e3*(supply - wordline)
-    let rise = 1e3*(nbl_cross - nbl_low)
-  else
-    let margin = -1e3*supply
-    let rise = 0
-  end
-  echo cell {$&cell} margin {$&margin} mV
-  let margin_mv = (margin_mv + margin - abs(margin_mv - margin))/2
-  let nbl_rise_mv = (nbl_rise_mv + rise + abs(nbl_rise_mv - rise))/2
-  let cell = cell + 1
-end
-
-echo margin_mv = "$&margin_mv"
-echo nbl_rise_mv = "$&nbl_rise_mv"
-echo kick_pct = "$&kick_pct"
+* Log the writes for the margin measurement
+echo "period 3.000000e-08" > write_margin.log
+echo "vdd $&supply_value" >> write_margin.log
+echo "write 0 0001 0.000000e+00" >> write_margin.log
+echo "write 1 0000 3.000000e-08" >> write_margin.log
+echo "write 2 0001 6.000000e-08" >> write_margin.log
+echo "write 3 0000 9.000000e-08" >> write_margin.log
+echo "write 4 0001 1.200000e-07" >> write_margin.log
+echo "write 5 0000 1.500000e-07" >> write_margin.log
+echo "write 6 0001 1.800000e-07" >> write_margin.log
+echo "write 7 0000 2.100000e-07" >> write_margin.log
+echo "write 8 0001 2.400000e-07" >> write_margin.log
+echo "write 9 0000 2.700000e-07" >> write_margin.log
+echo "write 10 0001 3.000000e-07" >> write_margin.log
+echo "write 11 0000 3.300000e-07" >> write_margin.log
+echo "write 12 0001 3.600000e-07" >> write_margin.log
+echo "write 13 0000 3.900000e-07" >> write_margin.log
+echo "write 14 0001 4.200000e-07" >> write_margin.log
+echo "write 15 0000 4.500000e-07" >> write_margin.log
+echo "end" >> write_margin.log
 .endc
 .end

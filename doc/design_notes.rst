@@ -33,3 +33,31 @@ Slow READY fall on entry
 Rail collapsing during an admitted access
    A PD caught late in the low phase could collapse VDDP during an access that READY had already
    admitted. PDL is now gated with READYB, so the header opens only once READY is low.
+
+Row path and control
+--------------------
+
+Slow kick plates
+   KICK1 on one inv_x4 fell in 1.8 ns at ss and KICK2 on two inv_x16 in 0.68 ns. KICK1 now has an
+   inv_x16 and KICK2 three inv_x16 behind two inv_x4, which gives 0.46 and 0.48 ns at ss.
+
+Kick replica tuned on a lumped bitline
+   The first replica was tuned against a plain bitline capacitor, but the real write path settles
+   through its clamp into a MIM-loaded NBL node. A full-width replica then landed the kick with the
+   bitline still at 22 mV (sf) and 46 to 75 mV (tt, ff), because the real clamp starts to turn off
+   during the tail while the replica's clamp stays on. The replica is now half width with twice the
+   bitline share, and CLAMP falls through a 0.3 um pull-down.
+
+Kick timed at the wrong plate
+   Reading the bitline when KICK2 reached 90 % showed -35 mV, because the lighter KICK1 lands first.
+   The kick is timed where the first plate line crosses 95 %.
+
+Near-threshold stages at ss
+   The detector, the kick inverter and the slow clamp fall switch near threshold, so they slow down
+   far more at ss, 0.8 V and -40 C than the bitline does. The kick lands 9.1 ns after CLK at ss with
+   5 ns of slack, and with only 0.19 ns of slack at ff, where no row binds the bitline at the kick.
+
+Input pass gate in power-down
+   The first input latch took the pin through a pass gate. In power-down G and its complement both
+   sit at 0 V, so the PMOS of the pass gate conducted from a high pin into the collapsed VDDP. The
+   pin now drives only the gates of a clocked inverter.

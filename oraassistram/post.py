@@ -129,8 +129,8 @@ def column_write(schedule, wave):
     span = wave.time >= reference
     lowest = min(float(wave["xdut.wbl"][span].min()), float(wave["xdut.wblb"][span].min()))
 
-    kick_mv, degree = 0.0, 0.0
-    kick_level = 0.5 * schedule.vdd
+    kick_mv, degree = None, 0.0
+    kick_level = 0.95 * schedule.vdd
     for access in schedule.accesses:
         low = "xdut.wblb" if access.data & 1 else "xdut.wbl"
         kick = None
@@ -140,7 +140,8 @@ def column_write(schedule, wave):
                 kick = when if kick is None else min(kick, when)
         if kick is None:
             continue
-        kick_mv = max(kick_mv, 1e3 * wave.at(low, kick))
+        at_kick = 1e3 * wave.at(low, kick)
+        kick_mv = at_kick if kick_mv is None else max(kick_mv, at_kick)
         before = wave.at("xdut.xwd.nbl", kick)
         window = (wave.time >= kick) & (wave.time <= access.edge + 0.5 * schedule.period)
         drop = before - float(wave["xdut.xwd.nbl"][window].min())
@@ -152,8 +153,11 @@ def column_write(schedule, wave):
     flips = sum(1 for other in others
                 if stored_bit(wave.time, wave[f"xdut.xcell{other}.q"], wave[f"xdut.xcell{other}.qb"], reference)
                 != stored_bit(wave.time, wave[f"xdut.xcell{other}.q"], wave[f"xdut.xcell{other}.qb"], end))
-    return {"bitline_min_v": lowest, "bitline_at_kick_mv": kick_mv, "disturb_mv": worst * 1e3, "flips": flips,
-            "kick_pct": degree}
+    figures = {"bitline_min_v": lowest}
+    if kick_mv is not None:
+        figures["bitline_at_kick_mv"] = kick_mv
+    figures.update({"disturb_mv": worst * 1e3, "flips": flips, "kick_pct": degree})
+    return figures
 
 
 BENCHES = {

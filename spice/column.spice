@@ -3,7 +3,7 @@
 + WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
 + RWL14 RWL15 PREB DIN WEN CLAMP KICK1 KICK2 QEN QOUT VDDP VDD VSS
 
-* Cells, row 0 nearest the periphery
+* Cells
 xcell0 wbl wblb rbl WWL0 RWL0 VDD VSS bitcell
 xcell1 wbl wblb rbl WWL1 RWL1 VDD VSS bitcell
 xcell2 wbl wblb rbl WWL2 RWL2 VDD VSS bitcell

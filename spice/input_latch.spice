@@ -5,21 +5,24 @@
 xpg GB G VPWR VDD sg13_lv_pmos w=0.3u l=0.13u
 xng GB G VSS VSS sg13_lv_nmos w=0.15u l=0.13u
 
-* input pass gate, on while G is low
-xpt D G X VDD sg13_lv_pmos w=0.3u l=0.13u
-xnt D GB X VSS sg13_lv_nmos w=0.3u l=0.13u
+* Take the pin on gates only, through a clocked inverter. A pass gate would conduct from a high pin
+* into the collapsed VDDP in power-down, where G and GB both sit at 0 V.
+xpi1 pi D VPWR VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.054p ps=1.88u pd=0.18u
+xpi2 XB G pi VDD sg13_lv_pmos w=0.6u l=0.13u as=0.054p ad=0.204p ps=0.18u pd=1.88u
+xni2 XB GB ni VSS sg13_lv_nmos w=0.3u l=0.13u as=0.027p ad=0.102p ps=0.18u pd=1.28u
+xni1 ni D VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.027p ps=1.28u pd=0.18u
 
-* storage inverter
-xps QB X VPWR VDD sg13_lv_pmos w=0.6u l=0.13u
-xns QB X VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* true output, also the storage node; drives four NAND2 inputs or one write driver
+xpq Q XB VPWR VDD sg13_lv_pmos w=0.6u l=0.13u
+xnq Q XB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* clocked feedback, on while G is high
-xpf1 pf QB VPWR VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.027p pd=0.18u as=0.102p ps=1.28u
-xpf2 X GB pf VDD sg13_lv_pmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.027p ps=0.18u
-xnf2 X G nf VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.051p pd=0.98u as=0.0135p ps=0.18u
-xnf1 nf QB VSS VSS sg13_lv_nmos w=0.15u l=0.13u ad=0.0135p pd=0.18u as=0.051p ps=0.98u
+* clocked feedback, on while G is high; weak so the input stage wins when it opens
+xpf1 pf Q VPWR VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0135p ps=0.98u pd=0.18u
+xpf2 XB GB pf VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.18u pd=0.98u
+xnf2 XB G nf VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.18u pd=0.98u
+xnf1 nf Q VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0135p ps=0.98u pd=0.18u
 
-* true output
-xpq Q QB VPWR VDD sg13_lv_pmos w=0.6u l=0.13u
-xnq Q QB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
+* complement output
+xpqb QB Q VPWR VDD sg13_lv_pmos w=0.6u l=0.13u
+xnqb QB Q VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 .ends input_latch

@@ -16,6 +16,9 @@ xpkwbl WBL WBLB VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ on once WBLB falls
 xpkwblb WBLB WBL VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ on once WBL falls
 
 * Clamp NBL
+* Once the clamp is off NBL floats, and a cell that has not flipped feeds its pull-up current into
+* it. At 1.32 V a wordline still ramping after the kick lets NBL charge to +0.7 V and the write
+* fails, so the wordline must be fully up before the clamp falls.
 xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ turn-off charge about 0.45 % of VDD
 
 * Kick units and ballast
