@@ -44,6 +44,7 @@ class Bench:
         self.tmax = "1n"
         self.sample_cells = False
         self.stop = None
+        self.assist_code = None
 
     def access(self, kind, address=0, data=0, enable=True):
         """Add one cycle: 'write', 'read' or 'idle', with pins set SETUP before its rising edge."""
@@ -79,6 +80,12 @@ class Bench:
         for when, level in self.pd_changes[1:]:
             points += [(when, points[-1][1]), (when + EDGE, level)]
         return " ".join(f"{when * 1e9:.4f}n {'{vdd}' if level else '0'}" for when, level in points)
+
+    def assist_level(self, bit):
+        """Level of an assist pin: from the row's assist parameter, or from a code fixed in the bench."""
+        if self.assist_code is None:
+            return "{vdd*(assist-2*floor(assist/2))}" if bit == 0 else "{vdd*floor(assist/2)}"
+        return "{vdd}" if self.assist_code >> bit & 1 else "0"
 
     def log_lines(self):
         lines = [f"period {PERIOD:.6e}", "vdd $&vdd_value"]
@@ -119,9 +126,9 @@ class Bench:
             f"rpd pd_source pd {SOURCE_OHMS}",
             "",
             "* static assist code",
-            "vassist0 assist0_source 0 {vdd*(assist-2*floor(assist/2))}",
+            f"vassist0 assist0_source 0 {self.assist_level(0)}",
             f"rassist0 assist0_source assist0 {SOURCE_OHMS}",
-            "vassist1 assist1_source 0 {vdd*floor(assist/2)}",
+            f"vassist1 assist1_source 0 {self.assist_level(1)}",
             f"rassist1 assist1_source assist1 {SOURCE_OHMS}",
             "",
             "* macro and its output loads",
@@ -244,6 +251,8 @@ def write_energy():
 
 def wake_up():
     bench = Bench("wake_up", "wake_up: power-down entered during a write, wake-up from the collapsed rail")
+    # code 2 is allowed at every corner's own supply
+    bench.assist_code = 2
     bench.preload = {row: (0x3C5A * (row + 1)) & 0xFFFF for row in range(WORDS)}
     expected = dict(bench.preload)
 
@@ -272,7 +281,7 @@ def wake_up():
     late = edge_time(len(bench.cycles) + 1) - 3e-9
     bench.pd_changes.append((late, 0))
     bench.access("idle")
-    bench.events["quiet_from_2"] = entry
+    bench.events["quiet_from_2"] = entry + 3e-9
     bench.events["quiet_to_2"] = edge_time(len(bench.cycles)) + PERIOD / 2
     bench.access("read", 7, expected[7])
     bench.events["retention_check"] = edge_time(len(bench.cycles)) + 0.9 * PERIOD
@@ -288,6 +297,7 @@ def standby():
     bench = Bench("standby", "standby: macro in power-down, supply current from a settled transient")
     bench.preload = {row: checkerboard(row) for row in range(WORDS)}
     bench.clock_stopped = True
+    bench.assist_code = 0
     bench.cycles = [("idle", 0, 0, False)]
     bench.pd_changes.append((5e-9, 1))
     bench.events["settled"] = 1.5e-6

@@ -57,9 +57,9 @@ vpd pd_source 0 pwl(0.0000n 0 5.0000n 0 5.1000n {vdd})
 rpd pd_source pd 1000
 
 * static assist code
-vassist0 assist0_source 0 {vdd*(assist-2*floor(assist/2))}
+vassist0 assist0_source 0 0
 rassist0 assist0_source assist0 1000
-vassist1 assist1_source 0 {vdd*floor(assist/2)}
+vassist1 assist1_source 0 0
 rassist1 assist1_source assist1 1000
 
 * macro and its output loads

@@ -61,3 +61,48 @@ Input pass gate in power-down
    The first input latch took the pin through a pass gate. In power-down G and its complement both
    sit at 0 V, so the PMOS of the pass gate conducted from a high pin into the collapsed VDDP. The
    pin now drives only the gates of a clocked inverter.
+
+Column
+------
+
+Kick seen by a selected cell
+   With the wordline high, the written cell drains NBL through its pass gate and pull-down (about
+   7.5 kOhm, a 0.7 ns time constant at tt). A kick that lands with the wordline high therefore
+   delivers less than the capacitor ratio: the column_write bench, which has the real control and
+   kick drivers, reads 17.7 % at code 2 and 1.32 V where the ratio gives 20.7 %. The ratio was kept,
+   because raising it would take the wordline-low case of the write margin bench below -0.29 V at
+   code 3 and 1.0 V. The assist degree rows stay open until the kick is re-sized against the
+   real write.
+
+Slow wordline at high supply
+   With the clamp off, NBL floats, and a cell that has not flipped feeds its pull-up current into
+   it. At 1.32 V with a 0.2 V/ns ramp, NBL rose to +0.7 V and the write failed. The wordline must be
+   fully up before CLAMP falls, which the control's replica timing gives in every access.
+
+Leakage from a negative source
+   An off NMOS whose source sits at -0.28 V leaks about 1 uA per 0.15 um at ff and 85 C, about 1,900
+   times its leakage at zero gate-source voltage. A longer channel makes it worse in sg13_lv, so the
+   pass gates stay at minimum width.
+
+Ballast first cut
+   A 6.3 um ballast gave code 2 at 19.9 to 20.4 % with the wordline low. Trimming it to 6.13 um gave
+   20.5 to 21.1 % at every corner.
+
+Read sense first cut
+   A 0.3 um read port with a 0.6/0.15 um sense inverter took 2.2 ns from RWL to the sense output at
+   ss and -40 C, because the inverter switched only near RBL = 0.2 V. A 1.2 um sense PMOS was slower
+   (2.7 ns) because it loaded RBL. A 0.4 um read port gave 1.7 ns.
+
+Integration
+-----------
+
+Operating point of the whole macro
+   The operating point of the 3,300-transistor macro needed dynamic gmin stepping and took about
+   three CPU-minutes. The macro benches now start the transient from initial conditions (uic), with
+   the array preloaded and the ready delay node set as just after a power-up, so the periphery
+   comes up through its own wake-up sequence.
+
+Timestep too small on the pin nodes
+   With trapezoidal integration, and with gear at the default tolerance, the macro benches stopped
+   with a timestep too small at the CLK pin node. Gear integration with reltol=1e-4 runs every macro
+   bench; a 13 fF wire load on the CLK pin and 4 fF on every other pin stand for the pin routing.

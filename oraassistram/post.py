@@ -130,7 +130,7 @@ def column_write(schedule, wave):
     lowest = min(float(wave["xdut.wbl"][span].min()), float(wave["xdut.wblb"][span].min()))
 
     kick_mv, degree = None, 0.0
-    kick_level = 0.95 * schedule.vdd
+    kick_level = 0.99 * schedule.vdd
     for access in schedule.accesses:
         low = "xdut.wblb" if access.data & 1 else "xdut.wbl"
         kick = None

@@ -9,7 +9,8 @@ def test_committed_netlists_and_benches_match_their_generators(tmp_path):
     for script, outputs in (("spice/generate_top.py", ["spice/oraassistram.spice"]),
                             ("benches/generate.py", ["benches/pattern.sp", "benches/pattern_burst.sp",
                                                      "benches/read_access.sp", "benches/write_energy.sp",
-                                                     "benches/wake_up.sp", "benches/standby.sp"])):
+                                                     "benches/wake_up.sp", "benches/standby.sp",
+                                                     "benches/column_write.sp"])):
         committed = {name: (ROOT / name).read_text() for name in outputs}
         copy = tmp_path / pathlib.Path(script).parent.name
         copy.mkdir(exist_ok=True)

@@ -98,3 +98,68 @@ def test_write_energy_without_writes_fails(tmp_path, capsys):
     code, _, out = figures(capsys, "write_energy", "--folder", str(tmp_path))
     assert code != 0
     assert "no counted write" in out.err
+
+
+def test_wake_up_time_from_release_to_settled_read(tmp_path, capsys):
+    synthetic.wake_run(tmp_path, access_ns=6.0)
+    code, values, _ = figures(capsys, "wake_up", "--folder", str(tmp_path))
+    assert code == 0
+    # release at 75 ns, CLK at 90 ns, data settled about 6.1 ns later
+    assert values["wake_ns"] == pytest.approx(21.1, abs=0.2)
+    assert values["lost_bits"] == 0
+    assert values["max_wordline_v"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_wake_up_counts_each_lost_cell(tmp_path, capsys):
+    synthetic.wake_run(tmp_path, lost=((3, 4), (12, 15)))
+    _, values, out = figures(capsys, "wake_up", "--folder", str(tmp_path))
+    assert values["lost_bits"] == 2
+    assert "word 12 bit 15 lost" in out.out
+
+
+@pytest.mark.parametrize("line", ["xdut.wwl2", "xdut.rwl14"])
+def test_wake_up_sees_a_wordline_glitch_on_either_line(tmp_path, capsys, line):
+    synthetic.wake_run(tmp_path, glitch=(line, 60e-9, 0.3))
+    _, values, _ = figures(capsys, "wake_up", "--folder", str(tmp_path))
+    assert values["max_wordline_v"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_wake_up_ignores_a_wordline_outside_the_quiet_window(tmp_path, capsys):
+    synthetic.wake_run(tmp_path, glitch=("xdut.wwl2", 5e-9, 0.3))
+    _, values, _ = figures(capsys, "wake_up", "--folder", str(tmp_path))
+    assert values["max_wordline_v"] < 0.01
+
+
+def test_wake_up_with_missing_cells_fails(tmp_path, capsys):
+    synthetic.wake_run(tmp_path, cells=200)
+    code, values, out = figures(capsys, "wake_up", "--folder", str(tmp_path))
+    assert code != 0
+    assert "not 256" in out.err
+
+
+def test_column_write_figures(tmp_path, capsys):
+    synthetic.column_run(tmp_path)
+    code, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+    assert code == 0
+    assert values["kick_pct"] == pytest.approx(20.0, abs=0.5)
+    assert values["bitline_min_v"] == pytest.approx(0.005 - 0.16, abs=1e-3)
+    # read where the plate has fallen by 1 %, so 1.6 mV of the kick is already on the bitline
+    assert values["bitline_at_kick_mv"] == pytest.approx(3.4, abs=0.3)
+    assert values["disturb_mv"] == pytest.approx(40.0, abs=1.0)
+    assert values["flips"] == 0
+
+
+def test_column_write_counts_flips_and_takes_the_worst_disturb(tmp_path, capsys):
+    synthetic.column_run(tmp_path, disturb=((3, 0.02), (12, 0.07)), flipped=(9,))
+    _, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+    assert values["flips"] == 1
+    assert values["disturb_mv"] == pytest.approx(800.0, abs=1.0)
+
+
+def test_column_write_disturb_in_either_order(tmp_path, capsys):
+    synthetic.column_run(tmp_path, disturb=((12, 0.02), (3, 0.07)))
+    _, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+    assert values["disturb_mv"] == pytest.approx(70.0, abs=1.0)
+    synthetic.column_run(tmp_path, disturb=((3, 0.02), (12, 0.07)))
+    _, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+    assert values["disturb_mv"] == pytest.approx(70.0, abs=1.0)

@@ -116,3 +116,75 @@ def margin_run(folder, margins_mv, unwritten=()):
     columns["xdut.xwd.nbl"] = nbl
     write_log(folder / "write_margin.log", accesses)
     write_data(folder / "write_margin.dat", time, columns)
+
+
+def wake_run(folder, access_ns=6.0, lost=(), glitch=None, cells=256):
+    """wake_up log and waveform: PD released at 75 ns, first read at 90 ns of word 5 = 0xF00F.
+
+    lost lists (row, column) cells sampled with the wrong value; glitch = (line, time, volts) puts a
+    pulse on one wordline.
+    """
+    time = numpy.arange(0, 4 * PERIOD, STEP)
+    release = 2.5 * PERIOD
+    columns = {"clk": clock(time, 3), "pd": VDD * numpy.clip((release - time) / EDGE, 0, 1) * (time > 10e-9)}
+    accesses = [("read", 5, 0xF00F, 3 * PERIOD)]
+    bits = read_outputs(time, accesses, access_ns)
+    columns.update({f"q{bit}": bits[bit] for bit in range(WORD_BITS)})
+    for kind in ("xdut.wwl", "xdut.rwl"):
+        for row in range(16):
+            columns[f"{kind}{row}"] = numpy.zeros_like(time)
+    if glitch is not None:
+        line, when, volts = glitch
+        columns[line] = volts * numpy.clip(1 - numpy.abs(time - when) / 0.5e-9, 0, 1)
+    expected = {row: (0x1111 * row) & 0xFFFF for row in range(16)}
+    expected[5] = 0xF00F
+    events = {"pd_entry": 10e-9, "pd_release": release, "quiet_from_1": 15e-9, "quiet_to_1": 3 * PERIOD,
+              "retention_check": 3.9 * PERIOD}
+    write_log(folder / "wake_up.log", accesses, events=events, expected=expected, end=False)
+    with open(folder / "wake_up.log", "a") as handle:
+        for index in range(cells):
+            row, column = divmod(index, 16)
+            bit = expected[row] >> column & 1
+            if (row, column) in lost:
+                bit ^= 1
+            handle.write(f"cell {row} {column} {VDD * bit} {VDD * (1 - bit)}\n")
+        handle.write("end\n")
+    write_data(folder / "wake_up.dat", time, columns)
+
+
+def column_run(folder, kick_volts=0.16, disturb=((3, 0.04),), flipped=(), low_at_kick=0.005):
+    """column_write log and waveform: row 5 written 1 then 0; NBL kicked by kick_volts at 5 ns.
+
+    disturb lists (row, volts) excursions on unselected q nodes; flipped lists rows that flip.
+    """
+    time = numpy.arange(0, 3 * PERIOD, STEP)
+    accesses = [("write", 5, 1, PERIOD), ("write", 5, 0, 2 * PERIOD)]
+    columns = {"kick1": numpy.full_like(time, VDD), "kick2": numpy.full_like(time, VDD)}
+    nbl = numpy.zeros_like(time)
+    wbl = numpy.full_like(time, VDD)
+    wblb = numpy.full_like(time, VDD)
+    for _, _, data, edge in accesses:
+        # plate falls over 0.5 ns from 5 ns, rises at 14 ns; NBL follows it
+        share = numpy.clip((time - edge - 5e-9) / 0.5e-9, 0, 1) * (time < edge + 14e-9)
+        columns["kick2"] -= VDD * share
+        nbl -= kick_volts * share
+        low = numpy.where((time >= edge + 1e-9) & (time < edge + 15e-9), low_at_kick, VDD) - kick_volts * share
+        window = (time >= edge) & (time < edge + 16e-9)
+        if data & 1:
+            wblb = numpy.minimum(wblb, numpy.where(window, low, VDD))
+        else:
+            wbl = numpy.minimum(wbl, numpy.where(window, low, VDD))
+    columns.update({"xdut.wbl": wbl, "xdut.wblb": wblb, "xdut.xwd.nbl": nbl})
+    for row in range(16):
+        q = numpy.full_like(time, VDD * (row % 2))
+        if row == 5:
+            q = numpy.where(time > PERIOD + 3e-9, VDD, 0.0) * (time < 2 * PERIOD + 3e-9)
+        for other, volts in disturb:
+            if other == row:
+                q = q + volts * numpy.clip(1 - numpy.abs(time - PERIOD - 6e-9) / 1e-9, 0, 1)
+        if row in flipped:
+            q = numpy.where(time > 2 * PERIOD + 6e-9, VDD - q, q)
+        columns[f"xdut.xcell{row}.q"] = q
+        columns[f"xdut.xcell{row}.qb"] = VDD - q
+    write_log(folder / "column_write.log", accesses, events={"settled": PERIOD - 5e-9})
+    write_data(folder / "column_write.dat", time, columns)
