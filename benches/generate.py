@@ -185,8 +185,8 @@ class Bench:
                 for column in range(BITS):
                     cell = f"xdut.xcol{column}.xcell{row}"
                     name = f"cell_{row}_{column}"
-                    out.append(f"meas tran {name}_q find v({cell}.q) at={when * 1e9:.4f}n")
-                    out.append(f"meas tran {name}_qb find v({cell}.qb) at={when * 1e9:.4f}n")
+                    out.append(f"meas tran {name}_q find v({cell}.q) at={when * 1e9:.4f}n > /dev/null")
+                    out.append(f"meas tran {name}_qb find v({cell}.qb) at={when * 1e9:.4f}n > /dev/null")
                     out.append(f"echo \"cell {row} {column} $&{name}_q $&{name}_qb\" >> {self.name}.log")
         out += [
             f"echo \"end\" >> {self.name}.log",

@@ -22,11 +22,12 @@ xpkwblb WBLB WBL VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ on once WBL falls
 xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ turn-off charge about 0.45 % of VDD
 
 * Kick units and ballast
-* Every unit is 2.1 um square (about 7 fF). The ballast puts code 2 near 20.7 % of VDD with the
-* bitline wire, the junctions and the clamp charge on the node, and keeps NBL 83 % MIM.
+* Every unit is 2.1 um square (about 7 fF). The ratio gives code 2 about 25 % of VDD with the wordline
+* low; in a real write the selected cell drains part of the kick, which leaves about 20 % on NBL.
+* The node stays about 80 % MIM.
 xkick1 nbl KICK1 cap_cmim w=2.1u l=2.1u $ one unit
 xkick2a nbl KICK2 cap_cmim w=2.1u l=2.1u $ three units
 xkick2b nbl KICK2 cap_cmim w=2.1u l=2.1u
 xkick2c nbl KICK2 cap_cmim w=2.1u l=2.1u
-xballast nbl VSS cap_cmim w=6.13u l=6.13u $ about 57 fF
+xballast nbl VSS cap_cmim w=5.05u l=5.05u $ about 39 fF
 .ends
