@@ -153,7 +153,7 @@ echo "event settled 2.500000e-08" >> column_write.log
 
 * run and write the measured nodes
 save v(clk) v(xdut.wbl) v(xdut.wblb) v(xdut.xwd.nbl) v(kick1) v(kick2) v(clamp) v(xdut.xcell0.q) v(xdut.xcell0.qb) v(xdut.xcell1.q) v(xdut.xcell1.qb) v(xdut.xcell2.q) v(xdut.xcell2.qb) v(xdut.xcell3.q) v(xdut.xcell3.qb) v(xdut.xcell4.q) v(xdut.xcell4.qb) v(xdut.xcell5.q) v(xdut.xcell5.qb) v(xdut.xcell6.q) v(xdut.xcell6.qb) v(xdut.xcell7.q) v(xdut.xcell7.qb) v(xdut.xcell8.q) v(xdut.xcell8.qb) v(xdut.xcell9.q) v(xdut.xcell9.qb) v(xdut.xcell10.q) v(xdut.xcell10.qb) v(xdut.xcell11.q) v(xdut.xcell11.qb) v(xdut.xcell12.q) v(xdut.xcell12.qb) v(xdut.xcell13.q) v(xdut.xcell13.qb) v(xdut.xcell14.q) v(xdut.xcell14.qb) v(xdut.xcell15.q) v(xdut.xcell15.qb)
-tran 20p 150.0000n 0 1n uic
+tran 20p 150.0000n 0 0.3n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

@@ -41,7 +41,7 @@ class Bench:
         self.extra_lines = []
         self.measure_supply = False
         self.clock_stopped = False
-        self.tmax = "1n"
+        self.tmax = "0.3n"
         self.sample_cells = False
         self.stop = None
         self.assist_code = None
@@ -302,7 +302,7 @@ def standby():
     bench.pd_changes.append((5e-9, 1))
     bench.events["settled"] = 1.5e-6
     bench.stop = 2e-6
-    bench.tmax = "20n"
+    bench.tmax = "5n"
     bench.saves = ["v(xdut.vddp)"]
     bench.measure_supply = True
     return bench
@@ -405,7 +405,7 @@ def column_write():
         "",
         "* run and write the measured nodes",
         "save " + " ".join(saves),
-        f"tran 20p {bench.stop_time() * 1e9:.4f}n 0 1n uic",
+        f"tran 20p {bench.stop_time() * 1e9:.4f}n 0 0.3n uic",
         "set wr_singlescale",
         "set wr_vecnames",
         "option numdgt=7",

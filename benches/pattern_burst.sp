@@ -123,7 +123,7 @@ echo "read 7 0f0f 3.000000e-07" >> pattern_burst.log
 
 * run and write the measured nodes
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 20p 330.0000n 0 1n uic
+tran 20p 330.0000n 0 0.3n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

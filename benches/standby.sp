@@ -114,7 +114,7 @@ echo "event settled 1.500000e-06" >> standby.log
 
 * run and write the measured nodes
 save v(xdut.vddp) v(vdd) i(vdd)
-tran 20p 2000.0000n 0 20n uic
+tran 20p 2000.0000n 0 5n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7

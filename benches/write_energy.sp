@@ -118,7 +118,7 @@ echo "event counted_from 6.000000e-08" >> write_energy.log
 
 * run and write the measured nodes
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) i(vdd)
-tran 20p 180.0000n 0 1n uic
+tran 20p 180.0000n 0 0.3n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
