@@ -68,11 +68,12 @@ Column
 Kick seen by a selected cell
    With the wordline high, the written cell drains NBL through its pass gate and pull-down (about
    7.5 kOhm, a 0.7 ns time constant at tt). A kick that lands with the wordline high therefore
-   delivers less than the capacitor ratio: the column_write bench, which has the real control and
-   kick drivers, reads 17.7 % at code 2 and 1.32 V where the ratio gives 20.7 %. The ratio was kept,
-   because raising it would take the wordline-low case of the write margin bench below -0.29 V at
-   code 3 and 1.0 V. The assist degree rows stay open until the kick is re-sized against the
-   real write.
+   delivers less than the capacitor ratio. With the first ballast (6.13 um square, 57 fF) the
+   column_write bench, which has the real control and kick drivers, read 16.7 to 17.9 % at code 2
+   where the ratio gave 20.7 %. The ballast is now 5.05 um square (about 39 fF), so a real write
+   delivers 20.6 to 22.5 % at code 2 and 26.5 to 28.9 % at code 3, and the lowest bitline at code 3
+   and 1.0 V is -0.22 V. The wordline-low case of the write margin bench sees the full ratio, about
+   34 % at code 3, which is -0.27 V at 0.8 V.
 
 Slow wordline at high supply
    With the clamp off, NBL floats, and a cell that has not flipped feeds its pull-up current into
@@ -103,6 +104,13 @@ Operating point of the whole macro
    comes up through its own wake-up sequence.
 
 Timestep too small on the pin nodes
-   With trapezoidal integration, and with gear at the default tolerance, the macro benches stopped
-   with a timestep too small at the CLK pin node. Gear integration with reltol=1e-4 runs every macro
-   bench; a 13 fF wire load on the CLK pin and 4 fF on every other pin stand for the pin routing.
+   With trapezoidal integration, and with gear at the default tolerances, the macro benches stopped
+   with a timestep too small, reported at the CLK pin node. Gear with reltol=1e-4 ran at tt but still
+   stopped at ss, 8 to 21 ns into the run. Loosening vntol to 1e-5 and abstol to 1e-11 runs every
+   corner. A 13 fF wire load on the CLK pin and 4 fF on every other pin stand for the pin routing.
+
+A row flipped by a loose-tolerance step
+   With vntol=1e-5 and the step allowed to grow to 1 ns, one Newton solve right after a wake-up at
+   tt and 1.2 V flipped every stored 1 of row 11 while its wordline stayed at 0 V. Both bitlines
+   were precharged and quiet at that moment, so the flip was numerical. The macro benches now cap
+   the step at 0.3 ns, which removed it.

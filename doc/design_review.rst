@@ -36,8 +36,10 @@ First review
    * - R3
      - The whole-macro pattern bench costs 20 to 60 CPU-minutes, so the planned CI time is exceeded.
      - fatal
-     - Few events per cycle, tmax of 1 ns, default tolerances except gear integration, only the
-       measured nodes saved, planted faults aimed at the column benches.
+     - Few events per cycle, a transient started from initial conditions instead of a three-minute
+       operating point, only the measured nodes saved, planted faults aimed at the column benches.
+       The kit's models need gear integration, tighter reltol and looser vntol, and a step cap of
+       0.3 ns (see the design notes), which costs CPU time.
      - CPU time of the pattern bench at tt and of the whole CI run, recorded in the README
    * - R4
      - After a long power-down the periphery rail has collapsed. Decoded lines at 0 V select every
@@ -113,6 +115,10 @@ Second review
      - The planned units give 8.9 % per unit, so code 2 delivers 17.7 % and the binding disturb row
        is measured below its 20 %. Swapped kick lines would pass every row.
      - serious
-     - Four equal MIM units, one on KICK1 and three on KICK2, so code 2 delivers at least 20 % while
-       code 3 stays below the floor. The delivered degree of each code is held to a window.
-     - ``assist_degree_code1``, ``assist_degree_code2`` and ``assist_degree_code3``
+     - Four equal MIM units, one on KICK1 and three on KICK2, and a ballast sized against a real
+       write, in which the selected cell drains part of the kick. Code 2 then delivers at least 20 %
+       on NBL while code 3 stays above the floor. The delivered degree of each code is held to a
+       window. The bitline itself lags NBL through the pull-down stack and reaches about 17 % of VDD
+       at code 2 and 1.32 V, so the disturb row does not yet see the bitline 0.264 V below ground.
+     - ``assist_degree_code1``, ``assist_degree_code2`` and ``assist_degree_code3``; the bitline
+       depth is listed in ``signoff/pending``

@@ -28,11 +28,49 @@ schematic with estimated wire loads. No block is drawn yet.
 
 ## Results
 
-Every row of the specification and the project's own rows, as printed by
-`signoff run signoff/oraassistram.toml`. All figures come from schematic simulations (no
-extracted layout exists yet). "Pending" rows stand in `signoff/pending` with their reason.
+Every row of the specification and the project's own rows (marked "own"), from one
+`signoff run signoff/oraassistram.toml` on the sources as committed with this table. Every figure comes from
+schematic simulations with estimated wire loads; no layout is extracted yet, so the rows that the
+specification binds to the extracted column are not closed. The corners are those of the locked
+limits: tt (1.2 V, 27 C), ss (0.8 V, -40 C, wcs), ff (1.32 V, 85 C, bcs), sf (0.8 V, -40 C) and fs
+(1.32 V, 85 C), with the supply and code that each row sets. Pending rows stand in `signoff/pending`
+with their reason, together with the parts that are not built yet. While any row is pending, the
+run ends with `SIGNOFF OPEN`.
 
-RESULTS_TABLE
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| pattern_typical | 0 bits | 0 | tt, 0.8 V, code 3 | met |
+| pattern_corners | 0 bits | 0 at every corner | tt ss ff sf fs, 0.8 V, code 3 | met |
+| pattern_mismatch | 0 bits | 0 in both samples | sf, 0.8 V, code 3, 2 samples | met |
+| pattern_0v7 (stretch) | 0 bits | 0 | tt, 0.7 V, code 3 | met |
+| write_margin | at least 60 mV | 197.6 mV (lowest cell, sample 8) | ss, 0.8 V, code 3, 24 samples | met |
+| bitline_floor | at least -0.30 V | -0.227 V | every corner, 0.8/1.0/1.32 V, codes 0 to 2 | met |
+| bitline_floor_code3 | at least -0.30 V | -0.221 V | every corner, 0.8/1.0 V, code 3 | met |
+| half_select_disturb | at most 100 mV | 2.34 mV | ff and fs, 1.32 V, code 2 | met |
+| half_select_flips | 0 cells | 0 | ff and fs, 1.32 V, code 2 | met |
+| read_access | at most 12 ns | 8.32 ns | ss, 0.8 V | met |
+| wake_up | at most 30 ns | 23.4 ns | every corner at its own supply | met |
+| wake_up_retention | 0 bits | 0 | every corner at its own supply | met |
+| standby_current | at most 50 nA | 12.3 nA | tt, 1.2 V | met |
+| leakage_per_bit (stretch) | at most 1 nA | 2.58 nA | ff, 1.32 V | missed (stretch, gates nothing) |
+| write_energy | at most 1.5 pJ | 0.922 pJ | tt, 0.8 V, codes 0 to 3 | met |
+| model_agreement | at most 15 % | not measured |  | pending: model not built |
+| sequencer_bench | 0 checks | not measured |  | pending: sequencer not built |
+| sequencer_reset | 0 outputs | not measured |  | pending: sequencer not built |
+| flow_violations | 0 | not measured |  | pending: flow not built |
+| flow_setup_slack | at least 0 ns | not measured |  | pending: flow not built |
+| flow_hold_slack | at least 0 ns | not measured |  | pending: flow not built |
+| pattern_supply_tt (own) | 0 bits | 0 | tt, 1.2 V, code 2 | met |
+| pattern_supply_ff (own) | 0 bits | 0 | ff and fs, 1.32 V, code 2 | met |
+| assist_degree_code1 (own) | 5 to 9 % | 7.15 to 7.61 % | every corner and supply | met |
+| assist_degree_code2 (own) | 20 to 23 % | 20.6 to 22.5 % | every corner and supply | met |
+| assist_degree_code3 (own) | 26 to 30 % | 26.5 to 28.9 % | every corner, 0.8/1.0 V | met |
+| read_output_changes (own) | at most 1 | 1 | ss, tt, ff, 0.8 V | met |
+| wake_up_wordlines (own) | at most 0.1 V | 0.030 V | every corner at its own supply | met |
+| bitline_at_kick (own) | at most 20 mV | -0.19 mV | ss and sf, 0.8 V, code 3 | met |
+
+The slowest read in the pattern runs was 3.2 ns at ff, 4.97 ns at tt, 5.5 to 6.2 ns at sf (with
+mismatch) and 8.33 ns at ss, all at 0.8 V, and 7.8 ns at tt and 0.7 V.
 
 ## Sign-off
 
@@ -51,7 +89,12 @@ Two commands do all the set-up on a fresh machine, from the repository's root:
 
 Both create a Python environment in `build/venv` with NumPy and pytest. ngspice, the IHP SG13G2 PDK
 under `$PDK_ROOT` and `signoff` must be installed. `.ci/run` installs the rest and calls
-`make test`.
+`make test`. `make generate` types out the top level and the macro benches again after you edit
+their generators.
+
+While you design, run one bench at one corner, for example
+`signoff sim signoff/oraassistram.toml read_access --corner ss`. The whole `signoff run` takes
+about an hour on 8 cores and should run in the background.
 
 ## Ports
 
@@ -90,15 +133,20 @@ The column's NBL node carries four equal MIM units and a ballast MIM. KICK1 driv
 KICK2 three, so the half-select row at the 20 % code sees the full degree while the 30 % code keeps
 the bitline above -0.30 V.
 
-| ASSIST[1:0] | Units | Delivered degree | Allowed supply |
+| ASSIST[1:0] | Units | NBL step in a write, % of VDD | Allowed supply |
 |---|---|---|---|
 | 0 | none | 0 | 0.8 to 1.32 V |
-| 1 | 1 of 4 | DEGREE1 | 0.8 to 1.32 V |
-| 2 | 3 of 4 | DEGREE2 | 0.8 to 1.32 V |
-| 3 | 4 of 4 | DEGREE3 | 0.8 to 1.0 V |
+| 1 | 1 of 4 | 7.2 to 7.6 | 0.8 to 1.32 V |
+| 2 | 3 of 4 | 20.6 to 22.5 | 0.8 to 1.32 V |
+| 3 | 4 of 4 | 26.5 to 28.9 | 0.8 to 1.0 V |
 
-Note that code 1 delivers about two thirds of the nominal 10 %, because the degrees of codes 1 and
-2 add up to that of code 3.
+The ranges cover every corner and allowed supply of the column_write bench (schematic, from
+`signoff run signoff/oraassistram.toml`, rows `assist_degree_code1` to `assist_degree_code3`). In a
+write the selected cell drains part of the kick, so the ballast is sized against a real write
+rather than the plain capacitor ratio. Note that code 1 delivers less than the nominal 10 %,
+because the steps of codes 1 and 2 add up to that of code 3, which the -0.30 V bitline floor
+limits. The write bitline lags NBL through the pull-down stack and reaches about 17 % of VDD at
+code 2 and 1.32 V.
 
 ### Power-down and wake-up
 
@@ -139,7 +187,11 @@ package `oraassistram` (`python3 -m oraassistram.pattern` and `python3 -m oraass
 
 ## CPU time
 
-CPU_TIME
+Each ngspice run is single-threaded. On this 8-core machine the pattern bench at tt, 0.8 V took
+28.9 CPU-minutes, and the slowest pattern run (sf with mismatch) 31 CPU-minutes, within the
+30-minute budget at tt. A whole `signoff run signoff/oraassistram.toml` took 40 minutes of wall time
+and 308 CPU-minutes, with the eight pattern runs in one wave; the unit tests add under a minute.
+Both figures were measured on the run that made the table above.
 
 ## Repository
 
