@@ -1,9 +1,10 @@
 Design review
 =============
 
-The plan was reviewed twice before and during the first cut. Each finding below gives the failing
-case, its severity, the fix and the run that covers it in this project. Figures named in the last
-column are printed by ``signoff run signoff/oraassistram.toml`` and listed in the README.
+Two reviews of the plan, by reading and hand calculation, found the faults below. Each row gives
+the failing case, its severity, the fix and the run that covers it in this project. The figures
+named in the last column are printed by ``signoff run signoff/oraassistram.toml`` and listed in
+the README.
 
 First review
 ------------
