@@ -190,8 +190,10 @@ package `oraassistram` (`python3 -m oraassistram.pattern` and `python3 -m oraass
 Each ngspice run is single-threaded. On this 8-core machine the pattern bench at tt, 0.8 V took
 28.9 CPU-minutes, and the slowest pattern run (sf with mismatch) 31 CPU-minutes, within the
 30-minute budget at tt. A whole `signoff run signoff/oraassistram.toml` took 40 minutes of wall time
-and 308 CPU-minutes, with the eight pattern runs in one wave; the unit tests add under a minute.
-Both figures were measured on the run that made the table above.
+and 308 CPU-minutes, with the eight pattern runs in one wave. Both figures were measured on the
+run that made the table above. The whole of `.ci/run` on a clean clone, with an empty HOME, took
+2,439 s (40.6 minutes) of wall time and 309 CPU-minutes on 8 cores; the unit tests take under a
+minute of that.
 
 ## Repository
 
