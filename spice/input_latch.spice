@@ -16,7 +16,7 @@ xni1 ni D VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.027p ps=1.28u pd=0.
 xpq Q XB VPWR VDD sg13_lv_pmos w=0.6u l=0.13u
 xnq Q XB VSS VSS sg13_lv_nmos w=0.3u l=0.13u
 
-* clocked feedback, on while G is high; weak so the input stage wins when it opens
+* clocked feedback, on while G is high; minimum size, since it only holds the node
 xpf1 pf Q VPWR VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0135p ps=0.98u pd=0.18u
 xpf2 XB GB pf VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.18u pd=0.98u
 xnf2 XB G nf VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.18u pd=0.98u
