@@ -97,8 +97,52 @@ class Bench:
             lines += [f"expect {row} {word:04x}" for row, word in sorted(self.expected.items())]
         return lines
 
-    def deck(self):
+    def clock_lines(self):
+        """The clock behind its source resistance, pulsing or stopped low."""
+        if self.clock_stopped:
+            source = "vclk clk_source 0 0"
+        else:
+            source = (f"vclk clk_source 0 pulse(0 {{vdd}} {PERIOD * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
+                      f"{(PERIOD / 2 - EDGE) * 1e9:.4f}n {PERIOD * 1e9:.4f}n)")
+        return [source, f"rclk clk_source clk {SOURCE_OHMS}"]
+
+    def pin_lines(self, pins):
+        """Each pin's cycle levels as a PWL source behind its source resistance."""
         levels = self.pin_levels()
+        lines = []
+        for pin in pins:
+            lines.append(f"v{pin} {pin}_source 0 pwl({self.pwl(levels[pin], 0)})")
+            lines.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
+        return lines
+
+    def assist_lines(self):
+        return [
+            f"vassist0 assist0_source 0 {self.assist_level(0)}",
+            f"rassist0 assist0_source assist0 {SOURCE_OHMS}",
+            f"vassist1 assist1_source 0 {self.assist_level(1)}",
+            f"rassist1 assist1_source assist1 {SOURCE_OHMS}",
+        ]
+
+    def control_lines(self, saved, written, after=()):
+        """The .control section: log the schedule, run, write the measured nodes, close the log."""
+        out = ["", ".csparam vdd_value={vdd}", "", ".control", "set num_threads=1", "", "* log the schedule"]
+        for index, line in enumerate(self.log_lines()):
+            out.append(f"echo \"{line}\" {'>' if index == 0 else '>>'} {self.name}.log")
+        out += [
+            "",
+            "* run and write the measured nodes",
+            "save " + " ".join(saved),
+            f"tran 20p {self.stop_time() * 1e9:.4f}n 0 {self.tmax} uic",
+            "set wr_singlescale",
+            "set wr_vecnames",
+            "option numdgt=7",
+            f"wrdata {self.name}.dat " + " ".join(written),
+        ]
+        out += list(after)
+        out += [f"echo \"end\" >> {self.name}.log", ".endc", "", ".end"]
+        return out
+
+    def deck(self):
         ports = (["clk", "ce", "we"] + [f"a{a}" for a in range(4)] + [f"d{b}" for b in range(BITS)]
                  + [f"q{b}" for b in range(BITS)] + ["assist0", "assist1", "pd", "vdd", "0"])
         out = [
@@ -112,24 +156,16 @@ class Bench:
             "",
             f"* clock and pins behind {SOURCE_OHMS} Ohm, {EDGE * 1e12:.0f} ps edges",
         ]
-        if self.clock_stopped:
-            out.append("vclk clk_source 0 0")
-        else:
-            out.append(f"vclk clk_source 0 pulse(0 {{vdd}} {PERIOD * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
-                       f"{(PERIOD / 2 - EDGE) * 1e9:.4f}n {PERIOD * 1e9:.4f}n)")
-        out.append(f"rclk clk_source clk {SOURCE_OHMS}")
-        for pin, values in levels.items():
-            out.append(f"v{pin} {pin}_source 0 pwl({self.pwl(values, 0)})")
-            out.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
+        out += self.clock_lines()
+        out += self.pin_lines(list(self.pin_levels()))
         out += [
             f"vpd pd_source 0 pwl({self.pd_pwl()})",
             f"rpd pd_source pd {SOURCE_OHMS}",
             "",
             "* static assist code",
-            f"vassist0 assist0_source 0 {self.assist_level(0)}",
-            f"rassist0 assist0_source assist0 {SOURCE_OHMS}",
-            f"vassist1 assist1_source 0 {self.assist_level(1)}",
-            f"rassist1 assist1_source assist1 {SOURCE_OHMS}",
+        ]
+        out += self.assist_lines()
+        out += [
             "",
             "* macro and its output loads",
             "xdut " + " ".join(ports) + " oraassistram",
@@ -150,50 +186,24 @@ class Bench:
             ".ic v(xdut.xpower.delay)={vdd}",
         ]
         out += self.extra_lines
-        out += [
-            "",
-            ".csparam vdd_value={vdd}",
-            "",
-            ".control",
-            "set num_threads=1",
-            "",
-            "* log the schedule",
-        ]
-        for index, line in enumerate(self.log_lines()):
-            out.append(f"echo \"{line}\" {'>' if index == 0 else '>>'} {self.name}.log")
+
         saves = list(self.saves)
-        sampled = []
+        if self.measure_supply:
+            saves += ["v(vdd)", "i(vdd)"]
+        sampled, after = [], []
         if self.sample_cells:
             sampled = [f"v(xdut.xcol{column}.xcell{row}.{side})" for row in range(WORDS) for column in range(BITS)
                        for side in ("q", "qb")]
-        if self.measure_supply:
-            saves += ["v(vdd)", "i(vdd)"]
-        out += [
-            "",
-            "* run and write the measured nodes",
-            "save " + " ".join(saves + sampled),
-            f"tran 20p {self.stop_time() * 1e9:.4f}n 0 {self.tmax} uic",
-            "set wr_singlescale",
-            "set wr_vecnames",
-            "option numdgt=7",
-            f"wrdata {self.name}.dat " + " ".join(saves),
-        ]
-        if self.sample_cells:
-            out.append("* sample every cell for the retention check")
+            after.append("* sample every cell for the retention check")
             when = self.events["retention_check"]
             for row in range(WORDS):
                 for column in range(BITS):
                     cell = f"xdut.xcol{column}.xcell{row}"
                     name = f"cell_{row}_{column}"
-                    out.append(f"meas tran {name}_q find v({cell}.q) at={when * 1e9:.4f}n > /dev/null")
-                    out.append(f"meas tran {name}_qb find v({cell}.qb) at={when * 1e9:.4f}n > /dev/null")
-                    out.append(f"echo \"cell {row} {column} $&{name}_q $&{name}_qb\" >> {self.name}.log")
-        out += [
-            f"echo \"end\" >> {self.name}.log",
-            ".endc",
-            "",
-            ".end",
-        ]
+                    after.append(f"meas tran {name}_q find v({cell}.q) at={when * 1e9:.4f}n > /dev/null")
+                    after.append(f"meas tran {name}_qb find v({cell}.qb) at={when * 1e9:.4f}n > /dev/null")
+                    after.append(f"echo \"cell {row} {column} $&{name}_q $&{name}_qb\" >> {self.name}.log")
+        out += self.control_lines(saves + sampled, saves, after)
         return "\n".join(out) + "\n"
 
     def write(self):
@@ -319,7 +329,6 @@ def column_write():
     for value in data:
         bench.access("write", row, value)
     bench.events["settled"] = PERIOD - 5e-9
-    levels = bench.pin_levels()
     wwl = " ".join(f"wwl{other}" for other in range(WORDS))
     rwl = " ".join(f"rwl{other}" for other in range(WORDS))
     out = [
@@ -333,22 +342,17 @@ def column_write():
         "vdd vdd 0 {vdd}",
         "",
         f"* clock, pins and READY behind {SOURCE_OHMS} Ohm, {EDGE * 1e12:.0f} ps edges",
-        f"vclk clk_source 0 pulse(0 {{vdd}} {PERIOD * 1e9:.4f}n {EDGE * 1e12:.0f}p {EDGE * 1e12:.0f}p "
-        f"{(PERIOD / 2 - EDGE) * 1e9:.4f}n {PERIOD * 1e9:.4f}n)",
-        f"rclk clk_source clk {SOURCE_OHMS}",
     ]
-    for pin in ("ce", "we", "d0"):
-        out.append(f"v{pin} {pin}_source 0 pwl({bench.pwl(levels[pin], 0)})")
-        out.append(f"r{pin} {pin}_source {pin} {SOURCE_OHMS}")
+    out += bench.clock_lines()
+    out += bench.pin_lines(("ce", "we", "d0"))
     out += [
         "vready ready_source 0 {vdd}",
         f"rready ready_source ready {SOURCE_OHMS}",
         "vreadyb readyb_source 0 0",
         f"rreadyb readyb_source readyb {SOURCE_OHMS}",
-        "vassist0 assist0_source 0 {vdd*(assist-2*floor(assist/2))}",
-        f"rassist0 assist0_source assist0 {SOURCE_OHMS}",
-        "vassist1 assist1_source 0 {vdd*floor(assist/2)}",
-        f"rassist1 assist1_source assist1 {SOURCE_OHMS}",
+    ]
+    out += bench.assist_lines()
+    out += [
         "",
         "* input latches, control and kick drivers of the macro",
         "xlatch_ce ce latch cel celb vdd vdd 0 input_latch",
@@ -358,7 +362,7 @@ def column_write():
         "xassist assist0 assist1 kick kick1 kick2 vdd vdd 0 assist_select",
         "",
         f"* decoded write row {row}, the other wordlines held low by their drivers",
-        f"xselect wen_b 0 0 select vdd vdd 0 nor3",
+        "xselect wen_b 0 0 select vdd vdd 0 nor3",
         f"xdriver select wwl{row} readyb vdd vdd 0 wl_driver",
         "vidle idle 0 0",
     ]
@@ -398,23 +402,7 @@ def column_write():
         out.append(f".ic v({cell}.q)={'{vdd}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vdd}'}")
     saves = (["v(clk)", "v(xdut.wbl)", "v(xdut.wblb)", "v(xdut.xwd.nbl)", "v(kick1)", "v(kick2)", "v(clamp)"]
              + [f"v(xdut.xcell{other}.{side})" for other in range(WORDS) for side in ("q", "qb")])
-    out += ["", ".csparam vdd_value={vdd}", "", ".control", "set num_threads=1", "", "* log the schedule"]
-    for index, line in enumerate(bench.log_lines()):
-        out.append(f"echo \"{line}\" {'>' if index == 0 else '>>'} column_write.log")
-    out += [
-        "",
-        "* run and write the measured nodes",
-        "save " + " ".join(saves),
-        f"tran 20p {bench.stop_time() * 1e9:.4f}n 0 0.3n uic",
-        "set wr_singlescale",
-        "set wr_vecnames",
-        "option numdgt=7",
-        "wrdata column_write.dat " + " ".join(saves),
-        "echo \"end\" >> column_write.log",
-        ".endc",
-        "",
-        ".end",
-    ]
+    out += bench.control_lines(saves, saves)
     path = HERE / "column_write.sp"
     path.write_text("\n".join(out) + "\n")
     print(f"generate: wrote {path} ({cycles} cycles)")
