@@ -114,3 +114,9 @@ A row flipped by a loose-tolerance step
    tt and 1.2 V flipped every stored 1 of row 11 while its wordline stayed at 0 V. Both bitlines
    were precharged and quiet at that moment, so the flip was numerical. The macro benches now cap
    the step at 0.3 ns, which removed it.
+
+Bench windows that caught intended wordlines
+   The first wake_up bench took its quiet windows from the CLK falling edge of the last access and
+   from the PD edge itself, so the falling tail of an intended wordline (1.3 to 2.5 ns after CLK
+   falls) read as a wordline raised in power-down, 0.83 V at tt and 0.44 V at ss. Each window now
+   starts 5 ns after that CLK falling edge, and the highest wordline in power-down is 0.030 V.

@@ -17,8 +17,8 @@ xren_b read_phase READY REN_B VDD VDD VSS nand2_x4
 xwen WEN_B WEN VDDP VDD VSS inv_x4
 
 * delay the falling clock by a starved stage
-xpreopen clock_delayed clock_b VDDP VDD sg13_lv_pmos w=0.3u l=0.13u
-xnreopen clock_delayed clock_b reopen_tail VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.027p ps=0.18u
+xpreopen clock_delayed clock_b VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ starved inverter, with the starving NMOS sets t_reopen
+xnreopen clock_delayed clock_b reopen_tail VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.027p ps=0.18u $ as xpreopen
 xnreopen_starve reopen_tail VDDP VSS VSS sg13_lv_nmos w=0.15u l=2u ad=0.0135p pd=0.18u as=0.051p ps=0.98u  $ sets t_reopen
 xcreopen clock_delayed VSS cap_cmim w=2.6u l=2.6u  $ 10 fF
 
@@ -28,8 +28,8 @@ xlatch latch_b LATCH VDDP VDD VSS inv_x4
 xpreb latch_b PREB VDDP VDD VSS inv_x4
 
 * sense delay after the read enable
-xpsense sense_wait read_phase VDDP VDD sg13_lv_pmos w=0.3u l=0.13u
-xnsense sense_wait read_phase sense_tail VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.027p ps=0.18u
+xpsense sense_wait read_phase VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ starved inverter, with the starving NMOS sets t_sense
+xnsense sense_wait read_phase sense_tail VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.027p ps=0.18u $ as xpsense
 xnsense_starve sense_tail VDDP VSS VSS sg13_lv_nmos w=0.15u l=2u ad=0.0135p pd=0.18u as=0.051p ps=0.98u  $ sets t_sense
 xcsense sense_wait VSS cap_cmim w=2.6u l=2.6u  $ 10 fF
 xqen REN_B sense_wait QEN VDDP VDD VSS nor2_x2
@@ -37,7 +37,7 @@ xqen REN_B sense_wait QEN VDDP VDD VSS nor2_x2
 * replica write path at half width
 * Load it with 16 fF, twice the real bitline share, so that it passes the detector only after
 * the real low bitline is within 20 mV of VSS. The NBL MIM keeps the tail shape of the column.
-xprep replica_bl WEN VDDP VDD sg13_lv_pmos w=0.6u l=0.13u
+xprep replica_bl WEN VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ recharges the 16 fF replica within the low phase
 xnrep_data replica_bl VDDP replica_data VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.027p ps=0.18u  $ data pull-down
 xnrep_drive replica_data WEN replica_nbl VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.027p pd=0.18u as=0.057p ps=0.68u  $ enable
 xnrep_clamp replica_nbl VDDP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.057p pd=0.68u as=0.102p ps=1.28u  $ NBL clamp
@@ -45,14 +45,14 @@ xcrep_bl replica_bl VSS cap_cmim w=3.2u l=3.2u  $ 16 fF
 xcrep_nbl replica_nbl VSS cap_cmim w=5.4u l=5.4u  $ 45 fF, half the column NBL
 
 * detect the replica low, threshold near Vth
-xpdet replica_low replica_bl VDDP VDD sg13_lv_pmos w=0.6u l=0.13u
-xndet replica_low replica_bl VSS VSS sg13_lv_nmos w=0.9u l=0.13u
+xpdet replica_low replica_bl VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ weak, so the detector trips only near VSS
+xndet replica_low replica_bl VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ NMOS-strong for a low threshold
 
 * Release the clamp slowly, so that its channel charge drains to VSS while it still conducts.
-xpclamp CLAMP replica_low VDDP VDD sg13_lv_pmos w=2u l=0.13u ng=2
+xpclamp CLAMP replica_low VDDP VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ puts the 16 clamp gates back on quickly at CLK fall
 xnclamp CLAMP replica_low VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ slow fall, 1.8 to 2.2 ns at 0.8 V
 
 * kick once the clamp gate is below threshold
 xpkick KICK CLAMP VDDP VDD sg13_lv_pmos w=0.6u l=0.13u  $ weak, low threshold
-xnkick KICK CLAMP VSS VSS sg13_lv_nmos w=1.2u l=0.13u
+xnkick KICK CLAMP VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ NMOS-strong, KICK rises only once CLAMP is well down
 .ends control

@@ -2,8 +2,8 @@
 .subckt write_driver WBL WBLB DIN WEN CLAMP KICK1 KICK2 VDDP VDD VSS
 
 * Invert data
-xpinv dinb DIN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u
-xninv dinb DIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u
+xpinv dinb DIN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ data complement, drives one 0.6 um gate
+xninv dinb DIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ 2:1 with the PMOS
 
 * Pull low bitline to NBL
 xndwbl WBL dinb pwbl VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u $ low bitline within 3 mV of VSS at the kick
@@ -27,7 +27,7 @@ xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ turn-off charge about 0.4
 * The node stays about 80 % MIM.
 xkick1 nbl KICK1 cap_cmim w=2.1u l=2.1u $ one unit
 xkick2a nbl KICK2 cap_cmim w=2.1u l=2.1u $ three units
-xkick2b nbl KICK2 cap_cmim w=2.1u l=2.1u
-xkick2c nbl KICK2 cap_cmim w=2.1u l=2.1u
+xkick2b nbl KICK2 cap_cmim w=2.1u l=2.1u $ three units
+xkick2c nbl KICK2 cap_cmim w=2.1u l=2.1u $ three units
 xballast nbl VSS cap_cmim w=5.05u l=5.05u $ about 39 fF
 .ends
