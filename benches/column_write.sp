@@ -1,4 +1,4 @@
-column_write: repeated writes of one row with the real control and kick drivers
+column_write: writes of one row with the real control and kick drivers
 * Typed out by benches/generate.py; edit the generator, not this file.
 
 .include ../spice/column.spice
@@ -14,8 +14,10 @@ vce ce_source 0 pwl(0.0000n {vdd})
 rce ce_source ce 1000
 vwe we_source 0 pwl(0.0000n {vdd})
 rwe we_source we 1000
-vd0 d0_source 0 pwl(0.0000n {vdd} 52.5000n {vdd} 52.6000n 0 82.5000n 0 82.6000n {vdd} 112.5000n {vdd} 112.6000n 0)
+vd0 d0_source 0 pwl(0.0000n {vdd} 52.5000n {vdd} 52.6000n 0 82.5000n 0 82.6000n {vdd} 112.5000n {vdd} 112.6000n 0 142.5000n 0 142.6000n {vdd} 172.5000n {vdd} 172.6000n 0)
 rd0 d0_source d0 1000
+vmask mask_source 0 pwl(0.0000n {vdd} 82.5000n {vdd} 82.6000n 0)
+rmask mask_source mask 1000
 vready ready_source 0 {vdd}
 rready ready_source ready 1000
 vreadyb readyb_source 0 0
@@ -30,10 +32,10 @@ xlatch_ce ce latch cel celb vdd vdd 0 input_latch
 xlatch_we we latch wel welb vdd vdd 0 input_latch
 xlatch_d d0 latch din dinb vdd vdd 0 input_latch
 xcontrol clk cel wel ready latch preb wen wen_b ren_b qen clamp kick vdd vdd 0 control
-xassist assist0 assist1 kick kick1 kick2 vdd vdd 0 assist_select
+xassist assist0 assist1 kick kicka kickb kickc vdd vdd 0 assist_select
 
-* decoded write row 5, the other wordlines held low by their drivers
-xselect wen_b 0 0 select vdd vdd 0 nor3
+* decoded write row 5, masked in the idle writes, the other wordlines held low by their drivers
+xselect wen_b mask 0 select vdd vdd 0 nor3
 xdriver select wwl5 readyb vdd vdd 0 wl_driver
 vidle idle 0 0
 ridle_wwl0 idle wwl0 1000
@@ -101,7 +103,7 @@ ridle_rwl15 idle rwl15 1000
 cwire_rwl15 rwl15 0 13f
 
 * column under test and its output load
-xdut wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 preb din wen clamp kick1 kick2 qen qout vdd vdd 0 column
+xdut wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 preb din wen clamp kicka kickb kickc qen qout vdd vdd 0 column
 cq qout 0 10f
 
 * global wires, and the other 15 columns as the loads they put on each line
@@ -109,10 +111,12 @@ cwire_wen wen 0 13f
 cwire_clamp clamp 0 13f
 cwire_preb preb 0 13f
 cwire_qen qen 0 13f
-cwire_kick1 kick1 0 13f
-cwire_kick2 kick2 0 13f
-cload_kick1 kick1 0 104f
-cload_kick2 kick2 0 313f
+cwire_kicka kicka 0 13f
+cwire_kickb kickb 0 13f
+cwire_kickc kickc 0 13f
+cload_kicka kicka 0 197f
+cload_kickb kickb 0 197f
+cload_kickc kickc 0 131f
 cload_wen wen 0 30f
 cload_clamp clamp 0 15f
 cload_preb preb 0 30f
@@ -145,19 +149,21 @@ set num_threads=1
 * log the schedule
 echo "period 3.000000e-08" > column_write.log
 echo "vdd $&vdd_value" >> column_write.log
-echo "write 5 0001 3.000000e-08" >> column_write.log
-echo "write 5 0000 6.000000e-08" >> column_write.log
+echo "masked 5 0001 3.000000e-08" >> column_write.log
+echo "masked 5 0000 6.000000e-08" >> column_write.log
 echo "write 5 0001 9.000000e-08" >> column_write.log
 echo "write 5 0000 1.200000e-07" >> column_write.log
+echo "write 5 0001 1.500000e-07" >> column_write.log
+echo "write 5 0000 1.800000e-07" >> column_write.log
 echo "event settled 2.500000e-08" >> column_write.log
 
 * run and write the measured nodes
-save v(clk) v(xdut.wbl) v(xdut.wblb) v(xdut.xwd.nbl) v(kick1) v(kick2) v(clamp) v(xdut.xcell0.q) v(xdut.xcell0.qb) v(xdut.xcell1.q) v(xdut.xcell1.qb) v(xdut.xcell2.q) v(xdut.xcell2.qb) v(xdut.xcell3.q) v(xdut.xcell3.qb) v(xdut.xcell4.q) v(xdut.xcell4.qb) v(xdut.xcell5.q) v(xdut.xcell5.qb) v(xdut.xcell6.q) v(xdut.xcell6.qb) v(xdut.xcell7.q) v(xdut.xcell7.qb) v(xdut.xcell8.q) v(xdut.xcell8.qb) v(xdut.xcell9.q) v(xdut.xcell9.qb) v(xdut.xcell10.q) v(xdut.xcell10.qb) v(xdut.xcell11.q) v(xdut.xcell11.qb) v(xdut.xcell12.q) v(xdut.xcell12.qb) v(xdut.xcell13.q) v(xdut.xcell13.qb) v(xdut.xcell14.q) v(xdut.xcell14.qb) v(xdut.xcell15.q) v(xdut.xcell15.qb)
-tran 20p 150.0000n 0 0.3n uic
+save v(clk) v(xdut.wbl) v(xdut.wblb) v(xdut.xwd.nbl) v(kicka) v(kickb) v(kickc) v(clamp) v(wwl5) v(xdut.xcell0.q) v(xdut.xcell0.qb) v(xdut.xcell1.q) v(xdut.xcell1.qb) v(xdut.xcell2.q) v(xdut.xcell2.qb) v(xdut.xcell3.q) v(xdut.xcell3.qb) v(xdut.xcell4.q) v(xdut.xcell4.qb) v(xdut.xcell5.q) v(xdut.xcell5.qb) v(xdut.xcell6.q) v(xdut.xcell6.qb) v(xdut.xcell7.q) v(xdut.xcell7.qb) v(xdut.xcell8.q) v(xdut.xcell8.qb) v(xdut.xcell9.q) v(xdut.xcell9.qb) v(xdut.xcell10.q) v(xdut.xcell10.qb) v(xdut.xcell11.q) v(xdut.xcell11.qb) v(xdut.xcell12.q) v(xdut.xcell12.qb) v(xdut.xcell13.q) v(xdut.xcell13.qb) v(xdut.xcell14.q) v(xdut.xcell14.qb) v(xdut.xcell15.q) v(xdut.xcell15.qb)
+tran 20p 210.0000n 0 0.3n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata column_write.dat v(clk) v(xdut.wbl) v(xdut.wblb) v(xdut.xwd.nbl) v(kick1) v(kick2) v(clamp) v(xdut.xcell0.q) v(xdut.xcell0.qb) v(xdut.xcell1.q) v(xdut.xcell1.qb) v(xdut.xcell2.q) v(xdut.xcell2.qb) v(xdut.xcell3.q) v(xdut.xcell3.qb) v(xdut.xcell4.q) v(xdut.xcell4.qb) v(xdut.xcell5.q) v(xdut.xcell5.qb) v(xdut.xcell6.q) v(xdut.xcell6.qb) v(xdut.xcell7.q) v(xdut.xcell7.qb) v(xdut.xcell8.q) v(xdut.xcell8.qb) v(xdut.xcell9.q) v(xdut.xcell9.qb) v(xdut.xcell10.q) v(xdut.xcell10.qb) v(xdut.xcell11.q) v(xdut.xcell11.qb) v(xdut.xcell12.q) v(xdut.xcell12.qb) v(xdut.xcell13.q) v(xdut.xcell13.qb) v(xdut.xcell14.q) v(xdut.xcell14.qb) v(xdut.xcell15.q) v(xdut.xcell15.qb)
+wrdata column_write.dat v(clk) v(xdut.wbl) v(xdut.wblb) v(xdut.xwd.nbl) v(kicka) v(kickb) v(kickc) v(clamp) v(wwl5) v(xdut.xcell0.q) v(xdut.xcell0.qb) v(xdut.xcell1.q) v(xdut.xcell1.qb) v(xdut.xcell2.q) v(xdut.xcell2.qb) v(xdut.xcell3.q) v(xdut.xcell3.qb) v(xdut.xcell4.q) v(xdut.xcell4.qb) v(xdut.xcell5.q) v(xdut.xcell5.qb) v(xdut.xcell6.q) v(xdut.xcell6.qb) v(xdut.xcell7.q) v(xdut.xcell7.qb) v(xdut.xcell8.q) v(xdut.xcell8.qb) v(xdut.xcell9.q) v(xdut.xcell9.qb) v(xdut.xcell10.q) v(xdut.xcell10.qb) v(xdut.xcell11.q) v(xdut.xcell11.qb) v(xdut.xcell12.q) v(xdut.xcell12.qb) v(xdut.xcell13.q) v(xdut.xcell13.qb) v(xdut.xcell14.q) v(xdut.xcell14.qb) v(xdut.xcell15.q) v(xdut.xcell15.qb)
 echo "end" >> column_write.log
 .endc
 

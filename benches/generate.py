@@ -15,6 +15,11 @@ WORDS = 16
 BITS = 16
 SETUP = 7.5e-9
 
+# wire estimates at 0.2 fF/um, and the gates of the other 15 columns on each global line
+WORDLINE_WIRE_FF = 13
+GLOBAL_WIRE_FF = 13
+OTHER_COLUMNS_FF = {"kicka": 197, "kickb": 197, "kickc": 131, "wen": 30, "clamp": 15, "preb": 30, "qen": 15}
+
 HERE = pathlib.Path(__file__).parent
 
 
@@ -59,7 +64,7 @@ class Bench:
         levels = {pin: [] for pin in ["ce", "we"] + [f"a{a}" for a in range(4)] + [f"d{b}" for b in range(BITS)]}
         for kind, address, data, enable in self.cycles:
             levels["ce"].append(1 if kind != "idle" and enable else 0)
-            levels["we"].append(1 if kind == "write" else 0)
+            levels["we"].append(1 if kind in ("write", "masked") else 0)
             for a in range(4):
                 levels[f"a{a}"].append(address >> a & 1)
             for b in range(BITS):
@@ -319,16 +324,21 @@ def standby():
 
 
 def column_write():
-    """Column bench: the real control, kick drivers and one decoded row writing row 5 of one column."""
+    """Column bench: the real control, kick drivers and one decoded row of one column."""
     row = 5
-    cycles = 4
-    data = [1 if cycle % 2 == 0 else 0 for cycle in range(cycles)]
     preload = {other: other % 2 for other in range(WORDS)}
     preload[row] = 0
-    bench = Bench("column_write", "column_write: repeated writes of one row with the real control and kick drivers")
-    for value in data:
+    bench = Bench("column_write", "column_write: writes of one row with the real control and kick drivers")
+
+    # Mask the wordline in the first two writes, so the written bitline takes the idle step with no
+    # cell drawing current, and every cell of the column sees it as a half-selected cell.
+    for value in (1, 0):
+        bench.access("masked", row, value)
+    for value in (1, 0, 1, 0):
         bench.access("write", row, value)
     bench.events["settled"] = PERIOD - 5e-9
+    masked = [1 if kind == "masked" else 0 for kind, _, _, _ in bench.cycles]
+
     wwl = " ".join(f"wwl{other}" for other in range(WORDS))
     rwl = " ".join(f"rwl{other}" for other in range(WORDS))
     out = [
@@ -346,6 +356,8 @@ def column_write():
     out += bench.clock_lines()
     out += bench.pin_lines(("ce", "we", "d0"))
     out += [
+        f"vmask mask_source 0 pwl({bench.pwl(masked, 0)})",
+        f"rmask mask_source mask {SOURCE_OHMS}",
         "vready ready_source 0 {vdd}",
         f"rready ready_source ready {SOURCE_OHMS}",
         "vreadyb readyb_source 0 0",
@@ -359,39 +371,33 @@ def column_write():
         "xlatch_we we latch wel welb vdd vdd 0 input_latch",
         "xlatch_d d0 latch din dinb vdd vdd 0 input_latch",
         "xcontrol clk cel wel ready latch preb wen wen_b ren_b qen clamp kick vdd vdd 0 control",
-        "xassist assist0 assist1 kick kick1 kick2 vdd vdd 0 assist_select",
+        "xassist assist0 assist1 kick kicka kickb kickc vdd vdd 0 assist_select",
         "",
-        f"* decoded write row {row}, the other wordlines held low by their drivers",
-        "xselect wen_b 0 0 select vdd vdd 0 nor3",
+        f"* decoded write row {row}, masked in the idle writes, the other wordlines held low by their drivers",
+        "xselect wen_b mask 0 select vdd vdd 0 nor3",
         f"xdriver select wwl{row} readyb vdd vdd 0 wl_driver",
         "vidle idle 0 0",
     ]
     for other in range(WORDS):
         if other != row:
             out.append(f"ridle_wwl{other} idle wwl{other} {SOURCE_OHMS}")
-        out.append(f"cwire_wwl{other} wwl{other} 0 13f")
+        out.append(f"cwire_wwl{other} wwl{other} 0 {WORDLINE_WIRE_FF}f")
     for other in range(WORDS):
         out.append(f"ridle_rwl{other} idle rwl{other} {SOURCE_OHMS}")
-        out.append(f"cwire_rwl{other} rwl{other} 0 13f")
+        out.append(f"cwire_rwl{other} rwl{other} 0 {WORDLINE_WIRE_FF}f")
     out += [
         "",
         "* column under test and its output load",
-        f"xdut {wwl} {rwl} preb din wen clamp kick1 kick2 qen qout vdd vdd 0 column",
+        f"xdut {wwl} {rwl} preb din wen clamp kicka kickb kickc qen qout vdd vdd 0 column",
         f"cq qout 0 {Q_LOAD_FF}f",
         "",
         "* global wires, and the other 15 columns as the loads they put on each line",
-        "cwire_wen wen 0 13f",
-        "cwire_clamp clamp 0 13f",
-        "cwire_preb preb 0 13f",
-        "cwire_qen qen 0 13f",
-        "cwire_kick1 kick1 0 13f",
-        "cwire_kick2 kick2 0 13f",
-        "cload_kick1 kick1 0 104f",
-        "cload_kick2 kick2 0 313f",
-        "cload_wen wen 0 30f",
-        "cload_clamp clamp 0 15f",
-        "cload_preb preb 0 30f",
-        "cload_qen qen 0 15f",
+    ]
+    for line in ("wen", "clamp", "preb", "qen", "kicka", "kickb", "kickc"):
+        out.append(f"cwire_{line} {line} 0 {GLOBAL_WIRE_FF}f")
+    for line, load in OTHER_COLUMNS_FF.items():
+        out.append(f"cload_{line} {line} 0 {load}f")
+    out += [
         f"cload_wwl{row} wwl{row} 0 15f",
         "",
         "* preloaded column, odd rows 1 and even rows 0, the written row 0",
@@ -400,12 +406,13 @@ def column_write():
         bit = preload[other]
         cell = f"xdut.xcell{other}"
         out.append(f".ic v({cell}.q)={'{vdd}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vdd}'}")
-    saves = (["v(clk)", "v(xdut.wbl)", "v(xdut.wblb)", "v(xdut.xwd.nbl)", "v(kick1)", "v(kick2)", "v(clamp)"]
+    saves = (["v(clk)", "v(xdut.wbl)", "v(xdut.wblb)", "v(xdut.xwd.nbl)", "v(kicka)", "v(kickb)", "v(kickc)",
+              "v(clamp)", f"v(wwl{row})"]
              + [f"v(xdut.xcell{other}.{side})" for other in range(WORDS) for side in ("q", "qb")])
     out += bench.control_lines(saves, saves)
     path = HERE / "column_write.sp"
     path.write_text("\n".join(out) + "\n")
-    print(f"generate: wrote {path} ({cycles} cycles)")
+    print(f"generate: wrote {path} ({len(bench.cycles)} cycles)")
 
 
 def main():

@@ -2,8 +2,9 @@ Write trip margin
 .include ../spice/column.spice
 
 * Decode the assist code
-.param kick1_on = {assist - 2*floor(assist/2)}
-.param kick2_on = {floor(assist/2)}
+.param kicka_on = {min(assist, 1)}
+.param kickb_on = {min(max(assist - 1, 0), 1)}
+.param kickc_on = {max(assist - 2, 0)}
 .param period = 30n
 .param ramp = {5n*vdd}
 
@@ -13,7 +14,7 @@ vvdd vdd 0 {vdd}
 * Column under test
 xdut wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13
 + wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ preb din wen clamp kick1 kick2 qen qout vdd vdd 0 column
++ preb din wen clamp kicka kickb kickc qen qout vdd vdd 0 column
 
 * Output load with a q_clamp drain
 cqout qout 0 10f
@@ -26,8 +27,9 @@ vpreb preb_drv 0 pulse(0 {vdd} 0.2n 100p 100p 16.2n {period})
 vwen wen_drv 0 pulse(0 {vdd} 0.5n 100p 100p 14.6n {period})
 vdin din_drv 0 pulse({vdd} 0 20n 100p 100p 30n {2*period})
 vclamp clamp_drv 0 pulse({vdd} 0 3.5n 100p 100p 12n {period})
-vkick1 kick1_drv 0 pulse({vdd} {vdd*(1-kick1_on)} 4n 100p 100p 12n {period})
-vkick2 kick2_drv 0 pulse({vdd} {vdd*(1-kick2_on)} 4n 100p 100p 12n {period})
+vkicka kicka_drv 0 pulse({vdd} {vdd*(1-kicka_on)} 4n 100p 100p 12n {period})
+vkickb kickb_drv 0 pulse({vdd} {vdd*(1-kickb_on)} 4n 100p 100p 12n {period})
+vkickc kickc_drv 0 pulse({vdd} {vdd*(1-kickc_on)} 4n 100p 100p 12n {period})
 vqen qen_drv 0 0
 vwwl0 wwl0_drv 0 pwl(0 0 {0*period+4.5n} 0 {0*period+4.5n+ramp} {vdd} {0*period+14n} {vdd} {0*period+14.1n} 0)
 vwwl1 wwl1_drv 0 pwl(0 0 {1*period+4.5n} 0 {1*period+4.5n+ramp} {vdd} {1*period+14n} {vdd} {1*period+14.1n} 0)
@@ -57,10 +59,12 @@ rdin din_drv din 1k
 cdin din 0 13f
 rclamp clamp_drv clamp 1k
 cclamp clamp 0 13f
-rkick1 kick1_drv kick1 1k
-ckick1 kick1 0 13f
-rkick2 kick2_drv kick2 1k
-ckick2 kick2 0 13f
+rkicka kicka_drv kicka 1k
+ckicka kicka 0 13f
+rkickb kickb_drv kickb 1k
+ckickb kickb 0 13f
+rkickc kickc_drv kickc 1k
+ckickc kickc 0 13f
 rqen qen_drv qen 1k
 cqen qen 0 13f
 rwwl0 wwl0_drv wwl0 1k
@@ -143,7 +147,7 @@ crwl15 rwl15 0 13f
 
 .control
 set num_threads=1
-save v(vdd) v(xdut.xwd.nbl)
+save v(vdd) v(xdut.xwd.nbl) v(xdut.wbl) v(xdut.wblb) v(kicka) v(kickb) v(kickc)
 save v(wwl0) v(xdut.xcell0.q) v(xdut.xcell0.qb) v(wwl1) v(xdut.xcell1.q) v(xdut.xcell1.qb)
 save v(wwl2) v(xdut.xcell2.q) v(xdut.xcell2.qb) v(wwl3) v(xdut.xcell3.q) v(xdut.xcell3.qb)
 save v(wwl4) v(xdut.xcell4.q) v(xdut.xcell4.qb) v(wwl5) v(xdut.xcell5.q) v(xdut.xcell5.qb)
@@ -158,7 +162,7 @@ tran 20p 480n
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata write_margin.dat v(vdd) v(xdut.xwd.nbl)
+wrdata write_margin.dat v(vdd) v(xdut.xwd.nbl) v(xdut.wbl) v(xdut.wblb) v(kicka) v(kickb) v(kickc)
 + v(wwl0) v(xdut.xcell0.q) v(xdut.xcell0.qb) v(wwl1) v(xdut.xcell1.q) v(xdut.xcell1.qb)
 + v(wwl2) v(xdut.xcell2.q) v(xdut.xcell2.qb) v(wwl3) v(xdut.xcell3.q) v(xdut.xcell3.qb)
 + v(wwl4) v(xdut.xcell4.q) v(xdut.xcell4.qb) v(wwl5) v(xdut.xcell5.q) v(xdut.xcell5.qb)

@@ -17,11 +17,36 @@ def outputs(wave):
     return [wave[f"q{bit}"] for bit in range(WORD_BITS)]
 
 
+KICK_LINES = ("kicka", "kickb", "kickc")
+
+
+def kick_time(schedule, wave, access):
+    """First kick line falling through 99 % of VDD in an access, or None for code 0."""
+    kick = None
+    for line in KICK_LINES:
+        when = first_crossing(wave.time, wave[line], 0.99 * schedule.vdd, -1, access.edge,
+                              access.edge + 0.5 * schedule.period)
+        if when is not None:
+            kick = when if kick is None else min(kick, when)
+    return kick
+
+
+def bitline_step(wave, bitline, kick, stop):
+    """Step of a bitline below its value at the kick, down to its lowest point before stop."""
+    window = (wave.time >= kick) & (wave.time <= stop)
+    return wave.at(bitline, kick) - float(wave[bitline][window].min())
+
+
+def written_bitline(access):
+    return "xdut.wblb" if access.data & 1 else "xdut.wbl"
+
+
 def write_margin(schedule, wave):
-    """Lowest write trip margin of the cells written by wordline ramps, and the NBL rise."""
+    """Lowest write trip margin of the cells written by wordline ramps, the NBL rise, the idle step and floor."""
     lowest = None
     rise = 0.0
     unwritten = 0
+    steps = []
     for access in schedule.accesses:
         row = access.address
         start, stop = access.edge, access.edge + 0.5 * schedule.period
@@ -35,9 +60,22 @@ def write_margin(schedule, wave):
             rise = max(rise, rise_after_minimum(wave.time, wave["xdut.xwd.nbl"], start, flip))
         print(f"write_margin: cell {row} margin {margin * 1e3:.1f} mV")
         lowest = margin if lowest is None else min(lowest, margin)
+
+        # idle step, from the kick until the wordline starts to rise
+        kick = kick_time(schedule, wave, access)
+        if kick is not None:
+            ramp = first_crossing(wave.time, wave[f"wwl{row}"], 0.05 * schedule.vdd, +1, start, stop)
+            if ramp is None or ramp <= kick:
+                raise MeasureError(f"the wordline of row {row} rises before the kick lands")
+            steps.append(100.0 * bitline_step(wave, written_bitline(access), kick, ramp) / schedule.vdd)
     if lowest is None:
         raise MeasureError("the log holds no write")
-    return {"margin_mv": lowest * 1e3, "nbl_rise_mv": rise * 1e3, "unwritten_cells": unwritten}
+    floor = min(float(wave["xdut.wbl"].min()), float(wave["xdut.wblb"].min()))
+    figures = {"margin_mv": lowest * 1e3, "nbl_rise_mv": rise * 1e3, "unwritten_cells": unwritten,
+               "bitline_min_v": floor}
+    if steps:
+        figures.update({"degree_pct": max(steps), "degree_min_pct": min(steps)})
+    return figures
 
 
 def read_figures(schedule, wave):
@@ -119,33 +157,45 @@ def write_energy(schedule, wave):
 
 
 def column_write(schedule, wave):
-    """Bitline floor, bitline at the kick, half-select disturb and flips of the written column."""
-    selected = {access.address for access in schedule.accesses}
-    if len(selected) != 1:
-        raise MeasureError("column_write must write exactly one row")
-    row = selected.pop()
+    """Idle and real-write steps of the written bitline, its floor, half-select disturb and flips."""
+    writes = [access for access in schedule.accesses if access.kind == "write"]
+    masked = [access for access in schedule.accesses if access.kind == "masked"]
+    rows = {access.address for access in writes + masked}
+    if len(rows) != 1 or not writes or not masked:
+        raise MeasureError("column_write must hold masked and real writes of exactly one row")
+    row = rows.pop()
     reference = schedule.events["settled"]
     end = wave.time[-1]
-    span = wave.time >= reference
-    lowest = min(float(wave["xdut.wbl"][span].min()), float(wave["xdut.wblb"][span].min()))
 
-    kick_mv, degree = None, 0.0
-    kick_level = 0.99 * schedule.vdd
-    for access in schedule.accesses:
-        low = "xdut.wblb" if access.data & 1 else "xdut.wbl"
-        kick = None
-        for line in ("kick1", "kick2"):
-            when = first_crossing(wave.time, wave[line], kick_level, -1, access.edge, access.edge + 0.5 * schedule.period)
-            if when is not None:
-                kick = when if kick is None else min(kick, when)
+    lowest = None
+    for access in writes:
+        span = (wave.time >= access.edge) & (wave.time <= access.edge + schedule.period)
+        low = min(float(wave["xdut.wbl"][span].min()), float(wave["xdut.wblb"][span].min()))
+        lowest = low if lowest is None else min(lowest, low)
+    figures = {"bitline_min_v": lowest}
+
+    idle, real, at_kick = [], [], []
+    for access in masked + writes:
+        kick = kick_time(schedule, wave, access)
         if kick is None:
             continue
-        at_kick = 1e3 * wave.at(low, kick)
-        kick_mv = at_kick if kick_mv is None else max(kick_mv, at_kick)
-        before = wave.at("xdut.xwd.nbl", kick)
-        window = (wave.time >= kick) & (wave.time <= access.edge + 0.5 * schedule.period)
-        drop = before - float(wave["xdut.xwd.nbl"][window].min())
-        degree = max(degree, 100.0 * drop / schedule.vdd)
+        bitline = written_bitline(access)
+        step = 100.0 * bitline_step(wave, bitline, kick, access.edge + 0.5 * schedule.period) / schedule.vdd
+        if access.kind == "masked":
+            idle.append(step)
+            print(f"column_write: idle step {step:.2f} % of VDD on {bitline}")
+        else:
+            real.append(step)
+            at_kick.append(1e3 * wave.at(bitline, kick))
+            print(f"column_write: real write of {access.data & 1}, step {step:.2f} % of VDD on {bitline}")
+    if idle:
+        if not real:
+            raise MeasureError("the kick lines fall in the masked writes but in no real write")
+        figures["bitline_at_kick_mv"] = max(at_kick)
+        figures["degree_pct"] = max(idle)
+        figures["degree_min_pct"] = min(idle)
+        figures["depth_pct"] = min(real)
+        figures["depth_ratio_pct"] = 100.0 * min(real) / (sum(idle) / len(idle))
 
     others = [other for other in range(WORDS) if other != row]
     nodes = [wave[f"xdut.xcell{other}.{side}"] for other in others for side in ("q", "qb")]
@@ -153,10 +203,7 @@ def column_write(schedule, wave):
     flips = sum(1 for other in others
                 if stored_bit(wave.time, wave[f"xdut.xcell{other}.q"], wave[f"xdut.xcell{other}.qb"], reference)
                 != stored_bit(wave.time, wave[f"xdut.xcell{other}.q"], wave[f"xdut.xcell{other}.qb"], end))
-    figures = {"bitline_min_v": lowest}
-    if kick_mv is not None:
-        figures["bitline_at_kick_mv"] = kick_mv
-    figures.update({"disturb_mv": worst * 1e3, "flips": flips, "kick_pct": degree})
+    figures.update({"disturb_mv": worst * 1e3, "flips": flips})
     return figures
 
 

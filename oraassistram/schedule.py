@@ -58,7 +58,7 @@ def read_schedule(path):
                 ended = True
             elif key in ("period", "vdd") and len(fields) == 2:
                 setattr(schedule, key, float(fields[1]))
-            elif key in ("write", "read") and len(fields) == 4:
+            elif key in ("write", "read", "masked") and len(fields) == 4:
                 schedule.accesses.append(Access(key, int(fields[1]), parse_word(fields[2], where), float(fields[3])))
             elif key == "expect" and len(fields) == 3:
                 schedule.expected_words[int(fields[1])] = parse_word(fields[2], where)

@@ -21,13 +21,25 @@ class Waveform:
             raise MeasureError("waveform time is not monotonic")
 
     def __getitem__(self, name):
-        key = normalise(name)
-        if key not in self.columns:
+        key = self.key(name)
+        if key is None:
             raise MeasureError(f"waveform has no column {name}")
         return self.columns[key]
 
     def __contains__(self, name):
-        return normalise(name) in self.columns
+        return self.key(name) is not None
+
+    def key(self, name):
+        """Column of a node, under its hierarchical name or as flattened inside an extracted cell."""
+        key = normalise(name)
+        if key in self.columns:
+            return key
+        parts = key.split(".")
+        for split in range(len(parts) - 2, 0, -1):
+            flat = ".".join(parts[:split]) + "." + "_".join(parts[split:])
+            if flat in self.columns:
+                return flat
+        return None
 
     def names(self):
         return list(self.columns)

@@ -1,16 +1,34 @@
 * Assist select
-.subckt assist_select ASSIST0 ASSIST1 KICK KICK1 KICK2 VDDP VDD VSS
+.subckt assist_select ASSIST0 ASSIST1 KICK KICKA KICKB KICKC VDDP VDD VSS
 
-* KICK1 plates, one unit per column
-xselect1 KICK ASSIST0 select1_b VDDP VDD VSS nand2
-xbuffer1 select1_b select1 VDDP VDD VSS inv_x4
-xdrive1 select1 KICK1 VDDP VDD VSS inv_x16
+* Decode the static code
+xany_b ASSIST0 ASSIST1 any_b VDDP VDD VSS nor2
+xany any_b any VDDP VDD VSS inv
+xboth_b ASSIST0 ASSIST1 both_b VDDP VDD VSS nand2
+xboth both_b both VDDP VDD VSS inv
 
-* KICK2 plates, three units per column
-xselect2 KICK ASSIST1 select2_b VDDP VDD VSS nand2
-xbuffer2a select2_b select2 VDDP VDD VSS inv_x4
-xbuffer2b select2_b select2 VDDP VDD VSS inv_x4
-xdrive2a select2 KICK2 VDDP VDD VSS inv_x16
-xdrive2b select2 KICK2 VDDP VDD VSS inv_x16
-xdrive2c select2 KICK2 VDDP VDD VSS inv_x16
+* Select the groups
+xselecta KICK any selecta_b VDDP VDD VSS nand2_x4
+xselectb KICK ASSIST1 selectb_b VDDP VDD VSS nand2_x4
+xselectc KICK both selectc_b VDDP VDD VSS nand2_x4
+
+* Buffer the selects
+xbuffera0 selecta_b selecta VDDP VDD VSS inv_x4
+xbuffera1 selecta_b selecta VDDP VDD VSS inv_x4
+xbuffera2 selecta_b selecta VDDP VDD VSS inv_x4
+xbufferb0 selectb_b selectb VDDP VDD VSS inv_x4
+xbufferb1 selectb_b selectb VDDP VDD VSS inv_x4
+xbufferb2 selectb_b selectb VDDP VDD VSS inv_x4
+xbufferc0 selectc_b selectc VDDP VDD VSS inv_x4
+xbufferc1 selectc_b selectc VDDP VDD VSS inv_x4
+
+* Drive the plate lines
+* The falling plate edge is the kick and must be short against the written cell's drain of NBL,
+* so the drivers are NMOS-heavy. The plates return high in the low phase, where time is plenty.
+xnkicka KICKA selecta VSS VSS sg13_lv_nmos w=28.8u l=0.13u ng=24 $ 210 fF of plates and wire, 1.2 um fingers
+xpkicka KICKA selecta VDDP VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 $ return within the low phase
+xnkickb KICKB selectb VSS VSS sg13_lv_nmos w=28.8u l=0.13u ng=24 $ as group A
+xpkickb KICKB selectb VDDP VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 $ as group A
+xnkickc KICKC selectc VSS VSS sg13_lv_nmos w=19.2u l=0.13u ng=16 $ two thirds of group A for 144 fF
+xpkickc KICKC selectc VDDP VDD sg13_lv_pmos w=3.6u l=0.13u ng=3 $ as group A
 .ends assist_select

@@ -44,21 +44,21 @@ def main():
         "",
         "* cycle control and assist degree",
         "xcontrol CLK CEL WEL READY LATCH PREB WEN WEN_B REN_B QEN CLAMP KICK VDDP VDD VSS control",
-        "xassist ASSIST0 ASSIST1 KICK KICK1 KICK2 VDDP VDD VSS assist_select",
+        "xassist ASSIST0 ASSIST1 KICK KICKA KICKB KICKC VDDP VDD VSS assist_select",
         "",
         "* row decoder",
         "xdecoder A0L A0B A1L A1B A2L A2B A3L A3B WEN_B REN_B READYB " + wwl + " " + rwl + " VDDP VDD VSS row_decoder",
         "",
         "* columns, one per bit",
     ]
-    lines += [f"xcol{b} {wwl} {rwl} PREB D{b}L WEN CLAMP KICK1 KICK2 QEN Q{b} VDDP VDD VSS column" for b in range(BITS)]
+    lines += [f"xcol{b} {wwl} {rwl} PREB D{b}L WEN CLAMP KICKA KICKB KICKC QEN Q{b} VDDP VDD VSS column" for b in range(BITS)]
     lines += ["", "* output clamps, on while READY is low"]
     lines += [f"xqclamp{b} Q{b} READYB VSS q_clamp" for b in range(BITS)]
     lines += ["", f"* wordline wires across 16 columns ({WORDLINE_WIRE_FF} fF each)"]
     lines += [f"cwire_wwl{row} WWL{row} VSS {WORDLINE_WIRE_FF}f" for row in range(WORDS)]
     lines += [f"cwire_rwl{row} RWL{row} VSS {WORDLINE_WIRE_FF}f" for row in range(WORDS)]
     lines += ["", f"* global lines across 16 columns ({GLOBAL_WIRE_FF} fF each)"]
-    lines += [f"cwire_{net.lower()} {net} VSS {GLOBAL_WIRE_FF}f" for net in ("PREB", "WEN", "CLAMP", "KICK1", "KICK2", "QEN")]
+    lines += [f"cwire_{net.lower()} {net} VSS {GLOBAL_WIRE_FF}f" for net in ("PREB", "WEN", "CLAMP", "KICKA", "KICKB", "KICKC", "QEN")]
     lines += [
         f"cwire_readyb READYB VSS {READYB_WIRE_FF}f",
         f"cwire_latch LATCH VSS {LATCH_GATE_WIRE_FF}f",

@@ -38,6 +38,15 @@ def test_write_margin_nbl_rise(tmp_path, capsys):
     assert 10.0 < values["nbl_rise_mv"] < 30.0
 
 
+def test_write_margin_idle_step_and_floor(tmp_path, capsys):
+    synthetic.margin_run(tmp_path, margins(4))
+    _, values, _ = figures(capsys, "write_margin", "--folder", str(tmp_path))
+    # the written bitline follows NBL, which falls to -0.2 V between the kick and the wordline ramp
+    assert values["degree_pct"] == pytest.approx(25.0, abs=0.3)
+    assert values["degree_min_pct"] == pytest.approx(25.0, abs=0.3)
+    assert values["bitline_min_v"] == pytest.approx(-0.2, abs=0.005)
+
+
 def test_write_margin_counts_a_cell_that_never_flips(tmp_path, capsys):
     synthetic.margin_run(tmp_path, margins(4), unwritten=(7,))
     code, values, out = figures(capsys, "write_margin", "--folder", str(tmp_path))
@@ -141,12 +150,34 @@ def test_column_write_figures(tmp_path, capsys):
     synthetic.column_run(tmp_path)
     code, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
     assert code == 0
-    assert values["kick_pct"] == pytest.approx(20.0, abs=0.5)
-    assert values["bitline_min_v"] == pytest.approx(0.005 - 0.16, abs=1e-3)
-    # read where the plate has fallen by 1 %, so 1.6 mV of the kick is already on the bitline
-    assert values["bitline_at_kick_mv"] == pytest.approx(3.4, abs=0.3)
+    # steps are taken from where the plate has fallen by 1 %, so 1 % of each is already there
+    assert values["degree_pct"] == pytest.approx(0.99 * 100 * 0.17 / 0.8, abs=0.05)
+    assert values["degree_min_pct"] == pytest.approx(0.99 * 100 * 0.16 / 0.8, abs=0.05)
+    assert values["depth_pct"] == pytest.approx(0.99 * 100 * 0.14 / 0.8, abs=0.05)
+    assert values["depth_ratio_pct"] == pytest.approx(100 * 0.14 / 0.165, abs=0.5)
+    # the floor takes the real writes only, not the deeper masked ones
+    assert values["bitline_min_v"] == pytest.approx(0.005 - 0.15, abs=1e-3)
+    # read where the plate has fallen by 1 %, so 1.5 mV of the kick is already on the bitline
+    assert values["bitline_at_kick_mv"] == pytest.approx(3.5, abs=0.3)
     assert values["disturb_mv"] == pytest.approx(40.0, abs=1.0)
     assert values["flips"] == 0
+
+
+def test_column_write_picks_the_extreme_steps_in_either_order(tmp_path, capsys):
+    for idle, real in (((0.16, 0.17), (0.15, 0.14)), ((0.17, 0.16), (0.14, 0.15))):
+        synthetic.column_run(tmp_path, idle_volts=idle, real_volts=real)
+        _, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+        assert values["degree_pct"] == pytest.approx(0.99 * 21.25, abs=0.05)
+        assert values["degree_min_pct"] == pytest.approx(0.99 * 20.0, abs=0.05)
+        assert values["depth_pct"] == pytest.approx(0.99 * 17.5, abs=0.05)
+
+
+def test_column_write_without_a_kick_prints_no_degree(tmp_path, capsys):
+    synthetic.column_run(tmp_path, kick=False)
+    code, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+    assert code == 0
+    assert "degree_pct" not in values
+    assert values["bitline_min_v"] == pytest.approx(0.005, abs=1e-3)
 
 
 def test_column_write_counts_flips_and_takes_the_worst_disturb(tmp_path, capsys):
@@ -163,3 +194,16 @@ def test_column_write_disturb_in_either_order(tmp_path, capsys):
     synthetic.column_run(tmp_path, disturb=((3, 0.02), (12, 0.07)))
     _, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
     assert values["disturb_mv"] == pytest.approx(70.0, abs=1.0)
+
+
+def test_column_write_reads_the_flattened_names_of_an_extracted_column(tmp_path, capsys):
+    synthetic.column_run(tmp_path)
+    data = tmp_path / "column_write.dat"
+    lines = data.read_text().splitlines()
+    header = [name.replace("xdut.xcell", "xdut.xcell").replace(".q", "_q").replace("xwd.", "xwd_")
+              for name in lines[0].split()]
+    data.write_text("\n".join([" ".join(header)] + lines[1:]) + "\n")
+    assert "xdut.xcell5_q" in header
+    code, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+    assert code == 0
+    assert values["disturb_mv"] == pytest.approx(40.0, abs=1.0)

@@ -114,6 +114,12 @@ def margin_run(folder, margins_mv, unwritten=()):
         columns[f"xdut.xcell{row}.q"] = q
         columns[f"xdut.xcell{row}.qb"] = VDD - q
     columns["xdut.xwd.nbl"] = nbl
+    columns.update({"xdut.wbl": numpy.full_like(time, VDD), "xdut.wblb": nbl.copy()})
+    kick = numpy.zeros_like(time)
+    for _, _, _, edge in accesses:
+        kick += numpy.interp(time, [edge + 4e-9, edge + 4.1e-9, edge + 12e-9, edge + 12.1e-9], [0, 1, 1, 0],
+                             left=0, right=0)
+    columns.update({"kicka": VDD * (1 - kick), "kickb": VDD * (1 - kick), "kickc": numpy.full_like(time, VDD)})
     write_log(folder / "write_margin.log", accesses)
     write_data(folder / "write_margin.dat", time, columns)
 
@@ -152,23 +158,27 @@ def wake_run(folder, access_ns=6.0, lost=(), glitch=None, cells=256):
     write_data(folder / "wake_up.dat", time, columns)
 
 
-def column_run(folder, kick_volts=0.16, disturb=((3, 0.04),), flipped=(), low_at_kick=0.005):
-    """column_write log and waveform: row 5 written 1 then 0; NBL kicked by kick_volts at 5 ns.
+def column_run(folder, idle_volts=(0.17, 0.16), real_volts=(0.14, 0.15), disturb=((3, 0.04),), flipped=(),
+               low_at_kick=0.005, kick=True):
+    """column_write log and waveform: row 5 written 1 then 0 with its wordline masked, then for real.
 
-    disturb lists (row, volts) excursions on unselected q nodes; flipped lists rows that flip.
+    The bitline steps by idle_volts in the masked writes and by real_volts in the real ones, as KICKB
+    falls over 0.5 ns from 5 ns. disturb lists (row, volts) excursions on unselected q nodes; flipped
+    lists rows that flip.
     """
-    time = numpy.arange(0, 3 * PERIOD, STEP)
-    accesses = [("write", 5, 1, PERIOD), ("write", 5, 0, 2 * PERIOD)]
-    columns = {"kick1": numpy.full_like(time, VDD), "kick2": numpy.full_like(time, VDD)}
+    time = numpy.arange(0, 5 * PERIOD, STEP)
+    accesses = [("masked", 5, 1, PERIOD), ("masked", 5, 0, 2 * PERIOD),
+                ("write", 5, 1, 3 * PERIOD), ("write", 5, 0, 4 * PERIOD)]
+    steps = list(idle_volts) + list(real_volts)
+    columns = {line: numpy.full_like(time, VDD) for line in ("kicka", "kickb", "kickc")}
     nbl = numpy.zeros_like(time)
     wbl = numpy.full_like(time, VDD)
     wblb = numpy.full_like(time, VDD)
-    for _, _, data, edge in accesses:
-        # plate falls over 0.5 ns from 5 ns, rises at 14 ns; NBL follows it
-        share = numpy.clip((time - edge - 5e-9) / 0.5e-9, 0, 1) * (time < edge + 14e-9)
-        columns["kick2"] -= VDD * share
-        nbl -= kick_volts * share
-        low = numpy.where((time >= edge + 1e-9) & (time < edge + 15e-9), low_at_kick, VDD) - kick_volts * share
+    for (_, _, data, edge), step in zip(accesses, steps):
+        share = numpy.clip((time - edge - 5e-9) / 0.5e-9, 0, 1) * (time < edge + 14e-9) * kick
+        columns["kickb"] -= VDD * share
+        nbl -= step * share
+        low = numpy.where((time >= edge + 1e-9) & (time < edge + 15e-9), low_at_kick, VDD) - step * share
         window = (time >= edge) & (time < edge + 16e-9)
         if data & 1:
             wblb = numpy.minimum(wblb, numpy.where(window, low, VDD))
@@ -178,12 +188,12 @@ def column_run(folder, kick_volts=0.16, disturb=((3, 0.04),), flipped=(), low_at
     for row in range(16):
         q = numpy.full_like(time, VDD * (row % 2))
         if row == 5:
-            q = numpy.where(time > PERIOD + 3e-9, VDD, 0.0) * (time < 2 * PERIOD + 3e-9)
+            q = numpy.where(time > 3 * PERIOD + 3e-9, VDD, 0.0) * (time < 4 * PERIOD + 3e-9)
         for other, volts in disturb:
             if other == row:
                 q = q + volts * numpy.clip(1 - numpy.abs(time - PERIOD - 6e-9) / 1e-9, 0, 1)
         if row in flipped:
-            q = numpy.where(time > 2 * PERIOD + 6e-9, VDD - q, q)
+            q = numpy.where(time > 4 * PERIOD + 6e-9, VDD - q, q)
         columns[f"xdut.xcell{row}.q"] = q
         columns[f"xdut.xcell{row}.qb"] = VDD - q
     write_log(folder / "column_write.log", accesses, events={"settled": PERIOD - 5e-9})
