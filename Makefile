@@ -5,13 +5,13 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 CONFIG := signoff/oraassistram.toml
 
-.PHONY: setup generate pattern test unit signoff clean
+.PHONY: setup generate pattern test unit rules signoff clean
 
 setup: $(VENV)/ready
 
-$(VENV)/ready:
+$(VENV)/ready: Makefile
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy pytest
+	$(VENV)/bin/pip install -q numpy pytest klayout
 	touch $@
 
 # type out the regular netlists and benches
@@ -25,6 +25,10 @@ pattern: setup
 
 unit: setup
 	python3 -m pytest -q tests
+
+# own check of LU.b and the wide-line space rules on the drawn column
+rules: setup layout
+	python3 layout/rules.py build/layout/column.gds --cell column
 
 signoff: setup
 	signoff run $(CONFIG)
