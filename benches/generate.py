@@ -23,6 +23,12 @@ OTHER_COLUMNS_FF = {"kicka": 197, "kickb": 197, "kickc": 131, "wen": 30, "clamp"
 HERE = pathlib.Path(__file__).parent
 
 
+def cell_node(column, row, side):
+    """Storage node of a cell inside the macro. The column is simulated as its flat extracted
+    netlist, so the path below the column instance is joined by underscores."""
+    return f"xdut.xcol{column}.xcell{row}_{side}"
+
+
 def checkerboard(address, inverse=False):
     word = 0x5555 if address % 2 == 0 else 0xAAAA
     return word ^ 0xFFFF if inverse else word
@@ -182,8 +188,8 @@ class Bench:
             nodes = []
             for column in range(BITS):
                 bit = word >> column & 1
-                cell = f"xdut.xcol{column}.xcell{row}"
-                nodes.append(f"v({cell}.q)={'{vdd}' if bit else '0'} v({cell}.qb)={'0' if bit else '{vdd}'}")
+                nodes.append(f"v({cell_node(column, row, 'q')})={'{vdd}' if bit else '0'} "
+                             f"v({cell_node(column, row, 'qb')})={'0' if bit else '{vdd}'}")
             out.append(".ic " + " ".join(nodes))
         out += [
             "",
@@ -197,16 +203,15 @@ class Bench:
             saves += ["v(vdd)", "i(vdd)"]
         sampled, after = [], []
         if self.sample_cells:
-            sampled = [f"v(xdut.xcol{column}.xcell{row}.{side})" for row in range(WORDS) for column in range(BITS)
+            sampled = [f"v({cell_node(column, row, side)})" for row in range(WORDS) for column in range(BITS)
                        for side in ("q", "qb")]
             after.append("* sample every cell for the retention check")
             when = self.events["retention_check"]
             for row in range(WORDS):
                 for column in range(BITS):
-                    cell = f"xdut.xcol{column}.xcell{row}"
                     name = f"cell_{row}_{column}"
-                    after.append(f"meas tran {name}_q find v({cell}.q) at={when * 1e9:.4f}n > /dev/null")
-                    after.append(f"meas tran {name}_qb find v({cell}.qb) at={when * 1e9:.4f}n > /dev/null")
+                    after.append(f"meas tran {name}_q find v({cell_node(column, row, 'q')}) at={when * 1e9:.4f}n > /dev/null")
+                    after.append(f"meas tran {name}_qb find v({cell_node(column, row, 'qb')}) at={when * 1e9:.4f}n > /dev/null")
                     after.append(f"echo \"cell {row} {column} $&{name}_q $&{name}_qb\" >> {self.name}.log")
         out += self.control_lines(saves + sampled, saves, after)
         return "\n".join(out) + "\n"

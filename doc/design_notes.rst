@@ -67,13 +67,35 @@ Column
 
 Kick seen by a selected cell
    With the wordline high, the written cell drains NBL through its pass gate and pull-down (about
-   7.5 kOhm, a 0.7 ns time constant at tt). A kick that lands with the wordline high therefore
-   delivers less than the capacitor ratio. With the first ballast (6.13 um square, 57 fF) the
-   column_write bench, which has the real control and kick drivers, read 16.7 to 17.9 % at code 2
-   where the ratio gave 20.7 %. The ballast is now 5.05 um square (about 39 fF), so a real write
-   delivers 20.6 to 22.5 % at code 2 and 26.5 to 28.9 % at code 3, and the lowest bitline at code 3
-   and 1.0 V is -0.22 V. The wordline-low case of the write margin bench sees the full ratio, about
-   34 % at code 3, which is -0.27 V at 0.8 V.
+   7.5 kOhm). The first cut pulled the low bitline to NBL through a stack of two 0.6 um NMOS
+   (about 2.5 kOhm), so in a real write the bitline sat at 0.72 to 0.77 of NBL, and during the
+   0.5 ns kick edge the cell also drained NBL to 82 to 85 % of its idle step. Its ballast had been
+   sized with that leak doing part of the work, so with the wordline low at the kick the same
+   column put -0.341 V on NBL at ss, 1.0 V and code 3. The degree is now set and limited on the
+   idle step of the written bitline, which the masked writes of the column_write bench measure.
+   One NMOS per bitline (2.4 um, about 300 Ohm) pulls it to NBL, and the kick plates are driven by
+   NMOS-heavy final stages. A real write now reaches 87 to 91 % of the idle step (column_write at
+   sf 0.8 V code 3, ss 1.0 V code 3, ff 1.32 V code 2, schematic).
+
+Plates falling one after the other
+   With inv_x16 drivers behind one NAND2 per group, KICKC fell 0.25 ns ahead of KICKA and KICKB at
+   sf and 0.8 V, because the group A and B NAND2 drove three buffers and the group C one only two.
+   The real write then reached 81 % of the idle step. The selects are now nand2_x4 and every
+   final stage has the same NMOS width per femtofarad of plate, so the three lines fall together.
+
+Off pull-down below its source
+   With NBL below ground, an off pull-down whose gate sits at VSS has Vgs = abs(NBL) and leaks
+   about 7 uA per um into NBL at ff and 85 C, which a 2.4 um device would turn into 17 uA against
+   the kick. The gate drivers of the pull-downs return to NBL instead of VSS, so the off device
+   keeps its gate at its source. The half-select disturb at ff, 1.32 V and code 2 is 8.2 mV with
+   the bitline at the full idle step.
+
+Corner spread of the degree
+   The MIM corners move the units and the ballast together, but about a fifth of the NBL node is
+   bitline wire and junction, which does not follow them. The idle step at code 2 spans 20.4 %
+   (ff, bcs MIM) to 21.6 % (ss, wcs MIM), and code 3 reaches 29.2 % at ss and 1.0 V. Fifteen
+   ballast units centre code 2 and code 3 between the lower limit at ff and the -0.30 V floor at
+   ss, where the idle floor is -0.293 V over 24 mismatch samples.
 
 Slow wordline at high supply
    With the clamp off, NBL floats, and a cell that has not flipped feeds its pull-up current into
@@ -84,10 +106,6 @@ Leakage from a negative source
    An off NMOS whose source sits at -0.28 V leaks about 1 uA per 0.15 um at ff and 85 C, about 1,900
    times its leakage at zero gate-source voltage. A longer channel makes it worse in sg13_lv, so the
    pass gates stay at minimum width.
-
-Ballast first cut
-   A 6.3 um ballast gave code 2 at 19.9 to 20.4 % with the wordline low. Trimming it to 6.13 um gave
-   20.5 to 21.1 % at every corner.
 
 Read sense first cut
    A 0.3 um read port with a 0.6/0.15 um sense inverter took 2.2 ns from RWL to the sense output at

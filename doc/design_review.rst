@@ -121,5 +121,56 @@ Second review
        on NBL while code 3 stays above the floor. The delivered degree of each code is held to a
        window. The bitline itself lags NBL through the pull-down stack and reaches about 17 % of VDD
        at code 2 and 1.32 V, so the disturb row does not yet see the bitline 0.264 V below ground.
-     - ``assist_degree_code1``, ``assist_degree_code2`` and ``assist_degree_code3``; the bitline
-       depth is listed in ``signoff/pending``
+     - superseded by R8, whose degree rows hold the idle step of the written bitline and whose
+       half-select rows see the bitline at the full idle step
+
+Third round
+-----------
+
+The first cut was measured as built, and the changed plan for the NegBL degree, the drawn column
+and the model was read again.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R8
+     - The bitline's depth depended on the written cell. With the wordline low at the kick, NBL
+       reached -0.341 V at ss, 1.0 V and code 3, while a real write at ff, 1.32 V and code 2 put
+       only 16 % of VDD on the bitline, because the flipped cell's 7.5 kOhm path worked against a
+       2.5 kOhm pull-down stack and drained NBL during a 0.5 ns kick edge.
+     - fatal
+     - The degree is centred and limited on the idle step of the written bitline. Thermometer kick
+       groups of equal MIM units, one 300 Ohm pull-down per bitline, NMOS-heavy plate drivers.
+       The real-write depth is printed beside the idle step, and the half-select rows take the
+       unselected cells with the bitline at the full idle step.
+     - ``degree_code1_high`` to ``degree_code3_low`` (``column_write.degree_pct`` and
+       ``degree_min_pct``) at every corner and allowed supply; ``idle_floor_code3`` and
+       ``idle_floor_code2`` (``write_margin.bitline_min_v``); the locked floor rows on real
+       writes; ``half_select_disturb`` and ``half_select_flips`` over the masked writes
+   * - R9
+     - The off pull-down on the high bitline sees Vgs = abs(NBL) and leaks into NBL at ff and 85 C,
+       which eats the kick and droops the high bitline.
+     - serious
+     - The pull-down gate drivers return to NBL, so the off device keeps its gate at its source.
+     - degree rows at ff and fs; ``pattern_supply_ff``
+   * - R10
+     - The extracted column never reached the macro benches, because LVS builds the column from
+       its own files, the extracted netlist is flat so the probes named nodes that did not exist,
+       and the top level would have counted the wordline wire twice.
+     - serious
+     - The column is a leaf with its layout and a schematic list of its own files, the benches
+       probe the flattened names, and the top level drops the wire estimates inside the column.
+     - ``signoff run`` with the extracted column in every macro bench; the unit test that every
+       preloaded or probed node exists in the simulated netlist; ``wake_up_retention``
+   * - R11
+     - Model tables per column write, wordline and control cycle leave out the kick-plate recharge
+       and the input latches, so the model reads about a third low on write energy.
+     - serious
+     - Tables per kick-plate recharge for each code and per input latch.
+     - ``model_agreement``, not built yet and listed in ``signoff/pending``
