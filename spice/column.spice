@@ -1,7 +1,7 @@
 * Bitline column
 .subckt column WWL0 WWL1 WWL2 WWL3 WWL4 WWL5 WWL6 WWL7 WWL8 WWL9 WWL10 WWL11 WWL12 WWL13
 + WWL14 WWL15 RWL0 RWL1 RWL2 RWL3 RWL4 RWL5 RWL6 RWL7 RWL8 RWL9 RWL10 RWL11 RWL12 RWL13
-+ RWL14 RWL15 PREB DIN WEN CLAMP KICK1 KICK2 QEN QOUT VDDP VDD VSS
++ RWL14 RWL15 PREB DIN WEN CLAMP KICKA KICKB KICKC QEN QOUT VDDP VDD VSS
 
 * Cells
 xcell0 wbl wblb rbl WWL0 RWL0 VDD VSS bitcell
@@ -23,7 +23,7 @@ xcell15 wbl wblb rbl WWL15 RWL15 VDD VSS bitcell
 
 * Periphery
 xpre wbl wblb rbl PREB VDDP VDD precharge
-xwd wbl wblb DIN WEN CLAMP KICK1 KICK2 VDDP VDD VSS write_driver
+xwd wbl wblb DIN WEN CLAMP KICKA KICKB KICKC VDDP VDD VSS write_driver
 xrs rbl QEN QOUT VDDP VDD VSS read_sense
 
 * Bitline wires, 16 rows at 2.5 um

@@ -1,15 +1,34 @@
 * Negative-bitline write driver
-.subckt write_driver WBL WBLB DIN WEN CLAMP KICK1 KICK2 VDDP VDD VSS
+.subckt write_driver WBL WBLB DIN WEN CLAMP KICKA KICKB KICKC VDDP VDD VSS
 
 * Invert data
-xpinv dinb DIN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ data complement, drives one 0.6 um gate
+xpinv dinb DIN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ data complement, drives one NAND2 input
 xninv dinb DIN VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ 2:1 with the PMOS
 
+* Select the low bitline
+xpsel_wbl sel_wblb dinb VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ drives one gate-driver inverter
+xpsel_wbl_en sel_wblb WEN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ as xpsel_wbl
+xnsel_wbl sel_wblb dinb sel_wbl_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.027p ad=0.057p ps=0.18u pd=0.68u $ stack of two
+xnsel_wbl_en sel_wbl_mid WEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.027p ps=0.68u pd=0.18u $ stack of two
+xpsel_wblb sel_wblbb DIN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ as WBL side
+xpsel_wblb_en sel_wblbb WEN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ as WBL side
+xnsel_wblb sel_wblbb DIN sel_wblb_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.027p ad=0.057p ps=0.18u pd=0.68u $ as WBL side
+xnsel_wblb_en sel_wblb_mid WEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.027p ps=0.68u pd=0.18u $ as WBL side
+
+* Drive the pull-down gates
+* The gate drivers return to NBL, not VSS, so that the off pull-down keeps its gate at its source
+* while NBL is below ground. A VSS return would give it Vgs = |NBL| and a leak of about 7 uA/um
+* at ff and 85 C into NBL.
+xpgate_wbl gate_wbl sel_wblb VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ 1.6 um pull-down gate in 0.2 ns at ss
+xngate_wbl gate_wbl sel_wblb nbl VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, leaks about 1 uA into NBL at ff when off
+xpgate_wblb gate_wblb sel_wblbb VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ as WBL side
+xngate_wblb gate_wblb sel_wblbb nbl VSS sg13_lv_nmos w=0.15u l=0.13u $ as WBL side
+
 * Pull low bitline to NBL
-xndwbl WBL dinb pwbl VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u $ low bitline within 3 mV of VSS at the kick
-xnewbl pwbl WEN nbl VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u $ source shared on NBL
-xndwblb WBLB DIN pwblb VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.204p ps=0.98u pd=1.88u $ as WBL side
-xnewblb pwblb WEN nbl VSS sg13_lv_nmos w=0.6u l=0.13u as=0.114p ad=0.114p ps=0.98u pd=0.98u $ source shared on NBL
+* One device per bitline, about 450 Ohm against the 7.5 kOhm of the written cell, so the bitline
+* follows NBL to within 6 % in a real write.
+xpdwbl WBL gate_wbl nbl VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 $ about 450 Ohm
+xpdwblb WBLB gate_wblb nbl VSS sg13_lv_nmos w=1.6u l=0.13u ng=2 $ as xpdwbl
 
 * Hold high bitline
 xpkwbl WBL WBLB VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ on once WBLB falls
@@ -21,13 +40,36 @@ xpkwblb WBLB WBL VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ on once WBL falls
 * fails, so the wordline must be fully up before the clamp falls.
 xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ turn-off charge about 0.45 % of VDD
 
-* Kick units and ballast
-* Every unit is 2.1 um square (about 7 fF). The ratio gives code 2 about 25 % of VDD with the wordline
-* low; in a real write the selected cell drains part of the kick, which leaves about 20 % on NBL.
-* The node stays about 80 % MIM.
-xkick1 nbl KICK1 cap_cmim w=2.1u l=2.1u $ one unit
-xkick2a nbl KICK2 cap_cmim w=2.1u l=2.1u $ three units
-xkick2b nbl KICK2 cap_cmim w=2.1u l=2.1u $ three units
-xkick2c nbl KICK2 cap_cmim w=2.1u l=2.1u $ three units
-xballast nbl VSS cap_cmim w=5.05u l=5.05u $ about 39 fF
+* Kick units
+* Every capacitor on NBL is the same 1.6 um unit (about 4.1 fF), so the code ratios follow unit
+* matching and the kit's cap corners move both sides together. Thermometer groups of 3, 3 and 2
+* units give codes 1 to 3 about 10.5, 21 and 28 % of VDD on the idle written bitline.
+xkicka0 nbl KICKA cap_cmim w=1.6u l=1.6u $ group A, codes 1 to 3
+xkicka1 nbl KICKA cap_cmim w=1.6u l=1.6u $ group A
+xkicka2 nbl KICKA cap_cmim w=1.6u l=1.6u $ group A
+xkickb0 nbl KICKB cap_cmim w=1.6u l=1.6u $ group B, codes 2 and 3
+xkickb1 nbl KICKB cap_cmim w=1.6u l=1.6u $ group B
+xkickb2 nbl KICKB cap_cmim w=1.6u l=1.6u $ group B
+xkickc0 nbl KICKC cap_cmim w=1.6u l=1.6u $ group C, code 3
+xkickc1 nbl KICKC cap_cmim w=1.6u l=1.6u $ group C
+
+* Ballast units
+* Sixteen units set the total on NBL and the bitline to about 28.5 units, so the node stays
+* above 80 % MIM.
+xballast0 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast1 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast2 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast3 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast4 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast5 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast6 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast7 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast8 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast9 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast10 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast11 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast12 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast13 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast14 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+xballast15 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
 .ends
