@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 CONFIG := signoff/oraassistram.toml
 
-.PHONY: setup generate pattern test unit signoff clean
+.PHONY: setup generate layout pattern test unit signoff clean
 
 setup: $(VENV)/ready
 
@@ -18,6 +18,10 @@ $(VENV)/ready:
 generate:
 	python3 spice/generate_top.py
 	python3 benches/generate.py
+
+# draw the column into build/layout/column.gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column.py
 
 # main job: the 64-access pattern at the typical corner, 0.8 V, code 3
 pattern: setup

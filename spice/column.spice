@@ -25,9 +25,4 @@ xcell15 wbl wblb rbl WWL15 RWL15 VDD VSS bitcell
 xpre wbl wblb rbl PREB VDDP VDD precharge
 xwd wbl wblb DIN WEN CLAMP KICKA KICKB KICKC VDDP VDD VSS write_driver
 xrs rbl QEN QOUT VDDP VDD VSS read_sense
-
-* Bitline wires, 16 rows at 2.5 um
-cwbl wbl VSS 8f
-cwblb wblb VSS 8f
-crbl rbl VSS 8f
 .ends

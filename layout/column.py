@@ -1,0 +1,538 @@
+# Bitline column layout
+
+import os
+import sys
+
+import pya
+
+# Sizes from the schematic
+PULL_DOWN_WIDTH = 1.6
+MIM_SIDE = 1.6
+KICK_GROUPS = {"KICKA": 3, "KICKB": 3, "KICKC": 2}
+BALLAST_UNITS = 16
+
+# Pitches
+CELL_WIDTH = 4.8
+ROW_PITCH = 3.2
+ROWS = 16
+MIM_PITCH = MIM_SIDE + 1.44
+
+OUTPUT = "build/layout/column.gds"
+
+LAYERS = {
+    "activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "psd": (14, 0), "nwell": (31, 0),
+    "m1": (8, 0), "via1": (19, 0), "m2": (10, 0), "via2": (29, 0), "m3": (30, 0),
+    "via3": (49, 0), "m4": (50, 0), "via4": (66, 0), "m5": (67, 0),
+    "topvia1": (125, 0), "tm1": (126, 0),
+}
+LABELS = {"m1": (8, 25), "m2": (10, 25), "m3": (30, 25), "m4": (50, 25), "m5": (67, 25), "tm1": (126, 25)}
+
+
+# KLayout ends with status 0 on SystemExit with a message, so errors leave through sys.exit(1).
+def fail(message):
+    sys.stderr.write(f"column: {message}\n")
+    sys.exit(1)
+
+
+layout = pya.Layout()
+layout.dbu = 0.001
+layout.technology_name = "sg13g2"
+if pya.Library.library_by_name("SG13_dev") is None:
+    fail("the kit's PCell library SG13_dev is not loaded; set KLAYOUT_PATH to the kit's klayout folder")
+
+
+def layer(name):
+    return layout.layer(*LAYERS[name])
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+def rect(cell, name, x1, y1, x2, y2):
+    x1, y1, x2, y2 = map(snap, (x1, y1, x2, y2))
+    cell.shapes(layer(name)).insert(pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2)))
+
+
+def label(cell, metal, text, x, y):
+    cell.shapes(layout.layer(*LABELS[metal])).insert(pya.DText(text, x, y))
+
+
+# Kit devices
+pcells = {}
+
+
+def device(cell, kind, x, y, **params):
+    key = (kind, tuple(sorted(params.items())))
+    if key not in pcells:
+        pcells[key] = layout.create_cell(kind, "SG13_dev", {name: f"{value:g}u" if name in ("w", "l") else value
+                                                            for name, value in params.items()})
+    cell.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(x, y)))
+
+
+def nmos(cell, x, y, w, l=0.13, ng=1):
+    device(cell, "nmos", x, y, w=w, l=l, ng=ng)
+
+
+def pmos(cell, x, y, w, l=0.13, ng=1):
+    device(cell, "pmos", x, y, w=w, l=l, ng=ng)
+
+
+# Contacts and vias
+SQUARE, VERTICAL, HORIZONTAL = (0.29, 0.29), (0.2, 0.29), (0.29, 0.2)
+CUTS = {"via1": ("m1", "m2"), "via2": ("m2", "m3"), "via3": ("m3", "m4"), "via4": ("m4", "m5")}
+
+
+def poly_contact(cell, x, y, pad=True):
+    rect(cell, "poly", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+    rect(cell, "cont", x - 0.08, y - 0.08, x + 0.08, y + 0.08)
+    if pad:
+        rect(cell, "m1", x - 0.15, y - 0.15, x + 0.15, y + 0.15)
+
+
+def via(cell, cut, x, y, lower=SQUARE, upper=SQUARE):
+    rect(cell, cut, x - 0.095, y - 0.095, x + 0.095, y + 0.095)
+    for metal, (width, height) in zip(CUTS[cut], (lower, upper)):
+        rect(cell, metal, x - width / 2, y - height / 2, x + width / 2, y + height / 2)
+
+
+def stack(cell, first, last, x, y):
+    names = list(CUTS)
+    for cut in names[names.index(first):names.index(last) + 1]:
+        via(cell, cut, x, y)
+
+
+# Bitcell
+# The 6T core is one row of shared diffusion with the pass gates at its ends, and the read port
+# stands beside it. VSS with its substrate tie runs along the bottom edge and VDD with its well
+# tie along the top, so that mirrored rows share both.
+def draw_bitcell():
+    cell = layout.create_cell("bitcell")
+    core, read_port, nmos_row, pmos_row = 0.55, 3.34, 1.25, 2.57
+    wordline, lower, upper = 0.7, 1.84, 2.28
+
+    # Place the devices
+    for offset in (0, 0.57, 1.14, 1.71):
+        nmos(cell, core + offset, nmos_row, 0.15)
+    pmos(cell, core + 0.5, pmos_row, 0.15, l=0.2)
+    pmos(cell, core + 1.14, pmos_row, 0.15, l=0.2)
+    nmos(cell, read_port, nmos_row, 0.4)
+    nmos(cell, read_port + 0.51, nmos_row, 0.4)
+
+    # Join the inverter gates
+    rect(cell, "poly", core + 0.87, nmos_row + 0.405, core + 1.07, pmos_row - 0.105)
+    rect(cell, "poly", core + 1.51, nmos_row + 0.405, core + 1.71, pmos_row - 0.105)
+    poly_contact(cell, core + 1.06, upper, pad=False)
+    poly_contact(cell, core + 1.52, lower, pad=False)
+
+    # Cross-couple Q and QB
+    rect(cell, "m1", core + 0.57, nmos_row + 0.02, core + 0.8, pmos_row + 0.28)
+    rect(cell, "m1", core + 1.78, nmos_row + 0.02, core + 2.01, pmos_row + 0.28)
+    rect(cell, "m1", core + 0.57, lower - 0.13, core + 1.6, lower + 0.13)
+    rect(cell, "m1", core + 0.98, upper - 0.13, read_port + 0.995, upper + 0.13)
+
+    # Tie the read pull-down gate to QB
+    rect(cell, "poly", read_port + 0.85, nmos_row + 0.58, read_port + 0.98, upper)
+    poly_contact(cell, read_port + 0.915, upper)
+    rect(cell, "m1", read_port + 0.58, nmos_row, read_port + 0.74, nmos_row + 0.6)
+
+    # Strap the write wordline
+    rect(cell, "poly", core + 0.37, wordline - 0.065, core + 0.5, nmos_row)
+    rect(cell, "poly", core + 2.08, wordline - 0.065, core + 2.21, nmos_row)
+    rect(cell, "poly", core + 0.37, wordline - 0.065, core + 2.21, wordline + 0.065)
+    poly_contact(cell, core + 0.85, wordline)
+    rect(cell, "m2", core + 0.7, wordline - 0.25, core + 1.0, wordline + 0.25)
+    stack(cell, "via1", "via2", core + 0.85, wordline)
+    rect(cell, "m3", 0, wordline - 0.1, CELL_WIDTH, wordline + 0.1)
+
+    # Strap the read wordline
+    rect(cell, "poly", read_port + 0.34, wordline - 0.065, read_port + 0.47, nmos_row)
+    rect(cell, "poly", read_port + 0.34, wordline - 0.15, read_port + 0.81, wordline + 0.15)
+    poly_contact(cell, read_port + 0.66, wordline)
+    rect(cell, "m2", read_port + 0.51, wordline - 0.15, read_port + 0.81, 1.45)
+    via(cell, "via1", read_port + 0.66, wordline)
+    via(cell, "via2", read_port + 0.66, 1.3)
+    rect(cell, "m3", 0, 1.2, CELL_WIDTH, 1.4)
+
+    # Run the bitlines
+    for x, y in ((core + 0.15, nmos_row + 0.15), (core + 2.43, nmos_row + 0.15), (read_port + 0.15, nmos_row + 0.2)):
+        rect(cell, "m1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
+        via(cell, "via1", x, y)
+        rect(cell, "m2", x - 0.1, 0, x + 0.1, ROW_PITCH)
+
+    # Draw the VSS rail, strap and substrate tie
+    rect(cell, "m1", 0, -0.15, CELL_WIDTH, 0.15)
+    rect(cell, "m1", core + 1.21, 0, core + 1.37, nmos_row + 0.02)
+    rect(cell, "m1", read_port + 1.09, 0, read_port + 1.25, nmos_row)
+    device(cell, "ptap1", core + 0.9, -0.39, w=0.78, l=0.78)
+    rect(cell, "m2", 0.1, 0, 0.3, ROW_PITCH)
+    via(cell, "via1", 0.2, 0)
+
+    # Draw the VDD rail, strap and well tie
+    # The tie's nBuLay stays clear of P+ diffusion, where Magic would extract a pnpMPA. The pSD
+    # runs to the cell edge to merge with the mirrored row's, which is closer than pSD.b allows.
+    rect(cell, "m1", 0, ROW_PITCH - 0.15, CELL_WIDTH, ROW_PITCH + 0.15)
+    rect(cell, "m1", core + 1.21, pmos_row + 0.28, core + 1.37, ROW_PITCH)
+    device(cell, "ntap1", 2.95, ROW_PITCH - 0.5, w=1, l=1)
+    rect(cell, "nwell", 0, pmos_row - 0.31, CELL_WIDTH, ROW_PITCH)
+    rect(cell, "psd", core + 0.32, pmos_row - 0.225, core + 2.26, ROW_PITCH)
+    rect(cell, "m2", 4.4, 0, 4.6, ROW_PITCH)
+    via(cell, "via1", 4.5, ROW_PITCH)
+    return cell
+
+
+# Periphery
+# Each block is a stack of device rows with a routing channel between each pair. A pin leaves
+# its row on an M2 stub for the M3 track of its net in the adjacent channel, and tracks of one
+# net in several channels are joined by an M4 lane. Tracks and lanes are assigned by hand, in
+# an order that keeps stubs of different nets from overlapping.
+TRACK_PITCH = 0.41
+
+
+def finger_pitch(width, length):
+    return length + (0.44 if width < 0.3 else 0.38)
+
+
+def gate_offset(width):
+    return 0.37 if width < 0.3 else 0.34
+
+
+class Block:
+    def __init__(self, cell):
+        self.cell = cell
+        self.pins = []
+        self.channels = []
+        self.lanes = []
+        self.spans = []
+
+    def channel(self, top, nets):
+        """Tracks top to bottom, None for a spacer. Returns the channel's bottom."""
+        self.channels.append({net: top - 0.1 - index * TRACK_PITCH for index, net in enumerate(nets) if net})
+        return top - 0.2 - len(nets) * TRACK_PITCH
+
+    def strip(self, kind, x, y, devices, nets, gates_down):
+        """Devices sharing diffusion, as (finger width, length, fingers). nets alternates pads
+        and gates, None for an inner pad. y is the diffusion bottom for gates down, else its top.
+        The row lies between the last channel and the next one."""
+        above, below = len(self.channels) - 1, len(self.channels)
+        pads, at, tallest = [], x, 0.3
+        for width, length, fingers in devices:
+            height = max(width, 0.3)
+            tallest = max(tallest, height)
+            bottom = y if gates_down else y - height
+            device(self.cell, kind, at, bottom, w=width * fingers, l=length, ng=fingers)
+            for _ in range(fingers):
+                pads.append((at + 0.15, bottom, height))
+                gate = at + gate_offset(width) + length / 2
+                contact = bottom - 0.4 if gates_down else bottom + height + 0.4
+                end = bottom if gates_down else bottom + height
+                rect(self.cell, "poly", gate - length / 2, contact, gate + length / 2, end)
+                poly_contact(self.cell, gate, contact)
+                self.pin(nets[2 * len(pads) - 1], gate, contact, below if gates_down else above)
+                at += finger_pitch(width, length)
+        pads.append((at + 0.15, bottom, height))
+        for index, (centre, bottom, height) in enumerate(pads):
+            level = bottom + height - 0.15 if gates_down else bottom + 0.15
+            rect(self.cell, "m1", centre - 0.13, level - 0.18, centre + 0.13, level + 0.18)
+            if nets[2 * index] is not None:
+                self.pin(nets[2 * index], centre, level, above if gates_down else below)
+        if kind == "pmos":
+            low = y if gates_down else y - tallest
+            rect(self.cell, "psd", x - 0.18, low - 0.3, at + 0.48, low + tallest + 0.3)
+        return at + 0.3
+
+    def tap(self, kind, x, y, up):
+        side = 0.78 if kind == "ptap1" else 1.0
+        device(self.cell, kind, x, y, w=side, l=side)
+        channel = len(self.channels) - 1 if up else len(self.channels)
+        self.pin("VSS" if kind == "ptap1" else "VDD", x + side / 2, y + side / 2, channel)
+
+    def pin(self, net, x, y, channel, cut=True):
+        if cut:
+            via(self.cell, "via1", x, y, upper=VERTICAL)
+        self.pins.append((net, x, y, channel))
+
+    def lane(self, net, x, *channels):
+        self.lanes.append((net, x, channels))
+
+    def port(self, net, channel):
+        """Run the track across the whole width, as the level above continues it, and return its place."""
+        self.spans.append((channel, net))
+        return self.channels[channel][net]
+
+    def wire(self):
+        stubs, reach = {}, {}
+        for net, x, y, channel in self.pins:
+            stubs.setdefault((channel, net), set()).add(round(x, 3))
+        for net, x, y, channel in self.pins:
+            # Stretch short stubs to the Metal2 minimum area
+            track = self.channels[channel][net]
+            end = y + (0.6 if track > y else -0.6) if abs(track - y) < 0.6 else track
+            rect(self.cell, "m2", x - 0.1, y, x + 0.1, end)
+            rect(self.cell, "m2", x - 0.1, track - 0.145, x + 0.1, track + 0.145)
+            # Stubs of one net that land close together share one via and an M2 bar.
+            near = [other for other in stubs[channel, net] if 0 < round(x, 3) - other < 0.5]
+            if near:
+                rect(self.cell, "m2", max(near), track - 0.145, x, track + 0.145)
+            else:
+                via(self.cell, "via2", x, track, lower=VERTICAL, upper=HORIZONTAL)
+        for net, x, channels in self.lanes:
+            levels = [self.channels[channel][net] for channel in channels]
+            rect(self.cell, "m4", x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
+            for channel, y in zip(channels, levels):
+                via(self.cell, "via3", x, y, lower=HORIZONTAL, upper=VERTICAL)
+                reach.setdefault((channel, net), set()).add(x)
+        for key in set(stubs) | set(reach):
+            y, xs = self.channels[key[0]][key[1]], sorted(stubs.get(key, set()) | reach.get(key, set()))
+            left, right = xs[0] - 0.145, xs[-1] + 0.145
+            if key in self.spans:
+                left, right = 0, CELL_WIDTH
+            if right - left < 0.8:
+                left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
+            rect(self.cell, "m3", left, y - 0.1, right, y + 0.1)
+
+
+# Write driver
+def draw_write_driver():
+    block = Block(layout.create_cell("write_driver"))
+    finger = PULL_DOWN_WIDTH / 2
+
+    # Place the pull-downs and clamp
+    bottom = block.channel(-0.6, ["WBL", "VSS", "WBLB", None, "nbl"])
+    top = bottom - 0.1
+    block.strip("nmos", 0.04, top - finger, [(finger, 0.13, 2)], ["nbl", "gate_wblb", "WBLB", "gate_wblb", "nbl"], True)
+    block.strip("nmos", 1.57, top - finger, [(finger, 0.13, 2)], ["nbl", "gate_wbl", "WBL", "gate_wbl", "nbl"], True)
+    block.strip("nmos", 3.1, top - finger, [(0.6, 0.13, 1)], ["nbl", "CLAMP", "VSS"], True)
+    block.pin("WBL", 0.7, 0, 0, cut=False)
+    block.pin("WBLB", 2.98, 0, 0, cut=False)
+    block.pin("VSS", 4.0, 0, 0)
+    block.pin("VDD", 4.5, 0, 1, cut=False)
+
+    # Place the gate-driver pull-ups and well tie
+    bottom = block.channel(top - finger - 0.61, ["CLAMP", "gate_wblb", "gate_wbl", "VDD", "VDDP"])
+    top = bottom - 0.1
+    block.strip("pmos", 0.805, top - 0.6, [(0.6, 0.13, 1)] * 2, ["gate_wblb", "sel_wblbb", "VDDP", "sel_wblb", "gate_wbl"], True)
+    block.tap("ntap1", 2.6, top - 1.0, True)
+    well_top = top + 0.31
+
+    # Place the NAND2 pull-ups, data inverter and keepers
+    bottom = block.channel(top - 0.6 - 0.62, ["sel_wblb", "sel_wblbb", "VDDP", "WBL", "WBLB", "dinb"])
+    top = bottom - 0.1
+    block.strip("pmos", 0.04, top - 0.3, [(0.3, 0.13, 1)] * 5,
+                ["dinb", "DIN", "VDDP", "DIN", "sel_wblbb", "WEN", "VDDP", "WEN", "sel_wblb", "dinb", "VDDP"], True)
+    block.strip("pmos", 3.1, top - 0.3, [(0.3, 0.13, 1)] * 2, ["WBL", "WBLB", "VDDP", "WBL", "WBLB"], True)
+    rect(block.cell, "nwell", 0, top - 0.61, CELL_WIDTH, well_top)
+
+    # Run this row's pSD to both edges, where it would leave a notch with the next column's
+    rect(block.cell, "psd", 0, top - 0.6, CELL_WIDTH, top + 0.3)
+
+    # Place the NAND2 stacks and data inverter
+    bottom = block.channel(top - 0.3 - 0.62, ["WBLB", "WBL", "DIN", "WEN", "dinb"])
+    top = bottom - 0.6
+    block.strip("nmos", 0.55, top, [(0.3, 0.13, 1)] * 4,
+                ["sel_wblbb", "DIN", None, "WEN", "VSS", "WEN", None, "dinb", "sel_wblb"], False)
+    block.strip("nmos", 3.1, top, [(0.15, 0.13, 1)], ["VSS", "DIN", "dinb"], False)
+
+    # Place the gate-driver pull-downs and substrate tie
+    bottom = block.channel(top - 0.36, ["VSS", "dinb", "sel_wblbb", "sel_wblb"])
+    top = bottom - 0.6
+    block.strip("nmos", 0.265, top, [(0.15, 0.13, 1)], ["gate_wblb", "sel_wblbb", "nbl"], False)
+    block.strip("nmos", 2.305, top, [(0.15, 0.13, 1)], ["nbl", "sel_wblb", "gate_wbl"], False)
+    block.tap("ptap1", 3.4, top - 0.78, False)
+    block.channel(top - 0.82, ["gate_wblb", "nbl", "gate_wbl", "VSS"])
+
+    # Join the channels
+    block.lane("gate_wblb", 0.3, 1, 5)
+    block.lane("gate_wbl", 0.8, 1, 5)
+    block.lane("nbl", 1.3, 0, 5)
+    block.lane("WBL", 1.8, 0, 2, 3)
+    block.lane("WBLB", 2.3, 0, 2, 3)
+    block.lane("VSS", 2.8, 0, 4, 5)
+    block.lane("VDDP", 3.3, 1, 2)
+    block.lane("dinb", 3.3, 2, 3, 4)
+    block.lane("sel_wblb", 3.8, 2, 4)
+    block.lane("sel_wblbb", 4.3, 2, 4)
+
+    # Run the inputs across the column
+    for net, channel in (("CLAMP", 1), ("DIN", 3), ("WEN", 3)):
+        block.port(net, channel)
+    block.wire()
+    return block
+
+
+# Precharge and read sense
+# The block is drawn from the array's edge downward, like the write driver, and is placed
+# mirrored above the array.
+def draw_read_end():
+    block = Block(layout.create_cell("read_end"))
+
+    # Place the precharge and well tie
+    bottom = block.channel(-0.6, ["WBL", "WBLB", "VSS", "RBL", "VDD", "VDDP"])
+    top = bottom - 0.1
+    block.strip("pmos", 0.04, top - 0.5, [(0.5, 0.13, 1)] * 2, ["WBL", "PREB", "VDDP", "PREB", "WBLB"], True)
+    block.tap("ntap1", 1.71, top - 1.0, True)
+    block.strip("pmos", 3.06, top - 0.5, [(0.5, 0.13, 1)], ["RBL", "PREB", "VDDP"], True)
+    for net, x in (("WBL", 0.7), ("WBLB", 2.98), ("RBL", 3.49), ("VDD", 4.5)):
+        block.pin(net, x, 0, 0, cut=False)
+    block.pin("VSS", 4.0, 0, 0)
+    well_top = top + 0.31
+
+    # Place the latch pull-ups
+    bottom = block.channel(top - 1.0 - 0.1, ["PREB", None, "held", "heldb", "VDDP", "qenb"])
+    top = bottom - 0.1
+    block.strip("pmos", 0.04, top - 0.3, [(0.3, 0.13, 1)] * 2, ["heldb", "held", "VDDP", "QEN", "qenb"], True)
+    block.strip("pmos", 1.57, top - 0.3, [(0.3, 0.13, 1)] * 2, ["VDDP", "sense", None, "qenb", "held"], True)
+    block.strip("pmos", 3.1, top - 0.3, [(0.15, 0.13, 1)] * 2, ["held", "QEN", None, "heldb", "VDDP"], True)
+
+    # Place the sense and output pull-ups and the keeper
+    bottom = block.channel(top - 0.3 - 0.62, ["held", "QEN", "heldb", "qenb", "sense", "RBL", "VDDP", "QOUT"])
+    top = bottom - 0.1
+    block.strip("pmos", 0.13, top - 0.6, [(0.6, 0.13, 1)] * 2, ["sense", "RBL", "VDDP", "heldb", "QOUT"], True)
+    end = block.strip("pmos", 1.885, top - 0.6, [(0.15, 1.0, 1)], ["VDDP", "sense", "RBL"], True)
+    rect(block.cell, "psd", 0.13, top - 0.9, end + 0.18, top + 0.3)
+    rect(block.cell, "nwell", 0, top - 0.6 - 0.31, CELL_WIDTH, well_top)
+
+    # Place the latch pull-downs and substrate tie
+    bottom = block.channel(top - 0.6 - 0.62, ["RBL", "heldb", "QEN", "qenb", "sense"])
+    top = bottom - 0.6
+    block.strip("nmos", 0.04, top, [(0.15, 0.13, 1)] * 5,
+                ["qenb", "QEN", "VSS", "heldb", None, "qenb", "held", "QEN", None, "sense", "VSS"], False)
+    block.tap("ptap1", 3.45, top - 0.78, False)
+
+    # Place the sense and output pull-downs
+    bottom = block.channel(top - 0.82, ["VSS", "qenb", "held", "heldb", "RBL"])
+    top = bottom - 0.6
+    block.strip("nmos", 0.895, top, [(0.15, 0.13, 1)] * 2, ["sense", "RBL", "VSS", "held", "heldb"], False)
+    block.strip("nmos", 2.9, top, [(0.3, 0.13, 1)], ["QOUT", "heldb", "VSS"], False)
+    block.channel(top - 0.36, ["sense", "VSS", "heldb", "QOUT"])
+
+    # Join the channels
+    block.lane("RBL", 0.3, 0, 2, 3, 4)
+    block.lane("sense", 0.8, 2, 3, 5)
+    block.lane("held", 1.3, 1, 2, 4)
+    block.lane("heldb", 1.8, 1, 2, 3, 4, 5)
+    block.lane("qenb", 2.3, 1, 2, 3, 4)
+    block.lane("VSS", 2.8, 0, 4, 5)
+    block.lane("VDDP", 3.3, 0, 1, 2)
+    block.lane("QEN", 3.8, 2, 3)
+    block.lane("QOUT", 4.3, 2, 5)
+
+    # Run the control and output across the column
+    for net, channel in (("PREB", 1), ("QEN", 3), ("QOUT", 5)):
+        block.port(net, channel)
+    block.wire()
+    return block
+
+
+# MIM units
+# One file of equal units runs along the column, each unit on a Metal5 plate of its own. The
+# kick units alternate with ballast units over the array, the other ballast units sit at both
+# ends, and a dummy closes each end. NBL is every unit's top plate, on one TopMetal1 strip.
+# Each dummy's Metal5 plate is tied to that strip through TopVia1, so it holds no charge and LVS
+# drops it as a shorted device. The lower dummy also takes NBL down to the write driver.
+FILE_CENTRE = 2.4
+NBL_LANE, VSS_LANE, VDDP_LANE = 1.3, 2.8, 3.3
+KICK_LANES = {"KICKA": 1.3, "KICKB": 1.8, "KICKC": 2.3}
+PLATE_LANES = {"NBL": NBL_LANE, "VSS": VSS_LANE, **KICK_LANES}
+
+
+def mim_order():
+    kicks, left = [], dict(KICK_GROUPS)
+    while any(left.values()):
+        for group in KICK_GROUPS:
+            if left[group]:
+                kicks.append(group)
+                left[group] -= 1
+    outer = BALLAST_UNITS - len(kicks)
+    middle = [unit for kick in kicks for unit in (kick, "VSS")]
+    return ["NBL"] + ["VSS"] * (outer // 2) + middle + ["VSS"] * (outer - outer // 2) + ["NBL"]
+
+
+def draw_mims(cell, array_top):
+    order = mim_order()
+    kicks = sum(KICK_GROUPS.values())
+    middle = (BALLAST_UNITS - kicks) // 2 + kicks
+    start = array_top / 2 - middle * MIM_PITCH
+    centres = [start + index * MIM_PITCH for index in range(len(order))]
+    plate = MIM_SIDE / 2 + 0.6
+
+    # Place the units
+    for y in centres:
+        device(cell, "cmim", FILE_CENTRE - MIM_SIDE / 2, y - MIM_SIDE / 2, w=MIM_SIDE, l=MIM_SIDE)
+
+    # Join each plate to its lane
+    # The upper dummy gets no via, because the read end's own lanes run under it.
+    for net, y in zip(order[:-1], centres[:-1]):
+        via(cell, "via4", PLATE_LANES[net], y, lower=VERTICAL)
+
+    # Join each kick group over the array
+    for net, x in KICK_LANES.items():
+        levels = [y for unit, y in zip(order, centres) if unit == net]
+        if not 0 < min(levels) < max(levels) < array_top:
+            fail(f"the {net} units no longer lie over the array")
+        rect(cell, "m4", x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
+
+    # Tie the dummies and join the top plates
+    for y, outward in ((centres[0], -1), (centres[-1], 1)):
+        rect(cell, "m5", FILE_CENTRE - plate, y, FILE_CENTRE + plate, y + outward * (plate + 1.2))
+        edge = y + outward * (plate + 0.6)
+        rect(cell, "topvia1", FILE_CENTRE - 0.21, edge - 0.21, FILE_CENTRE + 0.21, edge + 0.21)
+    rect(cell, "tm1", FILE_CENTRE - 0.82, centres[0] - plate - 1.25, FILE_CENTRE + 0.82, centres[-1] + plate + 1.25)
+    return {net: next(y for unit, y in zip(order, centres) if unit == net) for net in KICK_LANES}
+
+
+# Column
+def draw_column():
+    column = layout.create_cell("column")
+    print("column: drawing the bitcell")
+    bitcell = draw_bitcell()
+    print("column: drawing the write driver")
+    driver = draw_write_driver()
+    print("column: drawing the precharge and read sense")
+    reader = draw_read_end()
+    top = ROWS * ROW_PITCH
+
+    # Repeat the bitcell, mirroring every other row
+    for row in range(ROWS):
+        if row % 2:
+            place = pya.DTrans(pya.DTrans.M0, 0, (row + 1) * ROW_PITCH)
+        else:
+            place = pya.DTrans(0, row * ROW_PITCH)
+        column.insert(pya.DCellInstArray(bitcell.cell_index(), place))
+
+    # Place the periphery at both ends
+    column.insert(pya.DCellInstArray(driver.cell.cell_index(), pya.DTrans(0, 0)))
+    column.insert(pya.DCellInstArray(reader.cell.cell_index(), pya.DTrans(pya.DTrans.M0, 0, top)))
+
+    # Run the VSS and VDDP lanes past the array
+    rect(column, "m4", VSS_LANE - 0.1, driver.channels[0]["VSS"], VSS_LANE + 0.1, top - reader.channels[0]["VSS"])
+    rect(column, "m4", VDDP_LANE - 0.1, driver.channels[1]["VDDP"], VDDP_LANE + 0.1, top - reader.channels[0]["VDDP"])
+    print("column: drawing the MIM units")
+    kicks = draw_mims(column, top)
+
+    # Label the ports
+    for row in range(ROWS):
+        sign, base = (-1, (row + 1) * ROW_PITCH) if row % 2 else (1, row * ROW_PITCH)
+        label(column, "m3", f"WWL{row}", 0.1, base + sign * 0.7)
+        label(column, "m3", f"RWL{row}", 0.1, base + sign * 1.3)
+    for net, channel in (("CLAMP", 1), ("DIN", 3), ("WEN", 3)):
+        label(column, "m3", net, 0.1, driver.channels[channel][net])
+    for net, channel in (("PREB", 1), ("QEN", 3), ("QOUT", 5)):
+        label(column, "m3", net, 0.1, top - reader.channels[channel][net])
+    for net, y in kicks.items():
+        label(column, "m4", net, KICK_LANES[net], y)
+    label(column, "m4", "VSS", VSS_LANE, top / 2)
+    label(column, "m4", "VDDP", VDDP_LANE, top / 2)
+    label(column, "m2", "VDD", 4.5, top / 2)
+
+    # Move the origin to the lower left corner
+    column.transform(pya.DTrans(0, -column.dbbox().bottom))
+    return column
+
+
+if __name__ == "__main__":
+    column = draw_column()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    box = column.dbbox()
+    print(f"column: {box.width():.2f} by {box.height():.2f} um, written to {OUTPUT}")
