@@ -5,7 +5,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 CONFIG := signoff/oraassistram.toml
 
-.PHONY: setup generate pattern test unit rules signoff clean
+.PHONY: setup generate layout extract rules pattern test unit signoff clean
 
 setup: $(VENV)/ready
 
@@ -19,21 +19,30 @@ generate:
 	python3 spice/generate_top.py
 	python3 benches/generate.py
 
+# draw the column into build/layout/column.gds
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column.py
+
+# extract the drawn column into build/extracted/column.spice
+extract: layout
+	signoff extract signoff/column.toml column
+
 # main job: the 64-access pattern at the typical corner, 0.8 V, code 3
 pattern: setup
 	signoff sim $(CONFIG) pattern --corner tt --at vdd=0.8 --at assist=3
 
-unit: setup
+unit: setup extract
 	python3 -m pytest -q tests
 
 # own check of LU.b and the wide-line space rules on the drawn column
 rules: setup layout
 	python3 layout/rules.py build/layout/column.gds --cell column
 
-signoff: setup
+signoff: setup layout
 	signoff run $(CONFIG)
+	signoff run signoff/column.toml
 
-test: unit signoff
+test: unit rules signoff
 
 clean:
 	rm -rf build

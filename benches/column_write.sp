@@ -39,84 +39,84 @@ xselect wen_b mask 0 select vdd vdd 0 nor3
 xdriver select wwl5 readyb vdd vdd 0 wl_driver
 vidle idle 0 0
 ridle_wwl0 idle wwl0 1000
-cwire_wwl0 wwl0 0 13f
+cwire_wwl0 wwl0 0 23f
 ridle_wwl1 idle wwl1 1000
-cwire_wwl1 wwl1 0 13f
+cwire_wwl1 wwl1 0 23f
 ridle_wwl2 idle wwl2 1000
-cwire_wwl2 wwl2 0 13f
+cwire_wwl2 wwl2 0 23f
 ridle_wwl3 idle wwl3 1000
-cwire_wwl3 wwl3 0 13f
+cwire_wwl3 wwl3 0 23f
 ridle_wwl4 idle wwl4 1000
-cwire_wwl4 wwl4 0 13f
-cwire_wwl5 wwl5 0 13f
+cwire_wwl4 wwl4 0 23f
+cwire_wwl5 wwl5 0 23f
 ridle_wwl6 idle wwl6 1000
-cwire_wwl6 wwl6 0 13f
+cwire_wwl6 wwl6 0 23f
 ridle_wwl7 idle wwl7 1000
-cwire_wwl7 wwl7 0 13f
+cwire_wwl7 wwl7 0 23f
 ridle_wwl8 idle wwl8 1000
-cwire_wwl8 wwl8 0 13f
+cwire_wwl8 wwl8 0 23f
 ridle_wwl9 idle wwl9 1000
-cwire_wwl9 wwl9 0 13f
+cwire_wwl9 wwl9 0 23f
 ridle_wwl10 idle wwl10 1000
-cwire_wwl10 wwl10 0 13f
+cwire_wwl10 wwl10 0 23f
 ridle_wwl11 idle wwl11 1000
-cwire_wwl11 wwl11 0 13f
+cwire_wwl11 wwl11 0 23f
 ridle_wwl12 idle wwl12 1000
-cwire_wwl12 wwl12 0 13f
+cwire_wwl12 wwl12 0 23f
 ridle_wwl13 idle wwl13 1000
-cwire_wwl13 wwl13 0 13f
+cwire_wwl13 wwl13 0 23f
 ridle_wwl14 idle wwl14 1000
-cwire_wwl14 wwl14 0 13f
+cwire_wwl14 wwl14 0 23f
 ridle_wwl15 idle wwl15 1000
-cwire_wwl15 wwl15 0 13f
+cwire_wwl15 wwl15 0 23f
 ridle_rwl0 idle rwl0 1000
-cwire_rwl0 rwl0 0 13f
+cwire_rwl0 rwl0 0 23f
 ridle_rwl1 idle rwl1 1000
-cwire_rwl1 rwl1 0 13f
+cwire_rwl1 rwl1 0 23f
 ridle_rwl2 idle rwl2 1000
-cwire_rwl2 rwl2 0 13f
+cwire_rwl2 rwl2 0 23f
 ridle_rwl3 idle rwl3 1000
-cwire_rwl3 rwl3 0 13f
+cwire_rwl3 rwl3 0 23f
 ridle_rwl4 idle rwl4 1000
-cwire_rwl4 rwl4 0 13f
+cwire_rwl4 rwl4 0 23f
 ridle_rwl5 idle rwl5 1000
-cwire_rwl5 rwl5 0 13f
+cwire_rwl5 rwl5 0 23f
 ridle_rwl6 idle rwl6 1000
-cwire_rwl6 rwl6 0 13f
+cwire_rwl6 rwl6 0 23f
 ridle_rwl7 idle rwl7 1000
-cwire_rwl7 rwl7 0 13f
+cwire_rwl7 rwl7 0 23f
 ridle_rwl8 idle rwl8 1000
-cwire_rwl8 rwl8 0 13f
+cwire_rwl8 rwl8 0 23f
 ridle_rwl9 idle rwl9 1000
-cwire_rwl9 rwl9 0 13f
+cwire_rwl9 rwl9 0 23f
 ridle_rwl10 idle rwl10 1000
-cwire_rwl10 rwl10 0 13f
+cwire_rwl10 rwl10 0 23f
 ridle_rwl11 idle rwl11 1000
-cwire_rwl11 rwl11 0 13f
+cwire_rwl11 rwl11 0 23f
 ridle_rwl12 idle rwl12 1000
-cwire_rwl12 rwl12 0 13f
+cwire_rwl12 rwl12 0 23f
 ridle_rwl13 idle rwl13 1000
-cwire_rwl13 rwl13 0 13f
+cwire_rwl13 rwl13 0 23f
 ridle_rwl14 idle rwl14 1000
-cwire_rwl14 rwl14 0 13f
+cwire_rwl14 rwl14 0 23f
 ridle_rwl15 idle rwl15 1000
-cwire_rwl15 rwl15 0 13f
+cwire_rwl15 rwl15 0 23f
 
 * column under test and its output load
 xdut wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 preb din wen clamp kicka kickb kickc qen qout vdd vdd 0 column
 cq qout 0 10f
 
 * global wires, and the other 15 columns as the loads they put on each line
-cwire_wen wen 0 13f
-cwire_clamp clamp 0 13f
-cwire_preb preb 0 13f
-cwire_qen qen 0 13f
-cwire_kicka kicka 0 13f
-cwire_kickb kickb 0 13f
-cwire_kickc kickc 0 13f
-cload_kicka kicka 0 197f
-cload_kickb kickb 0 197f
-cload_kickc kickc 0 131f
+cwire_wen wen 0 23f
+cwire_clamp clamp 0 23f
+cwire_preb preb 0 23f
+cwire_qen qen 0 23f
+cwire_kicka kicka 0 23f
+cwire_kickb kickb 0 23f
+cwire_kickc kickc 0 23f
+cload_kicka kicka 0 232f
+cload_kickb kickb 0 309f
+cload_kickc kickc 0 155f
 cload_wen wen 0 30f
 cload_clamp clamp 0 15f
 cload_preb preb 0 30f

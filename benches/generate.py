@@ -15,10 +15,11 @@ WORDS = 16
 BITS = 16
 SETUP = 7.5e-9
 
-# wire estimates at 0.2 fF/um, and the gates of the other 15 columns on each global line
-WORDLINE_WIRE_FF = 13
-GLOBAL_WIRE_FF = 13
-OTHER_COLUMNS_FF = {"kicka": 197, "kickb": 197, "kickc": 131, "wen": 30, "clamp": 15, "preb": 30, "qen": 15}
+# wire of the other 15 drawn columns on each wordline and global line (1.5 fF per column
+# extracted on a wordline), and the gates of those columns
+WORDLINE_WIRE_FF = 23
+GLOBAL_WIRE_FF = 23
+OTHER_COLUMNS_FF = {"kicka": 232, "kickb": 309, "kickc": 155, "wen": 30, "clamp": 15, "preb": 30, "qen": 15}
 
 HERE = pathlib.Path(__file__).parent
 

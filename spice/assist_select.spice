@@ -19,16 +19,17 @@ xbuffera2 selecta_b selecta VDDP VDD VSS inv_x4
 xbufferb0 selectb_b selectb VDDP VDD VSS inv_x4
 xbufferb1 selectb_b selectb VDDP VDD VSS inv_x4
 xbufferb2 selectb_b selectb VDDP VDD VSS inv_x4
+xbufferb3 selectb_b selectb VDDP VDD VSS inv_x4
 xbufferc0 selectc_b selectc VDDP VDD VSS inv_x4
 xbufferc1 selectc_b selectc VDDP VDD VSS inv_x4
 
 * Drive the plate lines
 * The falling plate edge is the kick and must be short against the written cell's drain of NBL,
 * so the drivers are NMOS-heavy. The plates return high in the low phase, where time is plenty.
-xnkicka KICKA selecta VSS VSS sg13_lv_nmos w=28.8u l=0.13u ng=24 $ 210 fF of plates and wire, 1.2 um fingers
+xnkicka KICKA selecta VSS VSS sg13_lv_nmos w=28.8u l=0.13u ng=24 $ 250 fF of plates and wire, 1.2 um fingers
 xpkicka KICKA selecta VDDP VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 $ return within the low phase
-xnkickb KICKB selectb VSS VSS sg13_lv_nmos w=28.8u l=0.13u ng=24 $ as group A
-xpkickb KICKB selectb VDDP VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 $ as group A
-xnkickc KICKC selectc VSS VSS sg13_lv_nmos w=19.2u l=0.13u ng=16 $ two thirds of group A for 144 fF
+xnkickb KICKB selectb VSS VSS sg13_lv_nmos w=38.4u l=0.13u ng=32 $ four units, 4/3 of group A
+xpkickb KICKB selectb VDDP VDD sg13_lv_pmos w=6u l=0.13u ng=5 $ as group A
+xnkickc KICKC selectc VSS VSS sg13_lv_nmos w=19.2u l=0.13u ng=16 $ two units, 2/3 of group A
 xpkickc KICKC selectc VDDP VDD sg13_lv_pmos w=3.6u l=0.13u ng=3 $ as group A
 .ends assist_select

@@ -35,14 +35,14 @@ xcsense sense_wait VSS cap_cmim w=2.6u l=2.6u  $ 10 fF
 xqen REN_B sense_wait QEN VDDP VDD VSS nor2_x2
 
 * replica write path at half width
-* Load it with 16 fF, twice the real bitline share, so that it passes the detector only after
+* Load it with 50 fF, twice the extracted bitline wire, so that it passes the detector only after
 * the real low bitline is within 20 mV of VSS. The NBL MIM keeps the tail shape of the column.
 xprep replica_bl WEN VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ recharges the 16 fF replica within the low phase
 xnrep_data replica_bl VDDP replica_data VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.027p ps=0.18u  $ data pull-down
 xnrep_drive replica_data WEN replica_nbl VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.027p pd=0.18u as=0.057p ps=0.68u  $ enable
-xnrep_clamp replica_nbl VDDP VSS VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.057p pd=0.68u as=0.102p ps=1.28u  $ NBL clamp
-xcrep_bl replica_bl VSS cap_cmim w=3.2u l=3.2u  $ 16 fF
-xcrep_nbl replica_nbl VSS cap_cmim w=5.4u l=5.4u  $ 45 fF, half the column NBL
+xnrep_clamp replica_nbl VDDP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half the NBL clamp
+xcrep_bl replica_bl VSS cap_cmim w=5.8u l=5.8u  $ 50 fF
+xcrep_nbl replica_nbl VSS cap_cmim w=7.5u l=7.5u  $ 85 fF, half the extracted column NBL
 
 * detect the replica low, threshold near Vth
 xpdet replica_low replica_bl VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ weak, so the detector trips only near VSS

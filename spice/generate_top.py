@@ -6,9 +6,10 @@ import pathlib
 WORDS = 16
 BITS = 16
 
-# wire loads at 0.2 fF/um: 16 columns of 4 um, 16 rows of 2.5 um, both spans for READYB
-GLOBAL_WIRE_FF = 13
-WORDLINE_WIRE_FF = 13
+# wire loads at 0.2 fF/um: 16 columns of 4.8 um, 16 rows of 3.2 um, both spans for READYB. The
+# wordlines and the PREB, WEN, CLAMP and QEN lines cross the drawn column, so their wire is in its
+# extraction; the kick lanes run along the column and need a strap across the 16 columns.
+KICK_STRAP_FF = 15
 READYB_WIRE_FF = 26
 LATCH_GATE_WIRE_FF = 20
 CLOCK_PIN_WIRE_FF = 13
@@ -54,11 +55,8 @@ def main():
     lines += [f"xcol{b} {wwl} {rwl} PREB D{b}L WEN CLAMP KICKA KICKB KICKC QEN Q{b} VDDP VDD VSS column" for b in range(BITS)]
     lines += ["", "* output clamps, on while READY is low"]
     lines += [f"xqclamp{b} Q{b} READYB VSS q_clamp" for b in range(BITS)]
-    lines += ["", f"* wordline wires across 16 columns ({WORDLINE_WIRE_FF} fF each)"]
-    lines += [f"cwire_wwl{row} WWL{row} VSS {WORDLINE_WIRE_FF}f" for row in range(WORDS)]
-    lines += [f"cwire_rwl{row} RWL{row} VSS {WORDLINE_WIRE_FF}f" for row in range(WORDS)]
-    lines += ["", f"* global lines across 16 columns ({GLOBAL_WIRE_FF} fF each)"]
-    lines += [f"cwire_{net.lower()} {net} VSS {GLOBAL_WIRE_FF}f" for net in ("PREB", "WEN", "CLAMP", "KICKA", "KICKB", "KICKC", "QEN")]
+    lines += ["", f"* kick straps across 16 columns ({KICK_STRAP_FF} fF each)"]
+    lines += [f"cwire_{net.lower()} {net} VSS {KICK_STRAP_FF}f" for net in ("KICKA", "KICKB", "KICKC")]
     lines += [
         f"cwire_readyb READYB VSS {READYB_WIRE_FF}f",
         f"cwire_latch LATCH VSS {LATCH_GATE_WIRE_FF}f",

@@ -78,48 +78,10 @@ xqclamp13 Q13 READYB VSS q_clamp
 xqclamp14 Q14 READYB VSS q_clamp
 xqclamp15 Q15 READYB VSS q_clamp
 
-* wordline wires across 16 columns (13 fF each)
-cwire_wwl0 WWL0 VSS 13f
-cwire_wwl1 WWL1 VSS 13f
-cwire_wwl2 WWL2 VSS 13f
-cwire_wwl3 WWL3 VSS 13f
-cwire_wwl4 WWL4 VSS 13f
-cwire_wwl5 WWL5 VSS 13f
-cwire_wwl6 WWL6 VSS 13f
-cwire_wwl7 WWL7 VSS 13f
-cwire_wwl8 WWL8 VSS 13f
-cwire_wwl9 WWL9 VSS 13f
-cwire_wwl10 WWL10 VSS 13f
-cwire_wwl11 WWL11 VSS 13f
-cwire_wwl12 WWL12 VSS 13f
-cwire_wwl13 WWL13 VSS 13f
-cwire_wwl14 WWL14 VSS 13f
-cwire_wwl15 WWL15 VSS 13f
-cwire_rwl0 RWL0 VSS 13f
-cwire_rwl1 RWL1 VSS 13f
-cwire_rwl2 RWL2 VSS 13f
-cwire_rwl3 RWL3 VSS 13f
-cwire_rwl4 RWL4 VSS 13f
-cwire_rwl5 RWL5 VSS 13f
-cwire_rwl6 RWL6 VSS 13f
-cwire_rwl7 RWL7 VSS 13f
-cwire_rwl8 RWL8 VSS 13f
-cwire_rwl9 RWL9 VSS 13f
-cwire_rwl10 RWL10 VSS 13f
-cwire_rwl11 RWL11 VSS 13f
-cwire_rwl12 RWL12 VSS 13f
-cwire_rwl13 RWL13 VSS 13f
-cwire_rwl14 RWL14 VSS 13f
-cwire_rwl15 RWL15 VSS 13f
-
-* global lines across 16 columns (13 fF each)
-cwire_preb PREB VSS 13f
-cwire_wen WEN VSS 13f
-cwire_clamp CLAMP VSS 13f
-cwire_kicka KICKA VSS 13f
-cwire_kickb KICKB VSS 13f
-cwire_kickc KICKC VSS 13f
-cwire_qen QEN VSS 13f
+* kick straps across 16 columns (15 fF each)
+cwire_kicka KICKA VSS 15f
+cwire_kickb KICKB VSS 15f
+cwire_kickc KICKC VSS 15f
 cwire_readyb READYB VSS 26f
 cwire_latch LATCH VSS 20f
 

@@ -38,37 +38,39 @@ xpkwblb WBLB WBL VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ on once WBL falls
 * Once the clamp is off NBL floats, and a cell that has not flipped feeds its pull-up current into
 * it. At 1.32 V a wordline still ramping after the kick lets NBL charge to +0.7 V and the write
 * fails, so the wordline must be fully up before the clamp falls.
-xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ turn-off charge about 0.45 % of VDD
+xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ drains the heavy NBL node before the kick, turn-off charge about 0.5 % of VDD
 
 * Kick units
-* Every capacitor on NBL is the same 1.6 um unit (about 4.1 fF), so the code ratios follow unit
-* matching and the kit's cap corners move both sides together. Thermometer groups of 3, 3 and 2
-* units give codes 1 to 3 about 10.5, 21 and 28 % of VDD on the idle written bitline.
-xkicka0 nbl KICKA cap_cmim w=1.6u l=1.6u $ group A, codes 1 to 3
-xkicka1 nbl KICKA cap_cmim w=1.6u l=1.6u $ group A
-xkicka2 nbl KICKA cap_cmim w=1.6u l=1.6u $ group A
-xkickb0 nbl KICKB cap_cmim w=1.6u l=1.6u $ group B, codes 2 and 3
-xkickb1 nbl KICKB cap_cmim w=1.6u l=1.6u $ group B
-xkickb2 nbl KICKB cap_cmim w=1.6u l=1.6u $ group B
-xkickc0 nbl KICKC cap_cmim w=1.6u l=1.6u $ group C, code 3
-xkickc1 nbl KICKC cap_cmim w=1.6u l=1.6u $ group C
+* Every capacitor on NBL is the same 1.8 um unit (about 5.2 fF), so the code ratios follow unit
+* matching and the kit's cap corners move both sides together. Thermometer groups of 3, 4 and 2
+* units give codes 1 to 3 about 9, 21 and 27 % of VDD on the idle written bitline. Four units in
+* group B keep code 3 at 9/7 of code 2, which leaves room for the spread of the extracted
+* bitline and wiring, about a quarter of the node, across the cap corners.
+xkicka0 nbl KICKA cap_cmim w=1.8u l=1.8u $ group A, codes 1 to 3
+xkicka1 nbl KICKA cap_cmim w=1.8u l=1.8u $ group A
+xkicka2 nbl KICKA cap_cmim w=1.8u l=1.8u $ group A
+xkickb0 nbl KICKB cap_cmim w=1.8u l=1.8u $ group B, codes 2 and 3
+xkickb1 nbl KICKB cap_cmim w=1.8u l=1.8u $ group B
+xkickb2 nbl KICKB cap_cmim w=1.8u l=1.8u $ group B
+xkickb3 nbl KICKB cap_cmim w=1.8u l=1.8u $ group B
+xkickc0 nbl KICKC cap_cmim w=1.8u l=1.8u $ group C, code 3
+xkickc1 nbl KICKC cap_cmim w=1.8u l=1.8u $ group C
 
 * Ballast units
-* Sixteen units set the total on NBL and the bitline to about 28.5 units, so the node stays
-* above 80 % MIM.
-xballast0 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast1 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast2 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast3 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast4 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast5 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast6 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast7 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast8 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast9 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast10 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast11 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast12 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast13 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
-xballast14 nbl VSS cap_cmim w=1.6u l=1.6u $ ballast unit
+* Fourteen units centre code 2 between its lower limit at ff (bcs MIM) and the -0.30 V floor
+* at ss (wcs MIM) and 1.32 V.
+xballast0 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast1 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast2 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast3 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast4 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast5 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast6 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast7 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast8 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast9 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast10 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast11 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast12 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast13 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
 .ends
