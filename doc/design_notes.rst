@@ -90,12 +90,36 @@ Off pull-down below its source
    keeps its gate at its source. The half-select disturb at ff, 1.32 V and code 2 is 8.2 mV with
    the bitline at the full idle step.
 
+Degree lost to the drawn bitline
+   The first extraction of the drawn column put 23 to 25 fF of wire on each bitline, three times
+   the 8 fF estimate, and 23 fF of wiring on NBL, half of it to VSS where the NBL strip crosses the
+   ballast plates. With 1.6 um units the idle step at code 2 fell from 20.4 % on the schematic to
+   17.6 % at tt and 1.32 V (column_write, extracted). The units are now 1.8 um (about 5.2 fF) and
+   the ballast has 14 of them.
+
 Corner spread of the degree
-   The MIM corners move the units and the ballast together, but about a fifth of the NBL node is
-   bitline wire and junction, which does not follow them. The idle step at code 2 spans 20.4 %
-   (ff, bcs MIM) to 21.6 % (ss, wcs MIM), and code 3 reaches 29.2 % at ss and 1.0 V. Fifteen
-   ballast units centre code 2 and code 3 between the lower limit at ff and the -0.30 V floor at
-   ss, where the idle floor is -0.293 V over 24 mismatch samples.
+   About a quarter of the NBL node is bitline wire, NBL wiring and junction, which the MIM corners
+   do not move, so the idle step at code 2 spans 20.6 % (ff, bcs MIM) to 22.3 % (ss, wcs MIM) on
+   the extracted column. With three equal groups of units code 3 is 4/3 of code 2, and no ballast
+   count put code 3 above 26 % at ff and code 2 under the -0.30 V floor at ss and 1.32 V. Group B
+   now has four units, so code 3 is 9/7 of code 2: 26.6 % at ff and 0.8 V, 28.5 % at ss and
+   1.0 V (column_write, extracted).
+
+Kick landing on a heavy bitline
+   On the extracted column the kick landed with the low bitline still 32 mV above VSS at tt and
+   1.32 V, because the heavier bitline and the larger NBL node drained through the 0.6 um clamp
+   more slowly than the replica, which was sized for the estimated 8 fF. The clamp is now 1.2 um,
+   and the replica carries 50 fF (twice the drawn bitline wire) and 85 fF (half the extracted
+   NBL) behind a 0.6 um clamp. The low bitline is now within 2 mV of VSS at the kick at ss and sf.
+
+MIM file longer than the array
+   With nine kick units, each followed by a ballast unit, the kick units no longer fitted over the
+   51 um array, and the layout script stopped. The kick units now sit in pairs between ballast
+   units.
+
+Two-finger clamp in the driver strip
+   A two-finger 1.2 um clamp broke M2.b (0.21 um Metal2 space) against the VSS pin of the write
+   driver. The clamp is drawn as one 1.2 um finger, which fits the 1.2 um row of the pull-downs.
 
 Slow wordline at high supply
    With the clamp off, NBL floats, and a cell that has not flipped feeds its pull-up current into
