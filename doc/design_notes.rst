@@ -121,6 +121,19 @@ Two-finger clamp in the driver strip
    A two-finger 1.2 um clamp broke M2.b (0.21 um Metal2 space) against the VSS pin of the write
    driver. The clamp is drawn as one 1.2 um finger, which fits the 1.2 um row of the pull-downs.
 
+Slow QEN across the drawn columns
+   On the extracted column, read access at ss and 0.8 V was 14.5 ns. QEN carries about 120 fF
+   across 16 drawn columns, and driven by the NOR2 alone it rose over 5 ns, so the Q latches opened
+   only near its top, 1 to 2 ns after the sense inverter had tripped. QEN now has an inv_x4 and an
+   inv_x16 behind the NOR2, and read access is 11.8 ns (read_access at ss, extracted).
+
+Write energy of the drawn column
+   On the extracted column a word write at tt, 0.8 V and code 3 took 2.03 pJ, 1.08 pJ at code 0.
+   The kick cost 0.95 pJ against about 0.47 pJ for the plates themselves: the kick lanes carry 9
+   to 19 fF of wiring per column, and the NMOS-heavy plate drivers added about 0.2 pJ of gate and
+   junction charge. The kick now ends with the write phase, before the clamp returns, so the
+   plates rise with NBL floating (1.98 pJ), and the final plate stages are half as wide.
+
 Slow wordline at high supply
    With the clamp off, NBL floats, and a cell that has not flipped feeds its pull-up current into
    it. At 1.32 V with a 0.2 V/ns ramp, NBL rose to +0.7 V and the write failed. The wordline must be

@@ -32,7 +32,12 @@ xpsense sense_wait read_phase VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ starved inv
 xnsense sense_wait read_phase sense_tail VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.027p ps=0.18u $ as xpsense
 xnsense_starve sense_tail VDDP VSS VSS sg13_lv_nmos w=0.15u l=2u ad=0.0135p pd=0.18u as=0.051p ps=0.98u  $ sets t_sense
 xcsense sense_wait VSS cap_cmim w=2.6u l=2.6u  $ 10 fF
-xqen REN_B sense_wait QEN VDDP VDD VSS nor2_x2
+xqen REN_B sense_wait qen_pre VDDP VDD VSS nor2_x2
+
+* Buffer QEN, which crosses 16 drawn columns (about 120 fF). Driven by the NOR alone it rose over
+* 5 ns at ss, and the Q latches opened only near its top.
+xqen_b qen_pre qen_b VDDP VDD VSS inv_x4
+xqen_drive qen_b QEN VDDP VDD VSS inv_x16
 
 * replica write path at half width
 * Load it with 50 fF, twice the extracted bitline wire, so that it passes the detector only after
@@ -53,6 +58,10 @@ xpclamp CLAMP replica_low VDDP VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ puts the 16 
 xnclamp CLAMP replica_low VSS VSS sg13_lv_nmos w=0.3u l=0.13u  $ slow fall, 1.8 to 2.2 ns at 0.8 V
 
 * kick once the clamp gate is below threshold
-xpkick KICK CLAMP VDDP VDD sg13_lv_pmos w=0.6u l=0.13u  $ weak, low threshold
+* End the kick with the write phase, ahead of the clamp. The plates then rise with NBL still
+* floating, so NBL follows them back up and the plates draw about a quarter less charge.
+xpkick_end kick_top WEN_B VDDP VDD sg13_lv_pmos w=1.2u l=0.13u $ stack of two at twice the width of the old single pull-up
+xpkick KICK CLAMP kick_top VDD sg13_lv_pmos w=1.2u l=0.13u $ as xpkick_end, weak against xnkick for a low threshold
 xnkick KICK CLAMP VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ NMOS-strong, KICK rises only once CLAMP is well down
+xnkick_end KICK WEN_B VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ ends the kick as the write phase closes
 .ends control
