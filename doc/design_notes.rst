@@ -136,6 +136,11 @@ Read sense first cut
    ss and -40 C, because the inverter switched only near RBL = 0.2 V. A 1.2 um sense PMOS was slower
    (2.7 ns) because it loaded RBL. A 0.4 um read port gave 1.7 ns.
 
+VSS stack pad under the Metal2 area rule
+   The Metal2 strap of VSS ran 0.3 um beside WBL along the array and gave WBL 10.7 fF to VSS. The
+   strap was replaced by a via stack on every shared VSS rail up to the Metal4 VSS lane. Its square
+   0.29 um Metal2 pad broke M2.d (0.144 um2 Metal2 area), so the pad is 0.52 um wide.
+
 Integration
 -----------
 

@@ -18,6 +18,14 @@ ROW_PITCH = 3.2
 ROWS = 16
 MIM_PITCH = MIM_SIDE + 1.44
 
+# Bitline tracks
+# WBLB leaves its contact for a track halfway between WBL and RBL, because 0.31 um beside RBL
+# cost RBL 9 fF. VSS reaches the Metal4 lane through a stack on every shared VSS rail, so no
+# Metal2 strap runs beside WBL.
+WBL_X, WBLB_X, RBL_X = 0.7, 2.1, 3.49
+WBLB_CONTACT = 2.98
+VSS_STACK_X = 1.4
+
 OUTPUT = "build/layout/column.gds"
 
 LAYERS = {
@@ -159,15 +167,19 @@ def draw_bitcell():
     for x, y in ((core + 0.15, nmos_row + 0.15), (core + 2.43, nmos_row + 0.15), (read_port + 0.15, nmos_row + 0.2)):
         rect(cell, "m1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
         via(cell, "via1", x, y)
+    for x in (WBL_X, WBLB_X, RBL_X):
         rect(cell, "m2", x - 0.1, 0, x + 0.1, ROW_PITCH)
+    rect(cell, "m2", WBLB_X - 0.1, nmos_row + 0.05, WBLB_CONTACT + 0.1, nmos_row + 0.25)
 
     # Draw the VSS rail, strap and substrate tie
     rect(cell, "m1", 0, -0.15, CELL_WIDTH, 0.15)
     rect(cell, "m1", core + 1.21, 0, core + 1.37, nmos_row + 0.02)
     rect(cell, "m1", read_port + 1.09, 0, read_port + 1.25, nmos_row)
     device(cell, "ptap1", core + 0.9, -0.39, w=0.78, l=0.78)
-    rect(cell, "m2", 0.1, 0, 0.3, ROW_PITCH)
-    via(cell, "via1", 0.2, 0)
+    via(cell, "via1", VSS_STACK_X, 0, upper=(0.52, 0.29))
+    via(cell, "via2", VSS_STACK_X, 0, lower=(0.52, 0.29))
+    rect(cell, "m3", VSS_STACK_X, -0.1, VSS_LANE, 0.1)
+    via(cell, "via3", VSS_LANE, 0, lower=HORIZONTAL, upper=VERTICAL)
 
     # Draw the VDD rail, strap and well tie
     # The tie's nBuLay stays clear of P+ diffusion, where Magic would extract a pnpMPA. The pSD
@@ -304,8 +316,12 @@ def draw_write_driver():
     block.strip("nmos", 0.04, top - finger, [(finger, 0.13, 2)], ["nbl", "gate_wblb", "WBLB", "gate_wblb", "nbl"], True)
     block.strip("nmos", 1.57, top - finger, [(finger, 0.13, 2)], ["nbl", "gate_wbl", "WBL", "gate_wbl", "nbl"], True)
     block.strip("nmos", 3.1, top - CLAMP_WIDTH, [(CLAMP_WIDTH, 0.13, 1)], ["nbl", "CLAMP", "VSS"], True)
-    block.pin("WBL", 0.7, 0, 0, cut=False)
-    block.pin("WBLB", 2.98, 0, 0, cut=False)
+    block.pin("WBL", WBL_X, 0, 0, cut=False)
+    block.pin("WBLB", WBLB_CONTACT, 0, 0, cut=False)
+
+    # Bring WBLB over to its pin, which the WBL stub keeps off the array's track
+    rect(block.cell, "m2", WBLB_X - 0.1, -0.3, WBLB_CONTACT + 0.1, -0.1)
+    rect(block.cell, "m2", WBLB_X - 0.1, -0.3, WBLB_X + 0.1, 0)
     block.pin("VSS", 4.0, 0, 0)
     block.pin("VDD", 4.5, 0, 1, cut=False)
 
@@ -373,7 +389,7 @@ def draw_read_end():
     block.strip("pmos", 0.04, top - 0.5, [(0.5, 0.13, 1)] * 2, ["WBL", "PREB", "VDDP", "PREB", "WBLB"], True)
     block.tap("ntap1", 1.71, top - 1.0, True)
     block.strip("pmos", 3.06, top - 0.5, [(0.5, 0.13, 1)], ["RBL", "PREB", "VDDP"], True)
-    for net, x in (("WBL", 0.7), ("WBLB", 2.98), ("RBL", 3.49), ("VDD", 4.5)):
+    for net, x in (("WBL", WBL_X), ("WBLB", WBLB_X), ("RBL", RBL_X), ("VDD", 4.5)):
         block.pin(net, x, 0, 0, cut=False)
     block.pin("VSS", 4.0, 0, 0)
     well_top = top + 0.31
