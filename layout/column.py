@@ -442,40 +442,34 @@ def draw_read_end():
 
 
 # MIM units
-# One file of equal units runs along the column, each unit on a Metal5 plate of its own. The
-# kick units sit in pairs between ballast units over the array, the other ballast units sit at both
-# ends, and a dummy closes each end. NBL is every unit's top plate, on one TopMetal1 strip.
-# Each dummy's Metal5 plate is tied to that strip through TopVia1, so it holds no charge and LVS
-# drops it as a shorted device. The lower dummy also takes NBL down to the write driver.
+# One file of equal units runs up the column from the write driver. Each kick group and the
+# ballast are contiguous runs of units on one shared Metal5 plate, so a group needs no lane, and
+# the kick groups sit next to the driver. A dummy closes each end. NBL is every unit's top plate,
+# on one TopMetal1 strip. Each dummy's Metal5 plate is tied to that strip through TopVia1, so it
+# holds no charge and LVS drops it as a shorted device. The lower dummy also takes NBL down to the
+# write driver.
 FILE_CENTRE = 2.4
 NBL_LANE, VSS_LANE, VDDP_LANE = 1.3, 2.8, 3.3
-KICK_LANES = {"KICKA": 1.3, "KICKB": 1.8, "KICKC": 2.3}
-PLATE_LANES = {"NBL": NBL_LANE, "VSS": VSS_LANE, **KICK_LANES}
+PLATE_LANES = {"NBL": NBL_LANE, "VSS": VSS_LANE}
+SHARED_PITCH = MIM_SIDE + 0.6
 
 
 def mim_order():
-    kicks, left = [], dict(KICK_GROUPS)
-    while any(left.values()):
-        for group in KICK_GROUPS:
-            if left[group]:
-                kicks.append(group)
-                left[group] -= 1
-    middle = []
-    for index, kick in enumerate(kicks):
-        middle.append(kick)
-        if index % 2 and index < len(kicks) - 1:
-            middle.append("VSS")
-    outer = BALLAST_UNITS - middle.count("VSS")
-    return ["NBL"] + ["VSS"] * (outer // 2) + middle + ["VSS"] * (outer - outer // 2) + ["NBL"]
+    order = ["NBL"]
+    for group, units in KICK_GROUPS.items():
+        order += [group] * units
+    return order + ["VSS"] * BALLAST_UNITS + ["NBL"]
 
 
-def draw_mims(cell, array_top):
+def draw_mims(cell, bottom, array_top, column_top):
     order = mim_order()
-    placed = [index for index, unit in enumerate(order) if unit in KICK_GROUPS]
-    middle = (placed[0] + placed[-1]) / 2
-    start = array_top / 2 - middle * MIM_PITCH
-    centres = [start + index * MIM_PITCH for index in range(len(order))]
     plate = MIM_SIDE / 2 + 0.6
+    centres = [bottom]
+    for below, unit in zip(order, order[1:]):
+        shared = unit == below and unit != "NBL"
+        centres.append(centres[-1] + (SHARED_PITCH if shared else MIM_PITCH))
+    if centres[-1] + plate + 1.25 > column_top:
+        fail(f"the MIM file ends at {centres[-1] + plate + 1.25:.2f} um, above the column's top")
 
     # Place the units
     for y in centres:
@@ -484,14 +478,8 @@ def draw_mims(cell, array_top):
     # Join each plate to its lane
     # The upper dummy gets no via, because the read end's own lanes run under it.
     for net, y in zip(order[:-1], centres[:-1]):
-        via(cell, "via4", PLATE_LANES[net], y, lower=VERTICAL)
-
-    # Join each kick group over the array
-    for net, x in KICK_LANES.items():
-        levels = [y for unit, y in zip(order, centres) if unit == net]
-        if not 0 < min(levels) < max(levels) < array_top:
-            fail(f"the {net} units no longer lie over the array")
-        rect(cell, "m4", x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
+        if net in PLATE_LANES and y < array_top:
+            via(cell, "via4", PLATE_LANES[net], y, lower=VERTICAL)
 
     # Tie the dummies and join the top plates
     for y, outward in ((centres[0], -1), (centres[-1], 1)):
@@ -499,7 +487,7 @@ def draw_mims(cell, array_top):
         edge = y + outward * (plate + 0.6)
         rect(cell, "topvia1", FILE_CENTRE - 0.21, edge - 0.21, FILE_CENTRE + 0.21, edge + 0.21)
     rect(cell, "tm1", FILE_CENTRE - 0.82, centres[0] - plate - 1.25, FILE_CENTRE + 0.82, centres[-1] + plate + 1.25)
-    return {net: next(y for unit, y in zip(order, centres) if unit == net) for net in KICK_LANES}
+    return {net: next(y for unit, y in zip(order, centres) if unit == net) for net in KICK_GROUPS}
 
 
 # Column
@@ -529,7 +517,11 @@ def draw_column():
     rect(column, "m4", VSS_LANE - 0.1, driver.channels[0]["VSS"], VSS_LANE + 0.1, top - reader.channels[0]["VSS"])
     rect(column, "m4", VDDP_LANE - 0.1, driver.channels[1]["VDDP"], VDDP_LANE + 0.1, top - reader.channels[0]["VDDP"])
     print("column: drawing the MIM units")
-    kicks = draw_mims(column, top)
+    dummy = MIM_SIDE / 2 + 1.8
+    kicks = draw_mims(column, dummy, top, top - reader.cell.dbbox().bottom)
+
+    # Bring NBL up to the lower dummy
+    rect(column, "m4", NBL_LANE - 0.1, driver.channels[0]["nbl"], NBL_LANE + 0.1, dummy + 0.145)
 
     # Label the ports
     for row in range(ROWS):
@@ -541,7 +533,7 @@ def draw_column():
     for net, channel in (("PREB", 1), ("QEN", 3), ("QOUT", 5)):
         label(column, "m3", net, 0.1, top - reader.channels[channel][net])
     for net, y in kicks.items():
-        label(column, "m4", net, KICK_LANES[net], y)
+        label(column, "m5", net, FILE_CENTRE - MIM_SIDE / 2 - 0.3, y)
     label(column, "m4", "VSS", VSS_LANE, top / 2)
     label(column, "m4", "VDDP", VDDP_LANE, top / 2)
     label(column, "m2", "VDD", 4.5, top / 2)
