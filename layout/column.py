@@ -359,16 +359,19 @@ def draw_write_driver():
     block.channel(top - 0.82, ["gate_wblb", "nbl", "gate_wbl", "VSS"])
 
     # Join the channels
-    block.lane("gate_wblb", 0.3, 1, 5)
-    block.lane("gate_wbl", 0.8, 1, 5)
-    block.lane("nbl", 1.3, 0, 5)
-    block.lane("WBL", 1.8, 0, 2, 3)
-    block.lane("WBLB", 2.3, 0, 2, 3)
-    block.lane("VSS", 2.8, 0, 4, 5)
-    block.lane("VDDP", 3.3, 1, 2)
+    # WBL, WBLB and nbl each run between lanes that span few of their channels, and nbl goes up to
+    # the MIM file on a lane of its own.
+    block.lane("nbl", 0.3, 0, 5)
+    block.lane("sel_wblb", 0.8, 2, 4)
+    block.lane("WBL", 1.3, 0, 2, 3)
+    block.lane("sel_wblbb", 1.8, 2, 4)
+    block.lane("nbl", NBL_LANE, 0)
+    block.lane("gate_wblb", 2.3, 1, 5)
+    block.lane("VSS", VSS_LANE, 0, 4, 5)
+    block.lane("VDDP", VDDP_LANE, 1, 2)
     block.lane("dinb", 3.3, 2, 3, 4)
-    block.lane("sel_wblb", 3.8, 2, 4)
-    block.lane("sel_wblbb", 4.3, 2, 4)
+    block.lane("WBLB", 3.8, 0, 2, 3)
+    block.lane("gate_wbl", 4.3, 1, 5)
 
     # Run the inputs across the column
     for net, channel in (("CLAMP", 1), ("DIN", 3), ("WEN", 3)):
@@ -449,7 +452,7 @@ def draw_read_end():
 # holds no charge and LVS drops it as a shorted device. The lower dummy also takes NBL down to the
 # write driver.
 FILE_CENTRE = 2.4
-NBL_LANE, VSS_LANE, VDDP_LANE = 1.3, 2.8, 3.3
+NBL_LANE, VSS_LANE, VDDP_LANE = 1.8, 2.8, 3.3
 PLATE_LANES = {"NBL": NBL_LANE, "VSS": VSS_LANE}
 SHARED_PITCH = MIM_SIDE + 0.6
 
