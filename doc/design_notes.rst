@@ -141,6 +141,12 @@ VSS stack pad under the Metal2 area rule
    strap was replaced by a via stack on every shared VSS rail up to the Metal4 VSS lane. Its square
    0.29 um Metal2 pad broke M2.d (0.144 um2 Metal2 area), so the pad is 0.52 um wide.
 
+VDD lane at the cell edge
+   The Metal2 strap of VDD was moved to a Metal4 lane as well. A first lane at x = 0.8 um ran over
+   WBL and added 1 fF to it, so the lane sits at the cell edge (x = 4.5 um), over no bitline. Its
+   0.52 um Metal2 landing at the array's lower edge broke M2.b (0.21 um) against the VSS pin of the
+   write driver, so the ends land on the driver's and read end's own 0.2 um VDD stubs.
+
 Integration
 -----------
 

@@ -21,10 +21,12 @@ MIM_PITCH = MIM_SIDE + 1.44
 # Bitline tracks
 # WBLB leaves its contact for a track halfway between WBL and RBL, because 0.31 um beside RBL
 # cost RBL 9 fF. VSS reaches the Metal4 lane through a stack on every shared VSS rail, so no
-# Metal2 strap runs beside WBL.
+# Metal2 strap runs beside WBL. VDD reaches a Metal4 lane at the cell edge in the same way, which
+# keeps RBL 1.2 um or more from every other vertical Metal2 line.
 WBL_X, WBLB_X, RBL_X = 0.7, 2.1, 3.49
 WBLB_CONTACT = 2.98
 VSS_STACK_X = 1.4
+VDD_LANE = 4.5
 
 OUTPUT = "build/layout/column.gds"
 
@@ -111,6 +113,13 @@ def stack(cell, first, last, x, y):
         via(cell, cut, x, y)
 
 
+def vdd_stack(cell, y):
+    pad = (0.52, 0.29)
+    via(cell, "via1", VDD_LANE, y, upper=pad)
+    via(cell, "via2", VDD_LANE, y, lower=pad, upper=pad)
+    via(cell, "via3", VDD_LANE, y, lower=pad, upper=VERTICAL)
+
+
 # Bitcell
 # The 6T core is one row of shared diffusion with the pass gates at its ends, and the read port
 # stands beside it. VSS with its substrate tie runs along the bottom edge and VDD with its well
@@ -189,8 +198,7 @@ def draw_bitcell():
     device(cell, "ntap1", 2.95, ROW_PITCH - 0.5, w=1, l=1)
     rect(cell, "nwell", 0, pmos_row - 0.31, CELL_WIDTH, ROW_PITCH)
     rect(cell, "psd", core + 0.32, pmos_row - 0.225, core + 2.26, ROW_PITCH)
-    rect(cell, "m2", 4.4, 0, 4.6, ROW_PITCH)
-    via(cell, "via1", 4.5, ROW_PITCH)
+    vdd_stack(cell, ROW_PITCH)
     return cell
 
 
@@ -323,7 +331,7 @@ def draw_write_driver():
     rect(block.cell, "m2", WBLB_X - 0.1, -0.3, WBLB_CONTACT + 0.1, -0.1)
     rect(block.cell, "m2", WBLB_X - 0.1, -0.3, WBLB_X + 0.1, 0)
     block.pin("VSS", 4.0, 0, 0)
-    block.pin("VDD", 4.5, 0, 1, cut=False)
+    block.pin("VDD", VDD_LANE, 0, 1, cut=False)
 
     # Place the gate-driver pull-ups and well tie
     bottom = block.channel(top - finger - 0.61, ["CLAMP", "gate_wblb", "gate_wbl", "VDD", "VDDP"])
@@ -392,7 +400,7 @@ def draw_read_end():
     block.strip("pmos", 0.04, top - 0.5, [(0.5, 0.13, 1)] * 2, ["WBL", "PREB", "VDDP", "PREB", "WBLB"], True)
     block.tap("ntap1", 1.71, top - 1.0, True)
     block.strip("pmos", 3.06, top - 0.5, [(0.5, 0.13, 1)], ["RBL", "PREB", "VDDP"], True)
-    for net, x in (("WBL", WBL_X), ("WBLB", WBLB_X), ("RBL", RBL_X), ("VDD", 4.5)):
+    for net, x in (("WBL", WBL_X), ("WBLB", WBLB_X), ("RBL", RBL_X), ("VDD", VDD_LANE)):
         block.pin(net, x, 0, 0, cut=False)
     block.pin("VSS", 4.0, 0, 0)
     well_top = top + 0.31
@@ -516,9 +524,15 @@ def draw_column():
     column.insert(pya.DCellInstArray(driver.cell.cell_index(), pya.DTrans(0, 0)))
     column.insert(pya.DCellInstArray(reader.cell.cell_index(), pya.DTrans(pya.DTrans.M0, 0, top)))
 
-    # Run the VSS and VDDP lanes past the array
+    # Run the VSS, VDDP and VDD lanes past the array
     rect(column, "m4", VSS_LANE - 0.1, driver.channels[0]["VSS"], VSS_LANE + 0.1, top - reader.channels[0]["VSS"])
     rect(column, "m4", VDDP_LANE - 0.1, driver.channels[1]["VDDP"], VDDP_LANE + 0.1, top - reader.channels[0]["VDDP"])
+    rect(column, "m4", VDD_LANE - 0.1, 0, VDD_LANE + 0.1, top)
+
+    # Drop VDD to the Metal2 pins of both ends
+    for y in (0, top):
+        via(column, "via2", VDD_LANE, y, lower=VERTICAL, upper=(0.52, 0.29))
+        via(column, "via3", VDD_LANE, y, lower=(0.52, 0.29), upper=VERTICAL)
     print("column: drawing the MIM units")
     dummy = MIM_SIDE / 2 + 1.8
     kicks = draw_mims(column, dummy, top, top - reader.cell.dbbox().bottom)
@@ -539,7 +553,7 @@ def draw_column():
         label(column, "m5", net, FILE_CENTRE - MIM_SIDE / 2 - 0.3, y)
     label(column, "m4", "VSS", VSS_LANE, top / 2)
     label(column, "m4", "VDDP", VDDP_LANE, top / 2)
-    label(column, "m2", "VDD", 4.5, top / 2)
+    label(column, "m4", "VDD", VDD_LANE, top / 2)
 
     # Move the origin to the lower left corner
     column.transform(pya.DTrans(0, -column.dbbox().bottom))
