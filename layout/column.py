@@ -16,7 +16,7 @@ BALLAST_UNITS = 14
 CELL_WIDTH = 4.8
 ROW_PITCH = 3.2
 ROWS = 16
-MIM_PITCH = MIM_SIDE + 1.44
+MIM_PITCH = MIM_SIDE + 1.8
 
 # Bitline tracks
 # WBLB leaves its contact for a track halfway between WBL and RBL, because 0.31 um beside RBL
