@@ -16,7 +16,17 @@ BALLAST_UNITS = 14
 CELL_WIDTH = 4.8
 ROW_PITCH = 3.2
 ROWS = 16
-MIM_PITCH = MIM_SIDE + 1.44
+MIM_PITCH = MIM_SIDE + 1.8
+
+# Bitline tracks
+# WBLB leaves its contact for a track halfway between WBL and RBL, because 0.31 um beside RBL
+# cost RBL 9 fF. VSS reaches the Metal4 lane through a stack on every shared VSS rail, so no
+# Metal2 strap runs beside WBL. VDD reaches a Metal4 lane at the cell edge in the same way, which
+# keeps RBL 1.2 um or more from every other vertical Metal2 line.
+WBL_X, WBLB_X, RBL_X = 0.7, 2.1, 3.49
+WBLB_CONTACT = 2.98
+VSS_STACK_X = 1.4
+VDD_LANE = 4.5
 
 OUTPUT = "build/layout/column.gds"
 
@@ -103,6 +113,13 @@ def stack(cell, first, last, x, y):
         via(cell, cut, x, y)
 
 
+def vdd_stack(cell, y):
+    pad = (0.52, 0.29)
+    via(cell, "via1", VDD_LANE, y, upper=pad)
+    via(cell, "via2", VDD_LANE, y, lower=pad, upper=pad)
+    via(cell, "via3", VDD_LANE, y, lower=pad, upper=VERTICAL)
+
+
 # Bitcell
 # The 6T core is one row of shared diffusion with the pass gates at its ends, and the read port
 # stands beside it. VSS with its substrate tie runs along the bottom edge and VDD with its well
@@ -159,15 +176,19 @@ def draw_bitcell():
     for x, y in ((core + 0.15, nmos_row + 0.15), (core + 2.43, nmos_row + 0.15), (read_port + 0.15, nmos_row + 0.2)):
         rect(cell, "m1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
         via(cell, "via1", x, y)
+    for x in (WBL_X, WBLB_X, RBL_X):
         rect(cell, "m2", x - 0.1, 0, x + 0.1, ROW_PITCH)
+    rect(cell, "m2", WBLB_X - 0.1, nmos_row + 0.05, WBLB_CONTACT + 0.1, nmos_row + 0.25)
 
     # Draw the VSS rail, strap and substrate tie
     rect(cell, "m1", 0, -0.15, CELL_WIDTH, 0.15)
     rect(cell, "m1", core + 1.21, 0, core + 1.37, nmos_row + 0.02)
     rect(cell, "m1", read_port + 1.09, 0, read_port + 1.25, nmos_row)
     device(cell, "ptap1", core + 0.9, -0.39, w=0.78, l=0.78)
-    rect(cell, "m2", 0.1, 0, 0.3, ROW_PITCH)
-    via(cell, "via1", 0.2, 0)
+    via(cell, "via1", VSS_STACK_X, 0, upper=(0.52, 0.29))
+    via(cell, "via2", VSS_STACK_X, 0, lower=(0.52, 0.29))
+    rect(cell, "m3", VSS_STACK_X, -0.1, VSS_LANE, 0.1)
+    via(cell, "via3", VSS_LANE, 0, lower=HORIZONTAL, upper=VERTICAL)
 
     # Draw the VDD rail, strap and well tie
     # The tie's nBuLay stays clear of P+ diffusion, where Magic would extract a pnpMPA. The pSD
@@ -177,8 +198,7 @@ def draw_bitcell():
     device(cell, "ntap1", 2.95, ROW_PITCH - 0.5, w=1, l=1)
     rect(cell, "nwell", 0, pmos_row - 0.31, CELL_WIDTH, ROW_PITCH)
     rect(cell, "psd", core + 0.32, pmos_row - 0.225, core + 2.26, ROW_PITCH)
-    rect(cell, "m2", 4.4, 0, 4.6, ROW_PITCH)
-    via(cell, "via1", 4.5, ROW_PITCH)
+    vdd_stack(cell, ROW_PITCH)
     return cell
 
 
@@ -304,10 +324,14 @@ def draw_write_driver():
     block.strip("nmos", 0.04, top - finger, [(finger, 0.13, 2)], ["nbl", "gate_wblb", "WBLB", "gate_wblb", "nbl"], True)
     block.strip("nmos", 1.57, top - finger, [(finger, 0.13, 2)], ["nbl", "gate_wbl", "WBL", "gate_wbl", "nbl"], True)
     block.strip("nmos", 3.1, top - CLAMP_WIDTH, [(CLAMP_WIDTH, 0.13, 1)], ["nbl", "CLAMP", "VSS"], True)
-    block.pin("WBL", 0.7, 0, 0, cut=False)
-    block.pin("WBLB", 2.98, 0, 0, cut=False)
+    block.pin("WBL", WBL_X, 0, 0, cut=False)
+    block.pin("WBLB", WBLB_CONTACT, 0, 0, cut=False)
+
+    # Bring WBLB over to its pin, which the WBL stub keeps off the array's track
+    rect(block.cell, "m2", WBLB_X - 0.1, -0.3, WBLB_CONTACT + 0.1, -0.1)
+    rect(block.cell, "m2", WBLB_X - 0.1, -0.3, WBLB_X + 0.1, 0)
     block.pin("VSS", 4.0, 0, 0)
-    block.pin("VDD", 4.5, 0, 1, cut=False)
+    block.pin("VDD", VDD_LANE, 0, 1, cut=False)
 
     # Place the gate-driver pull-ups and well tie
     bottom = block.channel(top - finger - 0.61, ["CLAMP", "gate_wblb", "gate_wbl", "VDD", "VDDP"])
@@ -343,16 +367,19 @@ def draw_write_driver():
     block.channel(top - 0.82, ["gate_wblb", "nbl", "gate_wbl", "VSS"])
 
     # Join the channels
-    block.lane("gate_wblb", 0.3, 1, 5)
-    block.lane("gate_wbl", 0.8, 1, 5)
-    block.lane("nbl", 1.3, 0, 5)
-    block.lane("WBL", 1.8, 0, 2, 3)
-    block.lane("WBLB", 2.3, 0, 2, 3)
-    block.lane("VSS", 2.8, 0, 4, 5)
-    block.lane("VDDP", 3.3, 1, 2)
+    # WBL, WBLB and nbl each run between lanes that span few of their channels, and nbl goes up to
+    # the MIM file on a lane of its own.
+    block.lane("nbl", 0.3, 0, 5)
+    block.lane("sel_wblb", 0.8, 2, 4)
+    block.lane("WBL", 1.3, 0, 2, 3)
+    block.lane("sel_wblbb", 1.8, 2, 4)
+    block.lane("nbl", NBL_LANE, 0)
+    block.lane("gate_wblb", 2.3, 1, 5)
+    block.lane("VSS", VSS_LANE, 0, 4, 5)
+    block.lane("VDDP", VDDP_LANE, 1, 2)
     block.lane("dinb", 3.3, 2, 3, 4)
-    block.lane("sel_wblb", 3.8, 2, 4)
-    block.lane("sel_wblbb", 4.3, 2, 4)
+    block.lane("WBLB", 3.8, 0, 2, 3)
+    block.lane("gate_wbl", 4.3, 1, 5)
 
     # Run the inputs across the column
     for net, channel in (("CLAMP", 1), ("DIN", 3), ("WEN", 3)):
@@ -373,7 +400,7 @@ def draw_read_end():
     block.strip("pmos", 0.04, top - 0.5, [(0.5, 0.13, 1)] * 2, ["WBL", "PREB", "VDDP", "PREB", "WBLB"], True)
     block.tap("ntap1", 1.71, top - 1.0, True)
     block.strip("pmos", 3.06, top - 0.5, [(0.5, 0.13, 1)], ["RBL", "PREB", "VDDP"], True)
-    for net, x in (("WBL", 0.7), ("WBLB", 2.98), ("RBL", 3.49), ("VDD", 4.5)):
+    for net, x in (("WBL", WBL_X), ("WBLB", WBLB_X), ("RBL", RBL_X), ("VDD", VDD_LANE)):
         block.pin(net, x, 0, 0, cut=False)
     block.pin("VSS", 4.0, 0, 0)
     well_top = top + 0.31
@@ -426,40 +453,34 @@ def draw_read_end():
 
 
 # MIM units
-# One file of equal units runs along the column, each unit on a Metal5 plate of its own. The
-# kick units sit in pairs between ballast units over the array, the other ballast units sit at both
-# ends, and a dummy closes each end. NBL is every unit's top plate, on one TopMetal1 strip.
-# Each dummy's Metal5 plate is tied to that strip through TopVia1, so it holds no charge and LVS
-# drops it as a shorted device. The lower dummy also takes NBL down to the write driver.
+# One file of equal units runs up the column from the write driver. Each kick group and the
+# ballast are contiguous runs of units on one shared Metal5 plate, so a group needs no lane, and
+# the kick groups sit next to the driver. A dummy closes each end. NBL is every unit's top plate,
+# on one TopMetal1 strip. Each dummy's Metal5 plate is tied to that strip through TopVia1, so it
+# holds no charge and LVS drops it as a shorted device. The lower dummy also takes NBL down to the
+# write driver.
 FILE_CENTRE = 2.4
-NBL_LANE, VSS_LANE, VDDP_LANE = 1.3, 2.8, 3.3
-KICK_LANES = {"KICKA": 1.3, "KICKB": 1.8, "KICKC": 2.3}
-PLATE_LANES = {"NBL": NBL_LANE, "VSS": VSS_LANE, **KICK_LANES}
+NBL_LANE, VSS_LANE, VDDP_LANE = 1.8, 2.8, 3.3
+PLATE_LANES = {"NBL": NBL_LANE, "VSS": VSS_LANE}
+SHARED_PITCH = MIM_SIDE + 0.6
 
 
 def mim_order():
-    kicks, left = [], dict(KICK_GROUPS)
-    while any(left.values()):
-        for group in KICK_GROUPS:
-            if left[group]:
-                kicks.append(group)
-                left[group] -= 1
-    middle = []
-    for index, kick in enumerate(kicks):
-        middle.append(kick)
-        if index % 2 and index < len(kicks) - 1:
-            middle.append("VSS")
-    outer = BALLAST_UNITS - middle.count("VSS")
-    return ["NBL"] + ["VSS"] * (outer // 2) + middle + ["VSS"] * (outer - outer // 2) + ["NBL"]
+    order = ["NBL"]
+    for group, units in KICK_GROUPS.items():
+        order += [group] * units
+    return order + ["VSS"] * BALLAST_UNITS + ["NBL"]
 
 
-def draw_mims(cell, array_top):
+def draw_mims(cell, bottom, array_top, column_top):
     order = mim_order()
-    placed = [index for index, unit in enumerate(order) if unit in KICK_GROUPS]
-    middle = (placed[0] + placed[-1]) / 2
-    start = array_top / 2 - middle * MIM_PITCH
-    centres = [start + index * MIM_PITCH for index in range(len(order))]
     plate = MIM_SIDE / 2 + 0.6
+    centres = [bottom]
+    for below, unit in zip(order, order[1:]):
+        shared = unit == below and unit != "NBL"
+        centres.append(centres[-1] + (SHARED_PITCH if shared else MIM_PITCH))
+    if centres[-1] + plate + 1.25 > column_top:
+        fail(f"the MIM file ends at {centres[-1] + plate + 1.25:.2f} um, above the column's top")
 
     # Place the units
     for y in centres:
@@ -468,14 +489,8 @@ def draw_mims(cell, array_top):
     # Join each plate to its lane
     # The upper dummy gets no via, because the read end's own lanes run under it.
     for net, y in zip(order[:-1], centres[:-1]):
-        via(cell, "via4", PLATE_LANES[net], y, lower=VERTICAL)
-
-    # Join each kick group over the array
-    for net, x in KICK_LANES.items():
-        levels = [y for unit, y in zip(order, centres) if unit == net]
-        if not 0 < min(levels) < max(levels) < array_top:
-            fail(f"the {net} units no longer lie over the array")
-        rect(cell, "m4", x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
+        if net in PLATE_LANES and y < array_top:
+            via(cell, "via4", PLATE_LANES[net], y, lower=VERTICAL)
 
     # Tie the dummies and join the top plates
     for y, outward in ((centres[0], -1), (centres[-1], 1)):
@@ -483,7 +498,7 @@ def draw_mims(cell, array_top):
         edge = y + outward * (plate + 0.6)
         rect(cell, "topvia1", FILE_CENTRE - 0.21, edge - 0.21, FILE_CENTRE + 0.21, edge + 0.21)
     rect(cell, "tm1", FILE_CENTRE - 0.82, centres[0] - plate - 1.25, FILE_CENTRE + 0.82, centres[-1] + plate + 1.25)
-    return {net: next(y for unit, y in zip(order, centres) if unit == net) for net in KICK_LANES}
+    return {net: next(y for unit, y in zip(order, centres) if unit == net) for net in KICK_GROUPS}
 
 
 # Column
@@ -509,11 +524,21 @@ def draw_column():
     column.insert(pya.DCellInstArray(driver.cell.cell_index(), pya.DTrans(0, 0)))
     column.insert(pya.DCellInstArray(reader.cell.cell_index(), pya.DTrans(pya.DTrans.M0, 0, top)))
 
-    # Run the VSS and VDDP lanes past the array
+    # Run the VSS, VDDP and VDD lanes past the array
     rect(column, "m4", VSS_LANE - 0.1, driver.channels[0]["VSS"], VSS_LANE + 0.1, top - reader.channels[0]["VSS"])
     rect(column, "m4", VDDP_LANE - 0.1, driver.channels[1]["VDDP"], VDDP_LANE + 0.1, top - reader.channels[0]["VDDP"])
+    rect(column, "m4", VDD_LANE - 0.1, 0, VDD_LANE + 0.1, top)
+
+    # Drop VDD to the Metal2 pins of both ends
+    for y in (0, top):
+        via(column, "via2", VDD_LANE, y, lower=VERTICAL, upper=(0.52, 0.29))
+        via(column, "via3", VDD_LANE, y, lower=(0.52, 0.29), upper=VERTICAL)
     print("column: drawing the MIM units")
-    kicks = draw_mims(column, top)
+    dummy = MIM_SIDE / 2 + 1.8
+    kicks = draw_mims(column, dummy, top, top - reader.cell.dbbox().bottom)
+
+    # Bring NBL up to the lower dummy
+    rect(column, "m4", NBL_LANE - 0.1, driver.channels[0]["nbl"], NBL_LANE + 0.1, dummy + 0.145)
 
     # Label the ports
     for row in range(ROWS):
@@ -525,10 +550,10 @@ def draw_column():
     for net, channel in (("PREB", 1), ("QEN", 3), ("QOUT", 5)):
         label(column, "m3", net, 0.1, top - reader.channels[channel][net])
     for net, y in kicks.items():
-        label(column, "m4", net, KICK_LANES[net], y)
+        label(column, "m5", net, FILE_CENTRE - MIM_SIDE / 2 - 0.3, y)
     label(column, "m4", "VSS", VSS_LANE, top / 2)
     label(column, "m4", "VDDP", VDDP_LANE, top / 2)
-    label(column, "m2", "VDD", 4.5, top / 2)
+    label(column, "m4", "VDD", VDD_LANE, top / 2)
 
     # Move the origin to the lower left corner
     column.transform(pya.DTrans(0, -column.dbbox().bottom))
