@@ -42,7 +42,7 @@ xqen_drive qen_b QEN VDDP VDD VSS inv_x16
 * replica write path at half width
 * Load it with 50 fF, twice the extracted bitline wire, so that it passes the detector only after
 * the real low bitline is within 20 mV of VSS. The NBL MIM keeps the tail shape of the column.
-xprep replica_bl WEN VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ recharges the 16 fF replica within the low phase
+xprep replica_bl WEN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ recharges the replica slowly, so the clamp returns after the plates have risen
 xnrep_data replica_bl VDDP replica_data VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.102p pd=1.28u as=0.027p ps=0.18u  $ data pull-down
 xnrep_drive replica_data WEN replica_nbl VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.027p pd=0.18u as=0.057p ps=0.68u  $ enable
 xnrep_clamp replica_nbl VDDP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half the NBL clamp
