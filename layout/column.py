@@ -299,7 +299,8 @@ class Block:
                 via(self.cell, "via2", x, track, lower=VERTICAL, upper=HORIZONTAL)
         for net, x, channels in self.lanes:
             levels = [self.channels[channel][net] for channel in channels]
-            rect(self.cell, "m4", x - 0.1, min(levels) - 0.145, x + 0.1, max(levels) + 0.145)
+            reach_out = 0.145 if len(levels) > 1 else 0.4
+            rect(self.cell, "m4", x - 0.1, min(levels) - reach_out, x + 0.1, max(levels) + reach_out)
             for channel, y in zip(channels, levels):
                 via(self.cell, "via3", x, y, lower=HORIZONTAL, upper=VERTICAL)
                 reach.setdefault((channel, net), set()).add(x)
@@ -314,75 +315,71 @@ class Block:
 
 
 # Write driver
+# The keepers and the pull-downs stand in the two rows next to the array, so WBL and WBLB end
+# one row below it. The gate drivers share those rows, which keeps nbl inside one channel, and the
+# selects and data inverter lie further down.
 def draw_write_driver():
     block = Block(layout.create_cell("write_driver"))
     finger = PULL_DOWN_WIDTH / 2
 
-    # Place the pull-downs and clamp
-    bottom = block.channel(-0.6, ["WBL", "VSS", "WBLB", None, "nbl"])
+    # Place the keepers, gate-driver pull-ups and well tie
+    bottom = block.channel(-0.6, ["WBLB", "gate_wblb", "WBL", "gate_wbl", "VDDP", "VDD"])
     top = bottom - 0.1
-    block.strip("nmos", 0.04, top - finger, [(finger, 0.13, 2)], ["nbl", "gate_wblb", "WBLB", "gate_wblb", "nbl"], True)
-    block.strip("nmos", 1.57, top - finger, [(finger, 0.13, 2)], ["nbl", "gate_wbl", "WBL", "gate_wbl", "nbl"], True)
-    block.strip("nmos", 3.1, top - CLAMP_WIDTH, [(CLAMP_WIDTH, 0.13, 1)], ["nbl", "CLAMP", "VSS"], True)
-    block.pin("WBL", WBL_X, 0, 0, cut=False)
-    block.pin("WBLB", WBLB_CONTACT, 0, 0, cut=False)
+    block.strip("pmos", 0.04, top - 0.6, [(0.6, 0.13, 1)] * 2, ["gate_wbl", "sel_wblb", "VDDP", "sel_wblbb", "gate_wblb"], True)
+    block.strip("pmos", 1.57, top - 0.3, [(0.3, 0.13, 1)] * 2, ["WBL", "WBLB", "VDDP", "WBL", "WBLB"], True)
+    rect(block.cell, "psd", -0.14, top - 0.9, 3.07, top + 0.3)
+    block.tap("ntap1", 3.3, top - 1.0, True)
+    rect(block.cell, "nwell", 0, top - 1.31, CELL_WIDTH, top + 0.31)
+    for net, x in (("WBL", WBL_X), ("WBLB", WBLB_X), ("VDD", VDD_LANE)):
+        block.pin(net, x, 0, 0, cut=False)
 
-    # Bring WBLB over to its pin, which the WBL stub keeps off the array's track
-    rect(block.cell, "m2", WBLB_X - 0.1, -0.3, WBLB_CONTACT + 0.1, -0.1)
-    rect(block.cell, "m2", WBLB_X - 0.1, -0.3, WBLB_X + 0.1, 0)
-    block.pin("VSS", 4.0, 0, 0)
-    block.pin("VDD", VDD_LANE, 0, 1, cut=False)
-
-    # Place the gate-driver pull-ups and well tie
-    bottom = block.channel(top - finger - 0.61, ["CLAMP", "gate_wblb", "gate_wbl", "VDD", "VDDP"])
+    # Place the pull-downs, clamp and gate-driver pull-downs
+    bottom = block.channel(top - 1.22, ["sel_wblb", "sel_wblbb", "WBLB", "WBL", "gate_wblb", "nbl", "gate_wbl", "VSS"])
     top = bottom - 0.1
-    block.strip("pmos", 0.805, top - 0.6, [(0.6, 0.13, 1)] * 2, ["gate_wblb", "sel_wblbb", "VDDP", "sel_wblb", "gate_wbl"], True)
-    block.tap("ntap1", 2.6, top - 1.0, True)
-    well_top = top + 0.31
+    pull_downs = [(finger, 0.13, 2)] * 2
+    nets = ["nbl", "gate_wbl", "WBL", "gate_wbl", "nbl", "gate_wblb", "WBLB", "gate_wblb", "nbl"]
+    if CLAMP_WIDTH == finger:
+        end = block.strip("nmos", 0.04, top - finger, pull_downs + [(CLAMP_WIDTH, 0.13, 1)], nets + ["CLAMP", "VSS"], True)
+    else:
+        end = block.strip("nmos", 0.04, top - finger, pull_downs, nets, True)
+        end = block.strip("nmos", end + 0.21, top - CLAMP_WIDTH, [(CLAMP_WIDTH, 0.13, 1)], ["nbl", "CLAMP", "VSS"], True)
+    end = block.strip("nmos", end + 0.21, top - 0.3, [(0.15, 0.13, 1)] * 2, ["gate_wblb", "sel_wblbb", "nbl", "sel_wblb", "gate_wbl"], True)
+    if end > CELL_WIDTH - 0.21:
+        fail(f"the pull-down row ends at {end:.2f} um, past the column's width")
+    tallest = max(finger, CLAMP_WIDTH)
 
-    # Place the NAND2 pull-ups, data inverter and keepers
-    bottom = block.channel(top - 0.6 - 0.62, ["sel_wblb", "sel_wblbb", "VDDP", "WBL", "WBLB", "dinb"])
+    # Place the NAND2 pull-ups, data inverter and well tie
+    bottom = block.channel(top - tallest - 0.61, ["gate_wbl", "gate_wblb", "CLAMP", "sel_wblbb", "sel_wblb", "dinb", "VDDP", "VDD"])
     top = bottom - 0.1
     block.strip("pmos", 0.04, top - 0.3, [(0.3, 0.13, 1)] * 5,
                 ["dinb", "DIN", "VDDP", "DIN", "sel_wblbb", "WEN", "VDDP", "WEN", "sel_wblb", "dinb", "VDDP"], True)
-    block.strip("pmos", 3.1, top - 0.3, [(0.3, 0.13, 1)] * 2, ["WBL", "WBLB", "VDDP", "WBL", "WBLB"], True)
-    rect(block.cell, "nwell", 0, top - 0.61, CELL_WIDTH, well_top)
-
-    # Run this row's pSD to both edges, where it would leave a notch with the next column's
-    rect(block.cell, "psd", 0, top - 0.6, CELL_WIDTH, top + 0.3)
+    block.tap("ntap1", 3.3, top - 1.0, True)
+    rect(block.cell, "nwell", 0, top - 1.31, CELL_WIDTH, top + 0.31)
 
     # Place the NAND2 stacks and data inverter
-    bottom = block.channel(top - 0.3 - 0.62, ["WBLB", "WBL", "DIN", "WEN", "dinb"])
+    bottom = block.channel(top - 1.1, ["DIN", "WEN", "dinb"])
     top = bottom - 0.6
     block.strip("nmos", 0.55, top, [(0.3, 0.13, 1)] * 4,
                 ["sel_wblbb", "DIN", None, "WEN", "VSS", "WEN", None, "dinb", "sel_wblb"], False)
     block.strip("nmos", 3.1, top, [(0.15, 0.13, 1)], ["VSS", "DIN", "dinb"], False)
-
-    # Place the gate-driver pull-downs and substrate tie
-    bottom = block.channel(top - 0.36, ["VSS", "dinb", "sel_wblbb", "sel_wblb"])
-    top = bottom - 0.6
-    block.strip("nmos", 0.265, top, [(0.15, 0.13, 1)], ["gate_wblb", "sel_wblbb", "nbl"], False)
-    block.strip("nmos", 2.305, top, [(0.15, 0.13, 1)], ["nbl", "sel_wblb", "gate_wbl"], False)
-    block.tap("ptap1", 3.4, top - 0.78, False)
-    block.channel(top - 0.82, ["gate_wblb", "nbl", "gate_wbl", "VSS"])
+    block.channel(top - 0.36, ["VSS", "sel_wblbb", "sel_wblb", "dinb"])
 
     # Join the channels
-    # WBL, WBLB and nbl each run between lanes that span few of their channels, and nbl goes up to
-    # the MIM file on a lane of its own.
-    block.lane("nbl", 0.3, 0, 5)
-    block.lane("sel_wblb", 0.8, 2, 4)
-    block.lane("WBL", 1.3, 0, 2, 3)
-    block.lane("sel_wblbb", 1.8, 2, 4)
-    block.lane("nbl", NBL_LANE, 0)
-    block.lane("gate_wblb", 2.3, 1, 5)
-    block.lane("VSS", VSS_LANE, 0, 4, 5)
-    block.lane("VDDP", VDDP_LANE, 1, 2)
-    block.lane("dinb", 3.3, 2, 3, 4)
-    block.lane("WBLB", 3.8, 0, 2, 3)
-    block.lane("gate_wbl", 4.3, 1, 5)
+    # nbl stays in one channel and meets the lower MIM dummy there, on a stack that no lane crosses.
+    block.lane("gate_wbl", 0.3, 0, 1, 2)
+    block.lane("sel_wblb", 0.8, 1, 2, 4)
+    block.lane("WBL", 1.3, 0, 1)
+    block.lane("nbl", NBL_LANE, 1)
+    block.lane("dinb", 1.3, 2, 3, 4)
+    block.lane("sel_wblbb", 1.8, 1, 2, 4)
+    block.lane("WBLB", 2.3, 0, 1)
+    block.lane("VSS", VSS_LANE, 1, 4)
+    block.lane("VDDP", VDDP_LANE, 0, 2)
+    block.lane("VDD", 3.8, 0, 2)
+    block.lane("gate_wblb", 4.3, 0, 1, 2)
 
     # Run the inputs across the column
-    for net, channel in (("CLAMP", 1), ("DIN", 3), ("WEN", 3)):
+    for net, channel in (("CLAMP", 2), ("DIN", 3), ("WEN", 3)):
         block.port(net, channel)
     block.wire()
     return block
@@ -460,7 +457,7 @@ def draw_read_end():
 # holds no charge and LVS drops it as a shorted device. The lower dummy also takes NBL down to the
 # write driver.
 FILE_CENTRE = 2.4
-NBL_LANE, VSS_LANE, VDDP_LANE = 1.8, 2.8, 3.3
+NBL_LANE, VSS_LANE, VDDP_LANE = 1.3, 2.8, 3.3
 PLATE_LANES = {"NBL": NBL_LANE, "VSS": VSS_LANE}
 SHARED_PITCH = MIM_SIDE + 0.6
 
@@ -525,8 +522,8 @@ def draw_column():
     column.insert(pya.DCellInstArray(reader.cell.cell_index(), pya.DTrans(pya.DTrans.M0, 0, top)))
 
     # Run the VSS, VDDP and VDD lanes past the array
-    rect(column, "m4", VSS_LANE - 0.1, driver.channels[0]["VSS"], VSS_LANE + 0.1, top - reader.channels[0]["VSS"])
-    rect(column, "m4", VDDP_LANE - 0.1, driver.channels[1]["VDDP"], VDDP_LANE + 0.1, top - reader.channels[0]["VDDP"])
+    rect(column, "m4", VSS_LANE - 0.1, driver.channels[1]["VSS"], VSS_LANE + 0.1, top - reader.channels[0]["VSS"])
+    rect(column, "m4", VDDP_LANE - 0.1, driver.channels[0]["VDDP"], VDDP_LANE + 0.1, top - reader.channels[0]["VDDP"])
     rect(column, "m4", VDD_LANE - 0.1, 0, VDD_LANE + 0.1, top)
 
     # Drop VDD to the Metal2 pins of both ends
@@ -534,18 +531,14 @@ def draw_column():
         via(column, "via2", VDD_LANE, y, lower=VERTICAL, upper=(0.52, 0.29))
         via(column, "via3", VDD_LANE, y, lower=(0.52, 0.29), upper=VERTICAL)
     print("column: drawing the MIM units")
-    dummy = MIM_SIDE / 2 + 1.8
-    kicks = draw_mims(column, dummy, top, top - reader.cell.dbbox().bottom)
-
-    # Bring NBL up to the lower dummy
-    rect(column, "m4", NBL_LANE - 0.1, driver.channels[0]["nbl"], NBL_LANE + 0.1, dummy + 0.145)
+    kicks = draw_mims(column, driver.channels[1]["nbl"], top, top - reader.cell.dbbox().bottom)
 
     # Label the ports
     for row in range(ROWS):
         sign, base = (-1, (row + 1) * ROW_PITCH) if row % 2 else (1, row * ROW_PITCH)
         label(column, "m3", f"WWL{row}", 0.1, base + sign * 0.7)
         label(column, "m3", f"RWL{row}", 0.1, base + sign * 1.3)
-    for net, channel in (("CLAMP", 1), ("DIN", 3), ("WEN", 3)):
+    for net, channel in (("CLAMP", 2), ("DIN", 3), ("WEN", 3)):
         label(column, "m3", net, 0.1, driver.channels[channel][net])
     for net, channel in (("PREB", 1), ("QEN", 3), ("QOUT", 5)):
         label(column, "m3", net, 0.1, top - reader.channels[channel][net])
