@@ -323,7 +323,7 @@ def draw_write_driver():
     finger = PULL_DOWN_WIDTH / 2
 
     # Place the keepers, gate-driver pull-ups and well tie
-    bottom = block.channel(-0.6, ["WBLB", "gate_wblb", "WBL", "gate_wbl", "VDDP", "VDD"])
+    bottom = block.channel(-0.6, ["WBLB", "gate_wblb", "WBL", "gate_wbl", "VSS", "VDDP", "VDD"])
     top = bottom - 0.1
     block.strip("pmos", 0.04, top - 0.6, [(0.6, 0.13, 1)] * 2, ["gate_wbl", "sel_wblb", "VDDP", "sel_wblbb", "gate_wblb"], True)
     block.strip("pmos", 1.57, top - 0.3, [(0.3, 0.13, 1)] * 2, ["WBL", "WBLB", "VDDP", "WBL", "WBLB"], True)
@@ -332,6 +332,7 @@ def draw_write_driver():
     rect(block.cell, "nwell", 0, top - 1.31, CELL_WIDTH, top + 0.31)
     for net, x in (("WBL", WBL_X), ("WBLB", WBLB_X), ("VDD", VDD_LANE)):
         block.pin(net, x, 0, 0, cut=False)
+    block.pin("VSS", 4.0, 0, 0)
 
     # Place the pull-downs, clamp and gate-driver pull-downs
     bottom = block.channel(top - 1.22, ["sel_wblb", "sel_wblbb", "WBLB", "WBL", "gate_wblb", "nbl", "gate_wbl", "VSS"])
@@ -366,6 +367,7 @@ def draw_write_driver():
 
     # Join the channels
     # nbl stays in one channel and meets the lower MIM dummy there, on a stack that no lane crosses.
+    # VSS comes down from the array's edge at the column side, away from the dummy's plate.
     block.lane("gate_wbl", 0.3, 0, 1, 2)
     block.lane("sel_wblb", 0.8, 1, 2, 4)
     block.lane("WBL", 1.3, 0, 1)
@@ -373,10 +375,10 @@ def draw_write_driver():
     block.lane("dinb", 1.3, 2, 3, 4)
     block.lane("sel_wblbb", 1.8, 1, 2, 4)
     block.lane("WBLB", 2.3, 0, 1)
-    block.lane("VSS", VSS_LANE, 1, 4)
+    block.lane("gate_wblb", VSS_LANE, 0, 1, 2)
     block.lane("VDDP", VDDP_LANE, 0, 2)
     block.lane("VDD", 3.8, 0, 2)
-    block.lane("gate_wblb", 4.3, 0, 1, 2)
+    block.lane("VSS", 4.3, 0, 1, 4)
 
     # Run the inputs across the column
     for net, channel in (("CLAMP", 2), ("DIN", 3), ("WEN", 3)):
@@ -522,7 +524,7 @@ def draw_column():
     column.insert(pya.DCellInstArray(reader.cell.cell_index(), pya.DTrans(pya.DTrans.M0, 0, top)))
 
     # Run the VSS, VDDP and VDD lanes past the array
-    rect(column, "m4", VSS_LANE - 0.1, driver.channels[1]["VSS"], VSS_LANE + 0.1, top - reader.channels[0]["VSS"])
+    rect(column, "m4", VSS_LANE - 0.1, 0, VSS_LANE + 0.1, top - reader.channels[0]["VSS"])
     rect(column, "m4", VDDP_LANE - 0.1, driver.channels[0]["VDDP"], VDDP_LANE + 0.1, top - reader.channels[0]["VDDP"])
     rect(column, "m4", VDD_LANE - 0.1, 0, VDD_LANE + 0.1, top)
 
