@@ -434,15 +434,16 @@ def draw_read_end():
     block.channel(top - 0.36, ["sense", "VSS", "heldb", "QOUT"])
 
     # Join the channels
-    block.lane("RBL", 0.3, 0, 2, 3, 4)
+    # RBL takes the lane at the column edge, far from sense.
+    block.lane("QEN", 0.3, 2, 3)
     block.lane("sense", 0.8, 2, 3, 5)
     block.lane("held", 1.3, 1, 2, 4)
     block.lane("heldb", 1.8, 1, 2, 3, 4, 5)
     block.lane("qenb", 2.3, 1, 2, 3, 4)
     block.lane("VSS", 2.8, 0, 4, 5)
     block.lane("VDDP", 3.3, 0, 1, 2)
-    block.lane("QEN", 3.8, 2, 3)
-    block.lane("QOUT", 4.3, 2, 5)
+    block.lane("QOUT", 3.8, 2, 5)
+    block.lane("RBL", 4.3, 0, 2, 3, 4)
 
     # Run the control and output across the column
     for net, channel in (("PREB", 1), ("QEN", 3), ("QOUT", 5)):
