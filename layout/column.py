@@ -323,7 +323,7 @@ def draw_write_driver():
     finger = PULL_DOWN_WIDTH / 2
 
     # Place the keepers, gate-driver pull-ups and well tie
-    bottom = block.channel(-0.6, ["WBLB", "gate_wblb", "WBL", "gate_wbl", "VSS", "VDDP", "VDD"])
+    bottom = block.channel(-0.6, ["WBLB", "WBL", "VSS", "VDDP", "gate_wblb", "gate_wbl", "VDD"])
     top = bottom - 0.1
     block.strip("pmos", 0.04, top - 0.6, [(0.6, 0.13, 1)] * 2, ["gate_wbl", "sel_wblb", "VDDP", "sel_wblbb", "gate_wblb"], True)
     block.strip("pmos", 1.57, top - 0.3, [(0.3, 0.13, 1)] * 2, ["WBL", "WBLB", "VDDP", "WBL", "WBLB"], True)
@@ -335,7 +335,7 @@ def draw_write_driver():
     block.pin("VSS", 4.0, 0, 0)
 
     # Place the pull-downs, clamp and gate-driver pull-downs
-    bottom = block.channel(top - 1.22, ["sel_wblb", "sel_wblbb", "WBLB", "WBL", "gate_wblb", "nbl", "gate_wbl", "VSS"])
+    bottom = block.channel(top - 1.22, ["sel_wblb", "sel_wblbb", "WBLB", "gate_wblb", "WBL", None, "VSS", "gate_wbl", "nbl"])
     top = bottom - 0.1
     pull_downs = [(finger, 0.13, 2)] * 2
     nets = ["nbl", "gate_wbl", "WBL", "gate_wbl", "nbl", "gate_wblb", "WBLB", "gate_wblb", "nbl"]
