@@ -160,6 +160,30 @@ VDD lane at the cell edge
    0.52 um Metal2 landing at the array's lower edge broke M2.b (0.21 um) against the VSS pin of the
    write driver, so the ends land on the driver's and read end's own 0.2 um VDD stubs.
 
+Write bitlines through three driver rows
+   WBL and WBLB ran from the array past the pull-down and gate-driver rows to the keepers in the
+   third row, on Metal4 lanes beside the select and nbl lanes. They carried 15.9 and 19.9 fF of
+   wiring. The keepers and gate-driver pull-ups now stand in the first row below the array and the
+   pull-downs, clamp and gate-driver pull-downs in the second, so both bitlines end one row into
+   the driver. Their tracks sit apart from each other and from the gate and supply tracks, which
+   gives 13.4 and 18.1 fF (extracted). The rest lies mostly in the array and the read end.
+
+Single-level nbl stack under the Metal4 area rule
+   The nbl track meets the lower MIM dummy through a via stack with no Metal4 lane. Its 0.2 by
+   0.29 um Metal4 pad broke M4.d (0.144 um2 Metal4 area). A lane that lands on one track only is
+   drawn 0.8 um tall.
+
+nbl wiring to VSS
+   With nbl kept in one channel of the driver under the lower dummy, its wiring to VSS fell only
+   from 10.3 to 8.6 fF. Moving the driver's VSS lane and the read end's VSS lane away from the
+   dummy plates changed it by less than 0.2 fF each, so most of what is left comes from the MIM
+   file itself (the ballast plate's margin under the TopMetal1 strip and the MIM edges).
+
+RBL lane beside VSS
+   The RBL lane of the read end ran at x = 0.3 um beside the sense lane, which gave RBL 2 fF to
+   sense. A first move to x = 3.8 um put it beside the VSS lane and raised RBL from 19.2 to 21.0
+   fF. At the column edge (x = 4.3 um) its only neighbour is the QOUT lane, and RBL is 18.8 fF.
+
 Integration
 -----------
 

@@ -457,8 +457,8 @@ def draw_read_end():
 # ballast are contiguous runs of units on one shared Metal5 plate, so a group needs no lane, and
 # the kick groups sit next to the driver. A dummy closes each end. NBL is every unit's top plate,
 # on one TopMetal1 strip. Each dummy's Metal5 plate is tied to that strip through TopVia1, so it
-# holds no charge and LVS drops it as a shorted device. The lower dummy also takes NBL down to the
-# write driver.
+# holds no charge and LVS drops it as a shorted device. The lower dummy is centred on the nbl
+# track of the write driver and meets it through one via stack, so NBL needs no lane.
 FILE_CENTRE = 2.4
 NBL_LANE, VSS_LANE, VDDP_LANE = 1.3, 2.8, 3.3
 PLATE_LANES = {"NBL": NBL_LANE, "VSS": VSS_LANE}
