@@ -57,7 +57,7 @@ xkickc0 nbl KICKC cap_cmim w=1.8u l=1.8u $ group C, code 3
 xkickc1 nbl KICKC cap_cmim w=1.8u l=1.8u $ group C
 
 * Ballast units
-* Fourteen units centre code 2 between its lower limit at ff (bcs MIM) and the -0.30 V floor
+* Sixteen units centre code 2 between its lower limit at ff (bcs MIM) and the -0.30 V floor
 * at ss (wcs MIM) and 1.32 V.
 xballast0 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
 xballast1 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
@@ -73,4 +73,6 @@ xballast10 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
 xballast11 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
 xballast12 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
 xballast13 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast14 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
+xballast15 nbl VSS cap_cmim w=1.8u l=1.8u $ ballast unit
 .ends
