@@ -8,9 +8,9 @@ import pya
 # Sizes from the schematic
 PULL_DOWN_WIDTH = 2.4
 CLAMP_WIDTH = 1.2
-MIM_SIDE = 1.8
+MIM_SIDE = 1.9
 KICK_GROUPS = {"KICKA": 3, "KICKB": 4, "KICKC": 2}
-BALLAST_UNITS = 16
+BALLAST_UNITS = 17
 
 # Pitches
 CELL_WIDTH = 4.8
