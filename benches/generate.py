@@ -54,6 +54,8 @@ class Bench:
         self.measure_supply = False
         self.clock_stopped = False
         self.tmax = "0.3n"
+        # KLU and a looser reltol, after the configuration's options so that they win
+        self.solver = "klu reltol=5e-4"
         self.sample_cells = False
         self.stop = None
         self.assist_code = None
@@ -198,6 +200,8 @@ class Bench:
             ".ic v(xdut.xpower.delay)={vdd}",
         ]
         out += self.extra_lines
+        if self.solver:
+            out += ["", "* sparse solver and tolerance of the whole macro", f".option {self.solver}"]
 
         saves = list(self.saves)
         if self.measure_supply:
@@ -267,6 +271,8 @@ def write_energy():
     for data in (0xFFFF, 0x0000, 0xFFFF, 0x0000):
         bench.access("write", 6, data)
     bench.measure_supply = True
+    # keep the configuration's tolerances for the supply charge
+    bench.solver = None
     return bench
 
 
@@ -326,6 +332,8 @@ def standby():
     bench.tmax = "5n"
     bench.saves = ["v(xdut.vddp)"]
     bench.measure_supply = True
+    # keep the configuration's tolerances for the supply current
+    bench.solver = None
     return bench
 
 

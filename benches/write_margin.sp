@@ -156,7 +156,9 @@ save v(wwl8) v(xdut.xcell8.q) v(xdut.xcell8.qb) v(wwl9) v(xdut.xcell9.q) v(xdut.
 save v(wwl10) v(xdut.xcell10.q) v(xdut.xcell10.qb) v(wwl11) v(xdut.xcell11.q) v(xdut.xcell11.qb)
 save v(wwl12) v(xdut.xcell12.q) v(xdut.xcell12.qb) v(wwl13) v(xdut.xcell13.q) v(xdut.xcell13.qb)
 save v(wwl14) v(xdut.xcell14.q) v(xdut.xcell14.qb) v(wwl15) v(xdut.xcell15.q) v(xdut.xcell15.qb)
-tran 20p 480n
+* Cap the step at 50 ps (10 mV of wordline ramp). Without a cap ngspice steps at most 20 ps, the
+* print step, for figures within 1 % of these at half again the CPU time.
+tran 20p 480n 0 0.05n
 
 * Write the data file
 set wr_singlescale

@@ -128,11 +128,49 @@ Slow QEN across the drawn columns
    inv_x16 behind the NOR2, and read access is 11.8 ns (read_access at ss, extracted).
 
 Write energy of the drawn column
-   On the extracted column a word write at tt, 0.8 V and code 3 took 2.03 pJ, 1.08 pJ at code 0.
-   The kick cost 0.95 pJ against about 0.47 pJ for the plates themselves: the kick lanes carry 9
-   to 19 fF of wiring per column, and the NMOS-heavy plate drivers added about 0.2 pJ of gate and
-   junction charge. The kick now ends with the write phase, before the clamp returns, so the
-   plates rise with NBL floating (1.98 pJ), and the final plate stages are half as wide.
+   On the extracted column a word write at tt, 0.8 V and code 3 took 2.03 pJ, 1.08 pJ at code 0,
+   against the specification's 1.5 pJ. The kick cost 0.95 pJ against about 0.47 pJ for the plates
+   themselves, because the kick lanes carry 9 to 19 fF of wiring per column and the NMOS-heavy
+   plate drivers added about 0.2 pJ of gate and junction charge. Each attempt below is write_energy
+   at tt, 0.8 V and code 3 on the extracted column.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 70 15
+
+      * - Change
+        - energy_pj
+      * - first extraction, 1.8 um units, 14 ballast units
+        - 2.03
+      * - kick ends with the write phase, so the plates rise with NBL floating
+        - 1.98
+      * - final plate stages half as wide
+        - 1.887
+      * - driver restacked, bitline tracks apart (second layout)
+        - 1.71
+      * - clamp returned after the plates have risen
+        - 1.7085
+      * - bitline tracks kept from the gate and supply tracks, 16 ballast units
+        - 1.7186
+
+   Code 0 took 1.044 pJ on the last layout, which leaves 0.46 pJ for the kick at code 3. The
+   plates alone need 16 columns times nine units of about 5 fF at 0.8 V squared, about 0.47 pJ,
+   before any driver or lane charge, and the unit count is set by the degree windows across the cap
+   corners. The row cannot be met with this assist on this column, so it stays pending with its best
+   figure (1.7085 pJ). The 1.9 um units that now hold the floor (next note) add about a tenth to
+   the plate charge.
+
+Floor at 1.32 V after the clamp's charge
+   With sixteen 1.8 um ballast units the idle step at code 2 was 22.0 to 22.3 % at ss and 1.32 V,
+   and 20.5 to 20.8 % at ff. Before the kick, the clamp's turn-off charge had already taken NBL
+   4 mV below VSS in the macro and 9 mV with the faster clamp edge of the write_margin bench. The
+   bitline floor with the cell drawing no current was then -0.3016 V (write_margin) and -0.302 V
+   (masked writes of column_write), both at ss, 1.32 V and code 2 on the extracted column. One more
+   1.8 um ballast unit takes about 3 % off every code and puts code 2 at ff and code 3 at ff and
+   0.8 V under their lower limits. The wiring, junctions and bitline on NBL, which the cap corners
+   do not move, set that spread, so the units are now 1.9 um with seventeen ballast units, which
+   makes that share smaller. Code 2 is 21.7 to 22.0 % at ss and 20.4 to 20.6 % at ff, and the
+   floor is -0.2968 V (write_margin) and -0.2977 V (column_write) at ss and 1.32 V (extracted).
 
 Slow wordline at high supply
    With the clamp off, NBL floats, and a cell that has not flipped feeds its pull-up current into
