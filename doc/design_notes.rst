@@ -248,3 +248,112 @@ Bench windows that caught intended wordlines
    from the PD edge itself, so the falling tail of an intended wordline (1.3 to 2.5 ns after CLK
    falls) read as a wordline raised in power-down, 0.83 V at tt and 0.44 V at ss. Each window now
    starts 5 ns after that CLK falling edge, and the highest wordline in power-down is 0.030 V.
+
+Corners and mismatch
+--------------------
+
+Corner crossings
+   ``make crossings`` runs the shortest bench of each block once at the crossings of
+   benches/crossings.toml, on the extracted column (1.9 um units, seventeen ballast units) with the
+   configuration's tight solver settings. Every figure met its row. The 30 % code runs at 1.0 V and
+   below, the 20 % code at 1.32 V.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 16 8 9 8 10 12 10 10 9 9
+
+      * - Crossing
+        - Code
+        - Degree (%)
+        - Floor (V)
+        - Idle floor (V)
+        - Disturb (mV)
+        - Margin (mV)
+        - Access (ns)
+        - Wake (ns)
+        - Standby (nA)
+      * - ss, 0.8 V, -40 C, wcs
+        - 3
+        - 26.6 to 27.2
+        - -0.197
+        - -0.221
+        - 6.2
+        - 210.7
+        - 11.903
+        - 25.4
+        - 2.6
+      * - ss, 1.0 V, -40 C, wcs
+        - 3
+        - 27.9 to 28.2
+        - -0.252
+        - -0.287
+        - 10.9
+        - 380.1
+        - 4.794
+        - 19.9
+        - 3.2
+      * - ff, 0.8 V, 85 C, bcs
+        - 3
+        - 26.5 to 26.9
+        - -0.193
+        - -0.220
+        - 10.1
+        - 373.5
+        - 4.137
+        - 19.0
+        - 554.7
+      * - ff, 1.32 V, -40 C, bcs
+        - 2
+        - 20.9 to 21.2
+        - -0.256
+        - -0.287
+        - 19.2
+        - 359.6
+        - 1.413
+        - 16.4
+        - 20.3
+      * - sf, 1.0 V, -40 C, wcs
+        - 3
+        - 28.0 to 28.3
+        - -0.253
+        - -0.287
+        - 10.9
+        - 376.0
+        - 3.502
+        - 18.4
+        - 4.4
+      * - ff, 1.32 V, 85 C, wcs
+        - 2
+        - 21.1 to 21.3
+        - -0.264
+        - -0.285
+        - 21.5
+        - 539.2
+        - 1.857
+        - 16.8
+        - 677.2
+      * - ss, 0.8 V, -40 C, bcs
+        - 3
+        - 26.9 to 27.2
+        - -0.188
+        - -0.215
+        - 6.1
+        - 201.6
+        - 11.276
+        - 24.8
+        - 2.6
+
+   Degree, floor and disturb come from column_write (idle step and real writes), the idle floor and
+   margin from write_margin, access from read_access, wake from wake_up (code 2) and standby from
+   standby (code 0). No cell flipped, no read bit was wrong, no bit was lost in power-down and Q
+   changed at most once per read at every crossing. Standby at fast and hot (555 and 677 nA) has no
+   limit there, since the specification sets standby current at typical only.
+
+Read access under mismatch
+   ``make read_mismatch`` runs read_access at ss, 0.8 V and code 3 over 8 fixed-seed samples. On the
+   extracted column with 1.9 um units, access_ns spans 11.995 to 13.275 ns (sigma 0.42 ns) against
+   11.903 ns for the nominal run, with no wrong bit and at most one Q change per read. Seven of the
+   eight samples are above 12 ns, so the nominal read at ss meets the limit with less margin than the
+   mismatch takes. Most of the time lies between QEN and Q (4 to 5 ns of the 11.9 ns): the clocked
+   input stage of the Q latch and its storage inverter are minimum devices, and the storage node's
+   lane runs between two lanes that switch at the same moment.
