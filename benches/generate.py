@@ -260,6 +260,8 @@ def read_access():
     bench.access("write", 12, 0xAAAA)
     for address in (3, 12, 3, 3, 12, 12):
         bench.access("read", address, 0x5555 if address == 3 else 0xAAAA)
+    # keep the configuration's tolerances, since the looser reltol moves access_ns by 1 %
+    bench.solver = None
     return bench
 
 

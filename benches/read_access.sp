@@ -102,9 +102,6 @@ cq15 q15 0 10f
 * start as just after a power-up, with the ready delay running
 .ic v(xdut.xpower.delay)={vdd}
 
-* sparse solver and tolerance of the whole macro
-.option klu reltol=5e-4
-
 .csparam vdd_value={vdd}
 
 .control
