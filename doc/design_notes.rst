@@ -152,13 +152,15 @@ Write energy of the drawn column
         - 1.7085
       * - bitline tracks kept from the gate and supply tracks, 16 ballast units
         - 1.7186
+      * - 1.9 um units, 17 ballast units (holds the floor, next note)
+        - 1.7789
 
    Code 0 took 1.044 pJ on the last layout, which leaves 0.46 pJ for the kick at code 3. The
    plates alone need 16 columns times nine units of about 5 fF at 0.8 V squared, about 0.47 pJ,
    before any driver or lane charge, and the unit count is set by the degree windows across the cap
    corners. The row cannot be met with this assist on this column, so it stays pending with its best
    figure (1.7085 pJ). The 1.9 um units that now hold the floor (next note) add about a tenth to
-   the plate charge.
+   the plate charge, so the floor is held at the cost of 0.06 pJ.
 
 Floor at 1.32 V after the clamp's charge
    With sixteen 1.8 um ballast units the idle step at code 2 was 22.0 to 22.3 % at ss and 1.32 V,
