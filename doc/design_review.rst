@@ -31,9 +31,10 @@ First review
      - With minimum MIM units and a small ballast the NBL node is mostly bitline, so wcs MIM, a
        light bitline and the clamp's turn-off charge push the bitline below -0.30 V at 1.0 V.
      - fatal
-     - NBL is more than 80 % MIM, the clamp turns off on a slow edge, and code 3 is centred below
-       30 % with the clamp charge included.
-     - ``bitline_floor`` and ``bitline_floor_code3`` at every corner, ``assist_degree_code*``
+     - NBL is about three quarters MIM (26 units of 1.9 um), the clamp turns off on a slow edge,
+       and code 3 is centred below 30 % with the clamp charge included.
+     - ``bitline_floor`` and ``bitline_floor_code3`` at every corner, ``idle_floor_code3`` and
+       ``idle_floor_code2``, ``degree_code1_high`` to ``degree_code3_low``
    * - R3
      - The whole-macro pattern bench costs 20 to 60 CPU-minutes, so the planned CI time is exceeded.
      - fatal
