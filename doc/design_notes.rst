@@ -359,3 +359,103 @@ Read access under mismatch
    mismatch takes. Most of the time lies between QEN and Q (4 to 5 ns of the 11.9 ns): the clocked
    input stage of the Q latch and its storage inverter are minimum devices, and the storage node's
    lane runs between two lanes that switch at the same moment.
+
+Simulation time
+---------------
+
+Where the CPU time goes
+   Before the column was drawn, a read_access run (nine 30 ns cycles, schematic) spent about 80 %
+   of its CPU time evaluating the 3,300 PSP transistors, about 20 ms per Newton iteration over
+   11,644 equations. It took about 10,200 iterations at 2,750 time points, of which 620 were
+   rejected for truncation error. The 0.3 ns cap set only a quarter of the accepted steps.
+   Truncation error set the rest, because reltol=1e-4 times the default chgtol of 1e-14 C allows a
+   charge error of only 1e-18 C per step on every node below about 12 fF. Points at the cap cost two
+   iterations and points in a transition about five, since the OSDI models start each Newton solve
+   from the last solution without a predictor. Bypass and a higher itl4 left the iteration count
+   unchanged.
+
+Timestep too small after a diverged Newton solve
+   A Newton solve that diverges on a large step leaves NaN in the solution (ngspice reports the CLK
+   node, the first node that no source fixes). Every retry starts from that solution, so the run
+   stops with a timestep too small whatever the step, itl4 or solver. A step cap of 0.5 or 1 ns, a
+   trtol of 20 and a chgtol of 1e-13 or 3e-13 each stopped read_access or pattern this way at ss
+   (schematic), at a self-timed event or inside an access, and never at tt. The 0.3 ns cap keeps
+   every step within reach of those events, so it stays, and every setting must be run at ss.
+
+Solver settings of the macro benches
+   The pattern, pattern_burst and wake_up decks add ``.option klu reltol=5e-4`` after the
+   configuration's own options. read_access, write_energy, standby and the column benches keep the
+   configuration's settings, because access_ns lies within 1 % of its limit and the supply charge
+   and the floor are small differences. The write_margin deck caps its step at 50 ps, where
+   ngspice would otherwise step at most 20 ps. Each change was run against the configuration's
+   settings on the extracted column (1.9 um units for read_access and write_margin, 1.8 um for
+   pattern), with one ngspice thread a run.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 14 10 14 20
+
+      * - Bench and setting
+        - Corner
+        - CPU s
+        - Figure
+        - Value
+      * - pattern, configuration's settings
+        - tt, 0.8 V, code 3
+        - 2,503
+        - slowest_read_ns
+        - 6.5694
+      * - pattern, KLU and reltol=5e-4
+        - tt, 0.8 V, code 3
+        - 1,192
+        - slowest_read_ns
+        - 6.6478 (+1.2 %)
+      * - pattern, KLU and reltol=1e-3
+        - tt, 0.8 V, code 3
+        - 923
+        - slowest_read_ns
+        - 6.7571 (+2.9 %)
+      * - pattern, KLU and reltol=5e-4
+        - ss, 0.8 V, code 3
+        - 1,120
+        - slowest_read_ns
+        - 12.035
+      * - pattern, KLU and reltol=1e-3
+        - ss, 0.8 V, code 3
+        - 902
+        - slowest_read_ns
+        - 12.039
+      * - read_access, configuration's settings
+        - ss, 0.8 V, code 3
+        - 339
+        - access_ns
+        - 11.903
+      * - read_access, KLU and reltol=5e-4
+        - ss, 0.8 V, code 3
+        - 142
+        - access_ns
+        - 12.034 (+1.1 %)
+      * - write_margin, 20 ps steps
+        - ss, 0.8 V, code 3
+        - 66
+        - margin_mv, bitline_min_v
+        - 210.69, -0.2209
+      * - write_margin, 100 ps cap
+        - ss, 0.8 V, code 3
+        - 28
+        - margin_mv, bitline_min_v
+        - 215.16 (+2.1 %), -0.22105
+      * - write_margin, 50 ps cap
+        - ss, 0.8 V, code 3
+        - 46
+        - margin_mv, bitline_min_v
+        - 212.00 (+0.6 %), -0.22104
+      * - write_margin, 50 ps cap
+        - ss, 1.32 V, code 2
+        - 44
+        - margin_mv, bitline_min_v
+        - 461.53 (+0.6 %), -0.2970
+
+   Every pattern run read no wrong bit. A reltol of 1e-3 moves the slowest read at tt by 2.9 %, and
+   KLU on read_access would put access_ns over its limit, so neither is used. KLU alone left the
+   column_write and write_margin figures unchanged and saved no time on the column.
