@@ -388,8 +388,8 @@ Solver settings of the macro benches
    configuration's settings, because access_ns lies within 1 % of its limit and the supply charge
    and the floor are small differences. The write_margin deck caps its step at 50 ps, where
    ngspice would otherwise step at most 20 ps. Each change was run against the configuration's
-   settings on the extracted column (1.9 um units for read_access and write_margin, 1.8 um for
-   pattern), with one ngspice thread a run.
+   settings on the extracted column, with one ngspice thread a run on a loaded 8-core machine. The
+   first two pattern rows were run on the column with 1.8 um units, the others with 1.9 um units.
 
    .. list-table::
       :header-rows: 1
@@ -410,11 +410,16 @@ Solver settings of the macro benches
         - 1,192
         - slowest_read_ns
         - 6.6478 (+1.2 %)
+      * - pattern, KLU and reltol=5e-4
+        - tt, 0.8 V, code 3
+        - 1,272
+        - slowest_read_ns
+        - 6.6847
       * - pattern, KLU and reltol=1e-3
         - tt, 0.8 V, code 3
         - 923
         - slowest_read_ns
-        - 6.7571 (+2.9 %)
+        - 6.7571
       * - pattern, KLU and reltol=5e-4
         - ss, 0.8 V, code 3
         - 1,120
@@ -456,6 +461,14 @@ Solver settings of the macro benches
         - margin_mv, bitline_min_v
         - 461.53 (+0.6 %), -0.2970
 
-   Every pattern run read no wrong bit. A reltol of 1e-3 moves the slowest read at tt by 2.9 %, and
-   KLU on read_access would put access_ns over its limit, so neither is used. KLU alone left the
+   Every pattern run read no wrong bit. A reltol of 1e-3 moves the slowest read at tt by 1.1 % against
+   reltol=5e-4, which had already moved it by 1.2 %, so it would take the pattern past the 2 % that
+   a setting may move a figure. KLU on read_access would put access_ns over its limit. Neither is
+   used.
+
+   The pattern run at tt with KLU and reltol=5e-4 (1.9 um units) solved 12,737 equations over
+   10,912 accepted and 2,042 rejected time points, 168 a cycle, with 48,383 Newton iterations (4.4 a
+   point). Device evaluation took 89 % of its time and factoring 6 %. The 0.3 ns cap alone sets 100
+   points a cycle, so with 3,300 PSP transistors a pattern run costs at least about 11 CPU-minutes
+   at that cap. KLU alone left the
    column_write and write_margin figures unchanged and saved no time on the column.
