@@ -469,6 +469,6 @@ Solver settings of the macro benches
    The pattern run at tt with KLU and reltol=5e-4 (1.9 um units) solved 12,737 equations over
    10,912 accepted and 2,042 rejected time points, 168 a cycle, with 48,383 Newton iterations (4.4 a
    point). Device evaluation took 89 % of its time and factoring 6 %. The 0.3 ns cap alone sets 100
-   points a cycle, so with 3,300 PSP transistors a pattern run costs at least about 11 CPU-minutes
+   points a cycle at two iterations each (33 ms an iteration), so a pattern run costs at least about 7
    at that cap. KLU alone left the
    column_write and write_margin figures unchanged and saved no time on the column.
