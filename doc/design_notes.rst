@@ -464,11 +464,11 @@ Solver settings of the macro benches
    Every pattern run read no wrong bit. A reltol of 1e-3 moves the slowest read at tt by 1.1 % against
    reltol=5e-4, which had already moved it by 1.2 %, so it would take the pattern past the 2 % that
    a setting may move a figure. KLU on read_access would put access_ns over its limit. Neither is
-   used.
+   used. KLU alone left the column_write and write_margin figures unchanged and saved no time on the
+   column.
 
    The pattern run at tt with KLU and reltol=5e-4 (1.9 um units) solved 12,737 equations over
    10,912 accepted and 2,042 rejected time points, 168 a cycle, with 48,383 Newton iterations (4.4 a
    point). Device evaluation took 89 % of its time and factoring 6 %. The 0.3 ns cap alone sets 100
-   points a cycle at two iterations each (33 ms an iteration), so a pattern run costs at least about 7
-   at that cap. KLU alone left the
-   column_write and write_margin figures unchanged and saved no time on the column.
+   points a cycle at two iterations each (33 ms an iteration), so a pattern run costs at least about
+   7 CPU-minutes at that cap.
