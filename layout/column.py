@@ -28,6 +28,9 @@ WBLB_CONTACT = 2.98
 VSS_STACK_X = 1.4
 VDD_LANE = 4.5
 
+# Channels of the read end that carry its ports across the column
+READ_PORTS = (("PREB", 1), ("QEN", 3), ("QOUT", 4))
+
 OUTPUT = "build/layout/column.gds"
 
 LAYERS = {
@@ -389,7 +392,9 @@ def draw_write_driver():
 
 # Precharge and read sense
 # The block is drawn from the array's edge downward, like the write driver, and is placed
-# mirrored above the array.
+# mirrored above the array. The latch stands in the two rows on either side of one channel,
+# so held, heldb and qenb stay within three channels. The sense inverter, the RBL keeper and
+# the enable inverter take the outer rows.
 def draw_read_end():
     block = Block(layout.create_cell("read_end"))
 
@@ -404,49 +409,56 @@ def draw_read_end():
     block.pin("VSS", 4.0, 0, 0)
     well_top = top + 0.31
 
+    # Place the enable pull-up, the RBL keeper and the sense pull-up, gates up
+    bottom = block.channel(top - 1.0 - 0.1, ["PREB", None, "RBL", "sense", "QEN"])
+    top = bottom - 0.6
+    block.strip("pmos", 0.04, top, [(0.3, 0.13, 1)], ["VDDP", "QEN", "qenb"], False)
+    block.strip("pmos", 1.06, top, [(0.15, 1.0, 1)], ["VDDP", "sense", "RBL"], False)
+    end = block.strip("pmos", 3.73, top, [(0.6, 0.13, 1)], ["sense", "RBL", "VDDP"], False)
+    rect(block.cell, "psd", -0.14, top - 0.9, end + 0.18, top + 0.3)
+
     # Place the latch pull-ups
-    bottom = block.channel(top - 1.0 - 0.1, ["PREB", None, "held", "heldb", "VDDP", "qenb"])
+    # Where stubs of two nets meet at one position from the rows on both sides of a channel,
+    # the upper net takes a track at least two above the lower one.
+    bottom = block.channel(top - 0.6 - 0.06, ["sense", "qenb", "RBL", "VDDP", "held", "QOUT", "heldb"])
     top = bottom - 0.1
-    block.strip("pmos", 0.04, top - 0.3, [(0.3, 0.13, 1)] * 2, ["heldb", "held", "VDDP", "QEN", "qenb"], True)
-    block.strip("pmos", 1.57, top - 0.3, [(0.3, 0.13, 1)] * 2, ["VDDP", "sense", None, "qenb", "held"], True)
-    block.strip("pmos", 3.1, top - 0.3, [(0.15, 0.13, 1)] * 2, ["held", "QEN", None, "heldb", "VDDP"], True)
+    low = top - 0.9
+    block.strip("pmos", 0.04, low, [(0.6, 0.13, 1)] * 2, ["heldb", "held", "VDDP", "heldb", "QOUT"], True)
+    block.strip("pmos", 1.57, low, [(0.15, 0.13, 1)] * 2, ["VDDP", "heldb", None, "QEN", "held"], True)
+    end = block.strip("pmos", 3.22, low, [(0.9, 0.13, 1)] * 2, ["held", "qenb", None, "sense", "VDDP"], True)
+    rect(block.cell, "psd", -0.14, low - 0.3, end + 0.18, top + 0.3)
+    rect(block.cell, "nwell", 0, low - 0.31, CELL_WIDTH, well_top)
 
-    # Place the sense and output pull-ups and the keeper
-    bottom = block.channel(top - 0.3 - 0.62, ["held", "QEN", "heldb", "qenb", "sense", "RBL", "VDDP", "QOUT"])
+    # Place the latch pull-downs and the sense pull-down
+    bottom = block.channel(low - 0.62, ["held", "QEN", "sense", "qenb", "heldb", "RBL"])
+    top = bottom - 0.6
+    block.strip("nmos", 0.04, top, [(0.45, 0.13, 1)] * 2, ["heldb", "held", "VSS", "heldb", "QOUT"], False)
+    block.strip("nmos", 1.57, top, [(0.15, 0.13, 1)] * 2, ["VSS", "heldb", None, "qenb", "held"], False)
+    block.strip("nmos", 3.22, top, [(0.15, 0.13, 1)], ["sense", "RBL", "VSS"], False)
+
+    # Place the enable pull-down, the clocked input pull-downs and the substrate tie, gates down
+    bottom = block.channel(top - 0.45 - 0.06, ["heldb", "VSS", "held", "sense", "qenb", "QOUT"])
     top = bottom - 0.1
-    block.strip("pmos", 0.13, top - 0.6, [(0.6, 0.13, 1)] * 2, ["sense", "RBL", "VDDP", "heldb", "QOUT"], True)
-    end = block.strip("pmos", 1.885, top - 0.6, [(0.15, 1.0, 1)], ["VDDP", "sense", "RBL"], True)
-    rect(block.cell, "psd", 0.13, top - 0.9, end + 0.18, top + 0.3)
-    rect(block.cell, "nwell", 0, top - 0.6 - 0.31, CELL_WIDTH, well_top)
-
-    # Place the latch pull-downs and substrate tie
-    bottom = block.channel(top - 0.6 - 0.62, ["RBL", "heldb", "QEN", "qenb", "sense"])
-    top = bottom - 0.6
-    block.strip("nmos", 0.04, top, [(0.15, 0.13, 1)] * 5,
-                ["qenb", "QEN", "VSS", "heldb", None, "qenb", "held", "QEN", None, "sense", "VSS"], False)
-    block.tap("ptap1", 3.45, top - 0.78, False)
-
-    # Place the sense and output pull-downs
-    bottom = block.channel(top - 0.82, ["VSS", "qenb", "held", "heldb", "RBL"])
-    top = bottom - 0.6
-    block.strip("nmos", 0.895, top, [(0.15, 0.13, 1)] * 2, ["sense", "RBL", "VSS", "held", "heldb"], False)
-    block.strip("nmos", 2.9, top, [(0.3, 0.13, 1)], ["QOUT", "heldb", "VSS"], False)
-    block.channel(top - 0.36, ["sense", "VSS", "heldb", "QOUT"])
+    block.tap("ptap1", 0.31, top - 0.78, True)
+    block.strip("nmos", 1.63, top - 0.6, [(0.6, 0.13, 1)], ["VSS", "QEN", "qenb"], True)
+    block.strip("nmos", 2.65, top - 0.6, [(0.6, 0.13, 1)] * 2, ["held", "QEN", None, "sense", "VSS"], True)
+    block.channel(top - 0.6 - 0.62, ["QEN", "sense"])
 
     # Join the channels
-    # RBL takes the lane at the column edge, far from sense.
-    block.lane("QEN", 0.3, 2, 3)
-    block.lane("sense", 0.8, 2, 3, 5)
-    block.lane("held", 1.3, 1, 2, 4)
-    block.lane("heldb", 1.8, 1, 2, 3, 4, 5)
-    block.lane("qenb", 2.3, 1, 2, 3, 4)
-    block.lane("VSS", 2.8, 0, 4, 5)
-    block.lane("VDDP", 3.3, 0, 1, 2)
-    block.lane("QOUT", 3.8, 2, 5)
-    block.lane("RBL", 4.3, 0, 2, 3, 4)
+    # heldb takes the lane at the column edge, beside QEN, which has settled when heldb moves.
+    # RBL keeps the other edge, beside QOUT, which moves only after RBL has settled.
+    block.lane("heldb", 0.3, 2, 3, 4)
+    block.lane("QEN", 0.8, 1, 3, 5)
+    block.lane("held", 1.3, 2, 3, 4)
+    block.lane("sense", 1.8, 1, 2, 3, 4, 5)
+    block.lane("qenb", 2.3, 2, 3, 4)
+    block.lane("VSS", VSS_LANE, 0, 4)
+    block.lane("VDDP", VDDP_LANE, 0, 2)
+    block.lane("QOUT", 3.8, 2, 4)
+    block.lane("RBL", 4.3, 0, 1, 2, 3)
 
     # Run the control and output across the column
-    for net, channel in (("PREB", 1), ("QEN", 3), ("QOUT", 5)):
+    for net, channel in READ_PORTS:
         block.port(net, channel)
     block.wire()
     return block
@@ -543,7 +555,7 @@ def draw_column():
         label(column, "m3", f"RWL{row}", 0.1, base + sign * 1.3)
     for net, channel in (("CLAMP", 2), ("DIN", 3), ("WEN", 3)):
         label(column, "m3", net, 0.1, driver.channels[channel][net])
-    for net, channel in (("PREB", 1), ("QEN", 3), ("QOUT", 5)):
+    for net, channel in READ_PORTS:
         label(column, "m3", net, 0.1, top - reader.channels[channel][net])
     for net, y in kicks.items():
         label(column, "m5", net, FILE_CENTRE - MIM_SIDE / 2 - 0.3, y)
