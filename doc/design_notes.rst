@@ -222,6 +222,27 @@ RBL lane beside VSS
    sense. A first move to x = 3.8 um put it beside the VSS lane and raised RBL from 19.2 to 21.0
    fF. At the column edge (x = 4.3 um) its only neighbour is the QOUT lane, and RBL is 18.8 fF.
 
+Slow output latch at ss
+   Read access was 12.03 ns at ss and 0.8 V on the extracted column, and 4 to 5 ns of it passed
+   between QEN and Q. The clocked input stage and the storage inverter were near minimum width,
+   and heldb carried 10.6 fF of wiring, because its lane crossed all five channels of the read end
+   between the held and qenb lanes, which move at the same moment. heldb was first pushed the wrong
+   way (to 0.88 V in a 1-read) and then took about 2 ns to fall. The latch now stands in the two
+   rows on either side of one channel, so held, heldb and qenb each stay within three channels,
+   and heldb carries 4.3 fF with its lane at the column edge. The clocked input stage is 0.9 um
+   (PMOS) and 0.6 um (NMOS), the enable pull-down 0.6 um and the storage and output pull-downs
+   0.45 um. The output pull-up stays at 0.6 um, because the Q clamp must hold Q low against it.
+   Read access is 9.28 ns at ss, 5.41 ns at tt and 3.49 ns at ff, with one change of Q per read
+   (``signoff sim signoff/oraassistram.toml read_access --corner ss --at vdd=0.8 --at assist=3``,
+   and likewise at tt and ff).
+
+Stubs on adjacent tracks
+   In the first redraw of the read end, two stubs of different nets met at one position from the
+   rows on both sides of a channel and landed on adjacent tracks. Their via pads were 0.12 um
+   apart, which broke M2.b, and Magic extracted QOUT with VDDP and QEN with qenb as one net
+   (``signoff run signoff/column.toml --only drc,lvs``). Wherever stubs of two nets meet in this
+   way, the upper net now takes a track at least two above the lower one.
+
 Integration
 -----------
 
