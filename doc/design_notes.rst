@@ -234,7 +234,8 @@ Slow output latch at ss
    0.45 um. The output pull-up stays at 0.6 um, because the Q clamp must hold Q low against it.
    Read access is 9.28 ns at ss, 5.41 ns at tt and 3.49 ns at ff, with one change of Q per read
    (``signoff sim signoff/oraassistram.toml read_access --corner ss --at vdd=0.8 --at assist=3``,
-   and likewise at tt and ff).
+   and likewise at tt and ff). Over the 8 fixed-seed mismatch samples of ``make read_mismatch`` it
+   spans 8.90 to 9.96 ns, against 11.99 to 13.28 ns before.
 
 Stubs on adjacent tracks
    In the first redraw of the read end, two stubs of different nets met at one position from the
