@@ -392,9 +392,8 @@ def draw_write_driver():
 
 # Precharge and read sense
 # The block is drawn from the array's edge downward, like the write driver, and is placed
-# mirrored above the array. The latch stands in the two rows on either side of one channel,
-# so held, heldb and qenb stay within three channels. The sense inverter, the RBL keeper and
-# the enable inverter take the outer rows.
+# mirrored above the array. The latch stands in the rows on either side of one channel and in
+# the row below, so held, heldb and qenb each stay within three channels.
 def draw_read_end():
     block = Block(layout.create_cell("read_end"))
 
