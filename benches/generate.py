@@ -1,9 +1,5 @@
 #!/usr/bin/env python3
-"""Type out the macro benches from their access lists.
-
-Each deck drives the oraassistram pins through 1 kOhm with 100 ps edges, loads every Q with 10 fF,
-logs its schedule to BENCH.log and writes the measured nodes to BENCH.dat.
-"""
+"""Type out the macro benches."""
 
 import pathlib
 
