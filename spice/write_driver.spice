@@ -42,11 +42,10 @@ xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ drains the heavy NBL node
 
 * Kick units
 * Every capacitor on NBL is the same 1.9 um unit (about 5.8 fF), so the code ratios follow unit
-* matching and the kit's cap corners move both sides together. The wiring, junctions and bitline
-* on NBL do not follow the cap corners; the larger unit makes them a smaller share of the node. Thermometer groups of 3, 4 and 2
+* matching and the kit's cap corners move both sides together. Thermometer groups of 3, 4 and 2
 * units give codes 1 to 3 about 9, 21 and 27 % of VDD on the idle written bitline. Four units in
-* group B keep code 3 at 9/7 of code 2, which leaves room for the spread of the extracted
-* bitline and wiring, about a quarter of the node, across the cap corners.
+* group B keep code 3 at 9/7 of code 2, which leaves room for the spread of the extracted bitline,
+* wiring and junctions, about a quarter of the node, which the cap corners do not move.
 xkicka0 nbl KICKA cap_cmim w=1.9u l=1.9u $ group A, codes 1 to 3
 xkicka1 nbl KICKA cap_cmim w=1.9u l=1.9u $ group A
 xkicka2 nbl KICKA cap_cmim w=1.9u l=1.9u $ group A
