@@ -371,16 +371,17 @@ Corner crossings
    margin from write_margin, access from read_access, wake from wake_up (code 2) and standby from
    standby (code 0). No cell flipped, no read bit was wrong, no bit was lost in power-down and Q
    changed at most once per read at every crossing. Standby at fast and hot (555 and 677 nA) has no
-   limit there, since the specification sets standby current at typical only.
+   limit there, since the specification sets standby current at typical only. These crossings were
+   run before the read end was redrawn (Slow output latch at ss), so their access, wake and standby
+   figures belong to the earlier latch and have not been run again.
 
 Read access under mismatch
    ``make read_mismatch`` runs read_access at ss, 0.8 V and code 3 over 8 fixed-seed samples. On the
    extracted column with 1.9 um units, access_ns spans 11.995 to 13.275 ns (sigma 0.42 ns) against
    11.903 ns for the nominal run, with no wrong bit and at most one Q change per read. Seven of the
    eight samples are above 12 ns, so the nominal read at ss meets the limit with less margin than the
-   mismatch takes. Most of the time lies between QEN and Q (4 to 5 ns of the 11.9 ns): the clocked
-   input stage of the Q latch and its storage inverter are minimum devices, and the storage node's
-   lane runs between two lanes that switch at the same moment.
+   mismatch takes. Most of the time lay between QEN and Q (4 to 5 ns of the 11.9 ns). After the
+   redraw of the latch (Slow output latch at ss) the same target gives 8.90 to 9.96 ns.
 
 Simulation time
 ---------------

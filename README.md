@@ -2,14 +2,15 @@
 
 oraassistram is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv
 transistors. Each bit is an 8T cell, a write-sized 6T core with a decoupled two-transistor read
-port. Writes use a negative-bitline (NegBL) assist: a switched MIM boost pulls the low write
-bitline below ground by a degree that the static ASSIST pins select. The periphery sits behind a
-PMOS header, so power-down removes its supply while the array keeps VDD and its data. The macro
-holds calibration and monitor logs in an always-on management domain and works from 0.8 to
-1.32 V (nominal 1.2 V) over -40 to 85 C.
+port. Writes use a negative-bitline (NegBL) assist: switched MIM plates pull the low write bitline
+below ground by a degree that the static ASSIST pins select. The periphery sits behind a PMOS
+header, so power-down removes its supply while the array keeps VDD and its data. The macro holds
+calibration and monitor logs in an always-on management domain and works from 0.8 to 1.32 V
+(nominal 1.2 V) over -40 to 85 C.
 
-This is a first cut on transistors. Every block is a hand-written SPICE subcircuit simulated as a
-schematic with estimated wire loads. No block is drawn yet.
+The bitline column (16 cells, precharge, write driver with its MIM units, read sense) is drawn by
+a KLayout script, passes DRC and LVS, and is extracted into every macro and column bench. The rest
+of the periphery is simulated from its hand-written SPICE netlists.
 
 ## Block diagram
 
@@ -20,57 +21,67 @@ schematic with estimated wire loads. No block is drawn yet.
  CLK ────────────────[control]── LATCH PREB WEN WEN_B REN_B QEN CLAMP KICK
  CE WE A[3:0] ──[input_latch]──[row_decoder: NAND2 predecode, NOR3, 32 wl_driver]── WWL[15:0] RWL[15:0]
  D[15:0] ───────[input_latch]──┐
- ASSIST[1:0] ──[assist_select]── KICK1 (1 unit per column), KICK2 (3 units per column)
+ ASSIST[1:0] ──[assist_select]── KICKA (3 units), KICKB (4 units), KICKC (2 units) in every column
                                v
-   column x16: 16 bitcell + precharge + write_driver (NBL, MIM units, ballast) + read_sense ── Q[15:0]
-                                                                      q_clamp on each Q ──┘
+   column x16 (drawn): 16 bitcell + precharge + write_driver (NBL, MIM units, ballast) + read_sense ── Q[15:0]
+                                                                                 q_clamp on each Q ──┘
 ```
 
 ## Results
 
 Every row of the specification and the project's own rows (marked "own"), from one
-`signoff run signoff/oraassistram.toml` on the sources as committed with this table. Every figure comes from
-schematic simulations with estimated wire loads; no layout is extracted yet, so the rows that the
-specification binds to the extracted column are not closed. The corners are those of the locked
-limits: tt (1.2 V, 27 C), ss (0.8 V, -40 C, wcs), ff (1.32 V, 85 C, bcs), sf (0.8 V, -40 C) and fs
-(1.32 V, 85 C), with the supply and code that each row sets. Pending rows stand in `signoff/pending`
-with their reason, together with the parts that are not built yet. While any row is pending, the
-run ends with `SIGNOFF OPEN`.
+`signoff run signoff/oraassistram.toml` on the sources as committed with this table (comments
+aside). The macro and column benches simulate the column extracted from its layout, and the rest of
+the periphery from its SPICE netlists. signoff marks such runs "schematic" because not every block
+is drawn. The Column entry of each row says which view of the column it saw. The corners are those
+of the locked limits: tt (1.2 V, 27 C), ss (0.8 V, -40 C, wcs), ff (1.32 V, 85 C, bcs), sf (0.8 V,
+-40 C) and fs (1.32 V, 85 C), with the supply and code that each row sets. Pending rows stand in
+`signoff/pending` with their reason, together with the parts that are not built yet, so the run
+ends with `SIGNOFF OPEN`.
 
-| Row | Limit | Worst figure | Where | Status |
-|---|---|---|---|---|
-| pattern_typical | 0 bits | 0 | tt, 0.8 V, code 3 | met |
-| pattern_corners | 0 bits | 0 at every corner | tt ss ff sf fs, 0.8 V, code 3 | met |
-| pattern_mismatch | 0 bits | 0 in both samples | sf, 0.8 V, code 3, 2 samples | met |
-| pattern_0v7 (stretch) | 0 bits | 0 | tt, 0.7 V, code 3 | met |
-| write_margin | at least 60 mV | 197.6 mV (lowest cell, sample 8) | ss, 0.8 V, code 3, 24 samples | met |
-| bitline_floor | at least -0.30 V | -0.227 V | every corner, 0.8/1.0/1.32 V, codes 0 to 2 | met |
-| bitline_floor_code3 | at least -0.30 V | -0.221 V | every corner, 0.8/1.0 V, code 3 | met |
-| half_select_disturb | at most 100 mV | 2.34 mV | ff and fs, 1.32 V, code 2 | met |
-| half_select_flips | 0 cells | 0 | ff and fs, 1.32 V, code 2 | met |
-| read_access | at most 12 ns | 8.32 ns | ss, 0.8 V | met |
-| wake_up | at most 30 ns | 23.4 ns | every corner at its own supply | met |
-| wake_up_retention | 0 bits | 0 | every corner at its own supply | met |
-| standby_current | at most 50 nA | 12.3 nA | tt, 1.2 V | met |
-| leakage_per_bit (stretch) | at most 1 nA | 2.58 nA | ff, 1.32 V | missed (stretch, gates nothing) |
-| write_energy | at most 1.5 pJ | 0.922 pJ | tt, 0.8 V, codes 0 to 3 | met |
-| model_agreement | at most 15 % | not measured |  | pending: model not built |
-| sequencer_bench | 0 checks | not measured |  | pending: sequencer not built |
-| sequencer_reset | 0 outputs | not measured |  | pending: sequencer not built |
-| flow_violations | 0 | not measured |  | pending: flow not built |
-| flow_setup_slack | at least 0 ns | not measured |  | pending: flow not built |
-| flow_hold_slack | at least 0 ns | not measured |  | pending: flow not built |
-| pattern_supply_tt (own) | 0 bits | 0 | tt, 1.2 V, code 2 | met |
-| pattern_supply_ff (own) | 0 bits | 0 | ff and fs, 1.32 V, code 2 | met |
-| assist_degree_code1 (own) | 5 to 9 % | 7.15 to 7.61 % | every corner and supply | met |
-| assist_degree_code2 (own) | 20 to 23 % | 20.6 to 22.5 % | every corner and supply | met |
-| assist_degree_code3 (own) | 26 to 30 % | 26.5 to 28.9 % | every corner, 0.8/1.0 V | met |
-| read_output_changes (own) | at most 1 | 1 | ss, tt, ff, 0.8 V | met |
-| wake_up_wordlines (own) | at most 0.1 V | 0.030 V | every corner at its own supply | met |
-| bitline_at_kick (own) | at most 20 mV | -0.19 mV | ss and sf, 0.8 V, code 3 | met |
+| Row | Limit | Worst figure | Where | Column | Status |
+|---|---|---|---|---|---|
+| pattern_typical | 0 bits | 0 | tt, 0.8 V, code 3 | extracted | met |
+| pattern_corners | 0 bits | 0 at every corner | tt ss ff sf fs, 0.8 V, code 3 | extracted | met |
+| pattern_mismatch | 0 bits | 0 in both samples | sf, 0.8 V, code 3, 2 samples | extracted | met |
+| pattern_0v7 (stretch) | 0 bits | 0 | tt, 0.7 V, code 3 | extracted | met |
+| write_margin | at least 60 mV | 139.8 mV (sample 15) | ss, 0.8 V, code 3, 24 samples | extracted | met |
+| bitline_floor | at least -0.30 V | -0.264 V | every corner, 0.8/1.0/1.32 V, codes 0 to 2 | extracted | met |
+| bitline_floor_code3 | at least -0.30 V | -0.251 V | every corner, 0.8/1.0 V, code 3 | extracted | met |
+| half_select_disturb | at most 100 mV | 21.5 mV | ff and fs, 1.32 V, code 2 | extracted | met |
+| half_select_flips | 0 cells | 0 | ff and fs, 1.32 V, code 2 | extracted | met |
+| read_access | at most 12 ns | 9.13 ns | ss, 0.8 V, code 3 | extracted | met |
+| wake_up | at most 30 ns | 24.4 ns | every corner at its own supply | extracted | met |
+| wake_up_retention | 0 bits | 0 | every corner at its own supply | extracted | met |
+| standby_current | at most 50 nA | 14.5 nA | tt, 1.2 V | extracted | met |
+| leakage_per_bit (stretch) | at most 1 nA | 2.64 nA | ff, 1.32 V | extracted | missed (stretch, gates nothing) |
+| write_energy | at most 1.5 pJ | 1.779 pJ at code 3 (1.044 pJ at code 0) | tt, 0.8 V, codes 0 to 3 | extracted | missed, pending |
+| model_agreement | at most 15 % | not measured | | | pending: model not built |
+| sequencer_bench | 0 checks | not measured | | | pending: sequencer not built |
+| sequencer_reset | 0 outputs | not measured | | | pending: sequencer not built |
+| flow_violations | 0 | not measured | | | pending: flow not built |
+| flow_setup_slack | at least 0 ns | not measured | | | pending: flow not built |
+| flow_hold_slack | at least 0 ns | not measured | | | pending: flow not built |
+| pattern_supply_tt (own) | 0 bits | 0 | tt, 1.2 V, code 2 | extracted | met |
+| pattern_supply_ff (own) | 0 bits | 0 | ff and fs, 1.32 V, code 2 | extracted | met |
+| degree_code1_high, _low (own) | 8 to 12 % | 9.13 to 9.66 % | every corner, 0.8/1.0/1.32 V | extracted | met |
+| degree_code2_high, _low (own) | 20 to 23 % | 20.35 to 21.99 % | every corner, 0.8/1.0/1.32 V | extracted | met |
+| degree_code3_high, _low (own) | 26 to 30 % | 26.05 to 28.21 % | every corner, 0.8/1.0 V | extracted | met |
+| idle_floor_code3 (own) | at least -0.30 V | -0.287 V | every corner, 1.0 V, code 3 | extracted | met |
+| idle_floor_code2 (own) | at least -0.30 V | -0.297 V | every corner, 1.32 V, code 2 | extracted | met |
+| read_output_changes (own) | at most 1 | 1 | ss, tt, ff, 0.8 V | extracted | met |
+| wake_up_wordlines (own) | at most 0.1 V | 0.044 V | every corner at its own supply | extracted | met |
+| bitline_at_kick (own) | at most 20 mV | 0.06 mV | ss and sf, 0.8 V, code 3 | extracted | met |
 
-The slowest read in the pattern runs was 3.2 ns at ff, 4.97 ns at tt, 5.5 to 6.2 ns at sf (with
-mismatch) and 8.33 ns at ss, all at 0.8 V, and 7.8 ns at tt and 0.7 V.
+`signoff run signoff/column.toml` passes DRC, LVS, its planted layout fault and its own rows:
+write_margin at least 60 mV at 0.8 V and code 3, and the idle floor at 1.0 V and code 3, at tt, ss
+and ff on the column alone.
+
+Write energy is the one binding row missed. Code 0 takes 1.04 pJ and the kick plates of 16 columns
+alone take about 0.5 pJ at code 3, so the row is out of reach with this assist on this column
+(design notes, "Write energy of the drawn column"). Code 3 degree at ss and 0.8 V (26.05 %) and
+the idle floor at ss and 1.32 V (-0.297 V) are the tightest met rows. Over 8 fixed-seed mismatch
+samples of `make read_mismatch`, read access at ss spans 8.90 to 9.96 ns.
 
 ## Sign-off
 
@@ -78,23 +89,35 @@ The project needs `signoff`, which is installed on the build machine and judges 
 the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While any row is
 pending, `signoff run` ends with `SIGNOFF OPEN`, and no release is cut.
 
+Two configurations are signed off. `signoff/oraassistram.toml` (kind models) holds the macro and
+column benches with the extracted column in each of them. `signoff/column.toml` (kind analog)
+holds the column's DRC and LVS, a planted layout fault, and two of the project's own rows on the
+column alone at tt, ss and ff. The cells and benches sit in `benches/benches.toml`, which the
+macro configuration and the crossings configuration both include.
+
 ## Getting started
 
-Two commands do all the set-up on a fresh machine, from the repository's root:
+Set-up is done by the make targets themselves, from the repository's root:
 
 | Command | What it does |
 |---|---|
 | `make pattern` | Main job: the 64-access pattern at the typical corner, 0.8 V, 30 % code |
-| `make test` | Unit tests of the measurements, then `signoff run` on every configuration in `signoff/` |
+| `make test` | Unit tests, the own layout rules, then `signoff run` on both configurations in `signoff/` |
+| `make layout` | Draws the column into `build/layout/column.gds` |
+| `make extract` | Extracts the drawn column into `build/extracted/column.spice` (the unit tests need it) |
+| `make rules` | Own check of LU.b and the wide-line space rules on the column's GDS |
+| `make crossings` | Outside CI: the shortest bench of each block at the corner crossings of `benches/crossings.toml` |
+| `make read_mismatch` | Outside CI: read_access at ss, 0.8 V, 30 % code over 8 fixed-seed mismatch samples |
+| `make generate` | Types out the top level and the macro benches again after you edit their generators |
 
-Both create a Python environment in `build/venv` with NumPy and pytest. ngspice, the IHP SG13G2 PDK
-under `$PDK_ROOT` and `signoff` must be installed. `.ci/run` installs the rest and calls
-`make test`. `make generate` types out the top level and the macro benches again after you edit
-their generators.
+The targets create a Python environment in `build/venv` with NumPy, pytest and KLayout's module.
+ngspice, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` must be
+installed. `.ci/run` installs the rest and calls `make test`. The design notes record the figures
+of `make crossings` and `make read_mismatch`.
 
 While you design, run one bench at one corner, for example
-`signoff sim signoff/oraassistram.toml read_access --corner ss`. The whole `signoff run` takes
-about an hour on 8 cores and should run in the background.
+`signoff sim signoff/oraassistram.toml read_access --corner ss --at vdd=0.8 --at assist=3`. The
+whole `signoff run` takes about 45 minutes on 8 cores and should run in the background.
 
 ## Ports
 
@@ -119,34 +142,35 @@ One access takes one clock period, 50 % duty. The benches use a 30 ns period at 
 Inputs are held by latches that close at CLK rising and reopen only after every wordline is off
 (CLK ORed with a delayed copy of itself). While CLK is low, the bitlines are precharged to VDDP.
 
-At CLK rising, precharge turns off and the decoded wordline rises. In a write, the write driver
-pulls the low bitline to the column's NBL node. A replica NMOS pull-down discharging a replica
-bitline times the kick: the NBL clamp releases on a slow edge, then the selected kick lines fall
-and push NBL below ground. In a read, the read port discharges RBL when the stored bit is 0, a
-skewed inverter trips, and the Q latch opens a sense delay after the read enable, so Q changes at
-most once per read. At CLK falling the wordline turns off, the clamp comes back, the kick lines
-return high and the bitlines precharge.
+At CLK rising, precharge turns off and the decoded wordline rises. In a write, one NMOS per
+bitline, gated locally by data and write enable, pulls the low bitline to the column's NBL node.
+A replica write path times the kick: the NBL clamp releases on a slow edge, then the selected kick
+lines fall and push NBL and the low bitline below ground. The kick ends with the write phase, so
+the plates rise with NBL still floating, and the clamp returns after them. In a read, the read
+port discharges RBL when the stored bit is 0, a skewed inverter trips, and the Q latch opens a
+sense delay after the read enable, so Q changes at most once per read. At CLK falling the wordline
+turns off, the kick lines return high and the bitlines precharge.
 
 ### Assist degree
 
-The column's NBL node carries four equal MIM units and a ballast MIM. KICK1 drives one unit and
-KICK2 three, so the half-select row at the 20 % code sees the full degree while the 30 % code keeps
-the bitline above -0.30 V.
+Every capacitor on a column's NBL node is the same 1.9 um MIM unit. KICKA drives three units,
+KICKB four and KICKC two, and seventeen ballast units tie NBL to VSS. The gate drivers of the
+pull-downs return to NBL, so the off pull-down on the high bitline keeps its gate at its source.
 
-| ASSIST[1:0] | Units | NBL step in a write, % of VDD | Allowed supply |
+| ASSIST[1:0] | Kick lines | Idle step of the written bitline, % of VDD | Allowed supply |
 |---|---|---|---|
 | 0 | none | 0 | 0.8 to 1.32 V |
-| 1 | 1 of 4 | 7.2 to 7.6 | 0.8 to 1.32 V |
-| 2 | 3 of 4 | 20.6 to 22.5 | 0.8 to 1.32 V |
-| 3 | 4 of 4 | 26.5 to 28.9 | 0.8 to 1.0 V |
+| 1 | KICKA | 9.1 to 9.7 | 0.8 to 1.32 V |
+| 2 | KICKA, KICKB | 20.3 to 22.0 | 0.8 to 1.32 V |
+| 3 | KICKA, KICKB, KICKC | 26.0 to 28.2 | 0.8 to 1.0 V |
 
-The ranges cover every corner and allowed supply of the column_write bench (schematic, from
-`signoff run signoff/oraassistram.toml`, rows `assist_degree_code1` to `assist_degree_code3`). In a
-write the selected cell drains part of the kick, so the ballast is sized against a real write
-rather than the plain capacitor ratio. Note that code 1 delivers less than the nominal 10 %,
-because the steps of codes 1 and 2 add up to that of code 3, which the -0.30 V bitline floor
-limits. The write bitline lags NBL through the pull-down stack and reaches about 17 % of VDD at
-code 2 and 1.32 V.
+The idle step is the written bitline's step with the wordline masked, so no cell draws current
+(column_write's masked writes). The ranges cover every corner and allowed supply (`signoff run signoff/oraassistram.toml` with the table above, rows
+`degree_code1_high` to `degree_code3_low`, extracted column). In a real write the flipped cell
+drains part of the kick, and the bitline reaches 86 to 91 % of the idle step (column_write,
+`depth_ratio_pct`). The idle step also sets the floor: with the cell drawing no current the
+bitline stays at or above -0.297 V at 1.32 V and code 2, and -0.287 V at 1.0 V and
+code 3 (write_margin, rows `idle_floor_code2` and `idle_floor_code3`).
 
 ### Power-down and wake-up
 
@@ -164,44 +188,83 @@ still works, but the macro may ignore the next rising edge.
 Raise PD only after the last Q has been captured: Q is clamped low from the CLK falling edge that
 latches PD.
 
+## Layout
+
+`layout/column.py` draws one column with the kit's PCells under the ordinary logic rules: 16
+bitcells (one drawn and repeated with mirroring), the write driver with its MIM file (a dummy,
+groups A, B and C, the ballast, a dummy) on Metal5 and TopMetal1 over the array, the precharge and
+the read sense. Every port is labelled on metal. The GDS goes to `build/layout/` and is never
+committed. LVS compares it with `spice/column.spice` and its four block files.
+
+| Item | Size |
+|---|---|
+| Column pitch | 4.8 um (5.12 um drawn box with the well overhang) |
+| Column height | 91.60 um |
+| Column area (drawn box, `column.area_um2` of `signoff run signoff/column.toml`) | 469 um2 |
+| Bitcell | 4.8 by 3.2 um |
+| Macro, estimated | about 107 by 114 um, 12,200 um2 |
+
+The macro estimate adds to 16 columns at the 4.8 um pitch (76.8 um) a 30 um strip for the row
+decoder and 32 wordline drivers beside the array, and a 22 um strip for the input latches,
+control, assist select, header and Q clamps below it. Only the column is drawn.
+
 ## Benches
 
-Every bench drives the pins through 1 kOhm with 100 ps edges and loads each Q with 10 fF. The
-macro benches are typed out by `benches/generate.py` and the top level by
-`spice/generate_top.py`. Both outputs are committed, and a unit test checks that they match
-their generators.
+Every macro bench drives the pins through 1 kOhm with 100 ps edges and loads each Q with 10 fF.
+The macro benches are typed out by `benches/generate.py` and the top level by
+`spice/generate_top.py`. Both outputs are committed, and a unit test checks that they match their
+generators. Another unit test checks that every node a bench preloads or probes exists in the
+simulated netlist, where the extracted column is flat (a storage node is `xdut.xcol0.xcell0_q`).
+Each run folder's `cells.spice` holds the column as extracted by Magic.
 
 | Bench | Circuit | Figures |
 |---|---|---|
 | pattern | macro: checkerboard and inverse written and read over all 16 words (64 accesses) | errors, slowest_read_ns |
 | pattern_burst | macro: back-to-back writes and reads across rows and data | errors, slowest_read_ns |
-| read_access | macro: both data values on every bit, repeated reads | access_ns, q_changes_max |
+| read_access | macro: both data values on every bit, repeated reads | access_ns, wrong_bits, q_changes_max |
 | wake_up | macro: PD rising 4 ns into a write, pins toggling in power-down, wake-up from the collapsed rail, a second power-down released 3 ns before CLK rises | wake_ns, lost_bits, max_wordline_v |
 | standby | macro in power-down, clock stopped | current_na, leakage_per_bit_na |
-| write_energy | macro: word writes that flip every bit | energy_pj |
-| write_margin | column: each cell written with its wordline held low until the kick, then ramped at 0.2 V/ns | margin_mv, nbl_rise_mv |
-| column_write | column with the real control and kick drivers: repeated writes of one row | bitline_min_v, bitline_at_kick_mv, disturb_mv, flips, kick_pct |
+| write_energy | macro: word writes that flip every bit | energy_pj, energy_mean_pj |
+| write_margin | column: each cell written with its wordline held low until the kick, then ramped at 0.2 V/ns | margin_mv, nbl_rise_mv, unwritten_cells, bitline_min_v, degree_pct, degree_min_pct |
+| column_write | column with the real control and kick drivers: two writes with the wordline masked, then four real writes of one row | bitline_min_v, bitline_at_kick_mv, degree_pct, degree_min_pct, depth_pct, depth_ratio_pct, disturb_mv, flips |
 
 The project measures its own figures from the waveforms that each deck writes, with the Python
 package `oraassistram` (`python3 -m oraassistram.pattern` and `python3 -m oraassistram.post`).
 
 ## CPU time
 
-Each ngspice run is single-threaded. On this 8-core machine the pattern bench at tt, 0.8 V took
-28.9 CPU-minutes, and the slowest pattern run (sf with mismatch) 31 CPU-minutes, within the
-30-minute budget at tt. A whole `signoff run signoff/oraassistram.toml` took 40 minutes of wall time
-and 308 CPU-minutes, with the eight pattern runs in one wave. Both figures were measured on the
-run that made the table above. The whole of `.ci/run` on a clean clone, with an empty HOME, took
-2,439 s (40.6 minutes) of wall time and 309 CPU-minutes on 8 cores; the unit tests take under a
-minute of that.
+Each ngspice run is single-threaded. The pattern, pattern_burst and wake_up decks run on KLU with
+reltol=5e-4, which halves a pattern run and moves no figure by more than 1.2 %. read_access keeps
+the tighter settings, because its figure lies close to its limit (design notes, "Solver settings
+of the macro benches").
+
+| Bench | Runs | CPU-minutes a run | Where measured |
+|---|---|---|---|
+| pattern | 8 | 19 to 21 | tt and ss, 0.8 V, one run alone on a loaded machine |
+| read_access | 3 | 5.7 | ss, 0.8 V |
+| write_energy | 4 | 3.0 to 3.5 | tt, 0.8 V |
+| write_margin | 25 macro-config runs and 10 idle floor runs, 6 on the column | 0.5 to 0.75 | ss, 0.8 and 1.32 V |
+| column_write | 55 | 0.3 | ss, 1.32 V |
+| pattern_burst, wake_up, standby | 3, 5, 2 | a few each | inside the whole run |
+
+
+The whole `signoff run signoff/oraassistram.toml` of the results table took 1,923 s (32 minutes)
+of wall time and 13,696 s (228 CPU-minutes) on 8 cores, with the eight pattern runs in one wave
+of about 19 minutes. `signoff run signoff/column.toml` adds about 3 CPU-minutes and the unit
+tests under one. The whole CI therefore costs about 232 CPU-minutes, 5 % over the 220 that a
+2-core machine allows in 120 minutes. The pattern runs alone take about 150 of them: the 0.3 ns
+step cap, which keeps ngspice from diverging at ss, sets 100 of the 168 time points a cycle, and
+device evaluation of the 3,300 PSP transistors takes 89 % of the time (design notes, "Simulation
+time"). The remaining 5 % is not closed.
 
 ## Repository
 
 | Folder | Contents |
 |---|---|
 | spice/ | One subcircuit per block, and the top-level generator |
-| benches/ | ngspice decks and the macro bench generator |
+| benches/ | ngspice decks, the macro bench generator, the shared cells and benches, and the crossings configuration |
+| layout/ | The KLayout script that draws the column, and the own rule script |
 | oraassistram/ | Pattern check and bench measurements |
 | tests/ | Unit tests, their synthetic cases in tests/cases/, planted faults in tests/faults/ |
-| signoff/ | Sign-off configuration, the locked limits copy and the pending list |
+| signoff/ | Sign-off configurations, the locked limits copy and the pending list |
 | doc/ | Design review and design notes |
