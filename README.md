@@ -251,8 +251,9 @@ of the macro benches").
 The whole `signoff run signoff/oraassistram.toml` of the results table took 1,923 s (32 minutes)
 of wall time and 13,696 s (228 CPU-minutes) on 8 cores, with the eight pattern runs in one wave
 of about 19 minutes. `signoff run signoff/column.toml` adds about 3 CPU-minutes and the unit
-tests under one. The whole CI therefore costs about 232 CPU-minutes, 5 % over the 220 that a
-2-core machine allows in 120 minutes. The pattern runs alone take about 150 of them: the 0.3 ns
+tests under one. The whole of `.ci/run` on a clean clone with an empty HOME took 1,963 s (33
+minutes) of wall time and 230 CPU-minutes on 8 cores, 5 % over the 220 that a 2-core machine allows
+in 120 minutes. The pattern runs alone take about 150 of them: the 0.3 ns
 step cap, which keeps ngspice from diverging at ss, sets 100 of the 168 time points a cycle, and
 device evaluation of the 3,300 PSP transistors takes 89 % of the time (design notes, "Simulation
 time"). The remaining 5 % is not closed.
