@@ -47,17 +47,16 @@ signoff: setup layout
 	signoff run signoff/column.toml
 
 # outside CI: the shortest bench of each block at the corner crossings of benches/crossings.toml;
-# every figure lands in build/crossings/sim.log and build/crossings/spec/table.md
+# every figure lands in build/crossings.log and build/crossings/spec/table.md
 CROSSING_BENCHES := column_write write_margin read_access wake_up standby
 
-crossings: setup extract
+crossings: setup layout
 	signoff sim benches/crossings.toml $(CROSSING_BENCHES) --samples 0 -j 3 --out build/crossings \
 		2>&1 | tee build/crossings.log
-	cp build/crossings.log build/crossings/sim.log
 
 # outside CI: read_access at ss, 0.8 V, code 3 over 8 fixed-seed mismatch samples; signoff prints
 # the lowest and highest access_ns of the samples
-read_mismatch: setup extract
+read_mismatch: setup layout
 	signoff sim $(CONFIG) read_access --corner ss --at vdd=0.8 --at assist=3 --samples 8 -j 3 \
 		--out build/read_mismatch 2>&1 | tee build/read_mismatch.log
 

@@ -157,7 +157,7 @@ save v(wwl10) v(xdut.xcell10.q) v(xdut.xcell10.qb) v(wwl11) v(xdut.xcell11.q) v(
 save v(wwl12) v(xdut.xcell12.q) v(xdut.xcell12.qb) v(wwl13) v(xdut.xcell13.q) v(xdut.xcell13.qb)
 save v(wwl14) v(xdut.xcell14.q) v(xdut.xcell14.qb) v(wwl15) v(xdut.xcell15.q) v(xdut.xcell15.qb)
 * Cap the step at 50 ps (10 mV of wordline ramp). Without a cap ngspice steps at most 20 ps, the
-* print step, for figures within 1 % of these at half again the CPU time.
+* print step, which gives figures within 1 % of these at one and a half times the CPU time.
 tran 20p 480n 0 0.05n
 
 * Write the data file

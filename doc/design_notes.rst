@@ -411,7 +411,8 @@ Solver settings of the macro benches
    configuration's settings, because access_ns lies within 1 % of its limit and the supply charge
    and the floor are small differences. The write_margin deck caps its step at 50 ps, where
    ngspice would otherwise step at most 20 ps. Each change was run against the configuration's
-   settings on the extracted column, with one ngspice thread a run on a loaded 8-core machine. The
+   settings on the extracted column, with one ngspice thread a run on a loaded 8-core machine.
+   pattern_burst and wake_up took the pattern's settings without a comparison of their own. The
    first two pattern rows were run on the column with 1.8 um units, the others with 1.9 um units.
 
    .. list-table::

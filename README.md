@@ -234,13 +234,14 @@ package `oraassistram` (`python3 -m oraassistram.pattern` and `python3 -m oraass
 ## CPU time
 
 Each ngspice run is single-threaded. The pattern, pattern_burst and wake_up decks run on KLU with
-reltol=5e-4, which halves a pattern run and moves no figure by more than 1.2 %. read_access keeps
+reltol=5e-4, which halves a pattern run and moves its slowest read by 1.2 %. pattern_burst and
+wake_up took the same settings without a comparison of their own against the tighter ones. read_access keeps
 the tighter settings, because its figure lies close to its limit (design notes, "Solver settings
 of the macro benches").
 
 | Bench | Runs | CPU-minutes a run | Where measured |
 |---|---|---|---|
-| pattern | 8 | 19 to 21 | tt and ss, 0.8 V, one run alone on a loaded machine |
+| pattern | 8 | 19 to 21 | tt and ss, 0.8 V, single `signoff sim` runs on a loaded machine (design notes, Simulation time) |
 | read_access | 3 | 5.7 | ss, 0.8 V |
 | write_energy | 4 | 3.0 to 3.5 | tt, 0.8 V |
 | write_margin | 25 macro-config runs and 10 idle floor runs, 6 on the column | 0.5 to 0.75 | ss, 0.8 and 1.32 V |
