@@ -8,7 +8,7 @@ ROOT = pathlib.Path(__file__).parent.parent
 def test_every_planted_fault_still_applies(tmp_path):
     patches = sorted((ROOT / "tests" / "faults").glob("*.patch"))
     assert patches, "no planted fault found"
-    for folder in ("spice", "layout"):
+    for folder in ("spice", "layout", "rtl"):
         shutil.copytree(ROOT / folder, tmp_path / folder)
     for patch in patches:
         assert patch.read_text().lower().startswith("deliberate test bug"), f"{patch.name} must say so first"
