@@ -58,8 +58,8 @@ module sequencer #(
             if (accept && req_write)
                 D <= req_wdata;
 
-            // Raise PD only with no access on the pins, which is two falling edges after the last
-            // launch, so a read's Q has been captured at the rising edge before
+            // Raise PD only with no access on the pins. That is two falling edges after the last
+            // launch, past the rising edge that captures a read's Q.
             if (PD)
                 PD <= sleep_req;
             else
