@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 CONFIG := signoff/oraassistram.toml
 
-.PHONY: setup generate layout extract rules pattern test unit signoff crossings read_mismatch clean
+.PHONY: setup generate layout extract rules pattern test unit signoff crossings read_mismatch model_tables clean
 
 setup: $(VENV)/ready
 
@@ -59,6 +59,11 @@ crossings: setup layout
 read_mismatch: setup layout
 	signoff sim $(CONFIG) read_access --corner ss --at vdd=0.8 --at assist=3 --samples 8 -j 3 \
 		--out build/read_mismatch 2>&1 | tee build/read_mismatch.log
+
+# the model's default tables, from the model bench at tt, 0.8 V, code 3
+model_tables: setup layout
+	signoff sim $(CONFIG) model --corner tt --at vdd=0.8 --at assist=3 --out build/model_tables
+	cp build/model_tables/spec/model/tt_assist_3.0_vdd_0.8/tables.txt model/tables_tt_0v8.txt
 
 test: unit rules signoff
 
