@@ -257,7 +257,8 @@ def main():
     table = dict(((name, entry_code), value) for name, entry_code, value in entries)
     print(f"model_energy_pj = {model:.4f}")
     print(f"transistor_energy_pj = {transistor:.4f}")
-    print(f"kick_recharge_pj = {table[('assist_write', code)]:.4f}")
+    for kick_code in CODES[1:]:
+        print(f"kick_recharge_code{kick_code}_pj = {table[('assist_write', kick_code)]:.4f}")
     print(f"model_access_ns = {table[('read_control_ns', -1)] + table[('read_wordline_ns', -1)] + max(table[('read_column_rise_ns', -1)], table[('read_column_fall_ns', -1)]):.4f}")
     print(f"error_pct = {abs(model - transistor) / transistor * 100:.3f}")
     print(f"selfcheck_failures = {failures}")
