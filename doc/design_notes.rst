@@ -383,6 +383,33 @@ Read access under mismatch
    mismatch takes. Most of the time lay between QEN and Q (4 to 5 ns of the 11.9 ns). After the
    redraw of the latch (Slow output latch at ss) the same target gives 8.90 to 9.96 ns.
 
+Behavioural model
+-----------------
+
+Tables from a one-column slice
+   The model's tables come from a slice of the macro with one extracted column and the whole
+   periphery, each block (control, assist select, decoder, power control, one data latch, one
+   static latch, the column) on its own zero-volt supply sense. The other 15 columns are lumped on
+   each global line and wordline, as in the column benches. A block's energy in a cycle is VDD times
+   the charge through its senses, so the blocks add up to the supply energy. The slice runs at each
+   assist code, because the plates' recharge through the assist select depends on how far NBL
+   moves. At tt, 0.8 V and code 3 the model gives 1.719 pJ for a word write against 1.779 pJ on the
+   transistor macro with the extracted column, an error of 3.39 %
+   (``signoff sim signoff/oraassistram.toml model --corner tt --at vdd=0.8 --at assist=3`` on
+   commit 5ddd67f). The plate recharge is 0.251, 0.563 and 0.738 pJ at codes 1, 2 and 3, which
+   matches the 0.735 pJ between code 0 and code 3 on the macro.
+
+Read access of the slice
+   The model's read access at tt and 0.8 V is 4.83 ns (0.49 ns control, 0.70 ns wordline, 3.65 ns
+   from RWL to Q), against 5.41 ns for the slowest bit of the read_access bench. QEN in the slice
+   carries the lumped load of the other columns (38 fF) rather than the drawn lanes of 16 columns,
+   so the Q latches open early. The figure is printed and judged by no row.
+
+KLU in the slice
+   The code 3 slice took 96 CPU-seconds with the configuration's settings and more than 170 with
+   KLU and reltol=5e-4 on the same loaded machine, so the slices keep the configuration's settings.
+   The whole model bench costs about 9 CPU-minutes (540 s), 3 of them in the transistor macro run.
+
 Simulation time
 ---------------
 
