@@ -4,7 +4,7 @@
 
 module sequencer_tb;
 
-    // Release to the first sampling edge, the model's longest wake time with margin
+    // Least time from PD release to the first sampled access, 15 ns to READY at the worst corner and margin
     localparam real WAKE_NS = 20.0;
     localparam int  MAX_CYCLES = 4000;
     localparam int  DEPTH = 1024;
