@@ -26,8 +26,8 @@ module model_tb;
         end
     endtask
 
-    // one clock cycle, pins set SETUP_NS before the rising edge
-    task automatic cycle(input logic enable, input logic write, input logic [3:0] at, input logic [15:0] word);
+    // rising edge half a period after the falling one, pins set SETUP_NS ahead of it
+    task automatic rise(input logic enable, input logic write, input logic [3:0] at, input logic [15:0] word);
         #(PERIOD_NS / 2 - SETUP_NS);
         ce = enable;
         we = write;
@@ -35,6 +35,10 @@ module model_tb;
         data = word;
         #(SETUP_NS);
         clk = 1'b1;
+    endtask
+
+    task automatic cycle(input logic enable, input logic write, input logic [3:0] at, input logic [15:0] word);
+        rise(enable, write, at, word);
         #(PERIOD_NS / 2);
         clk = 1'b0;
     endtask
@@ -46,12 +50,7 @@ module model_tb;
 
     // read, then check Q at the end of the high phase
     task automatic read_word(input logic [3:0] at);
-        #(PERIOD_NS / 2 - SETUP_NS);
-        ce = 1'b1;
-        we = 1'b0;
-        address = at;
-        #(SETUP_NS);
-        clk = 1'b1;
+        rise(1'b1, 1'b0, at, data);
         #(PERIOD_NS / 2 - 0.1);
         check(q === expected[at], $sformatf("word %0d read %h, expected %h", at, q, expected[at]));
         #0.1;
@@ -79,12 +78,7 @@ module model_tb;
         $display("model_tb: pattern done");
 
         // read access from the tables
-        #(PERIOD_NS / 2 - SETUP_NS);
-        ce = 1'b1;
-        we = 1'b0;
-        address = 4'd0;
-        #(SETUP_NS);
-        clk = 1'b1;
+        rise(1'b1, 1'b0, 4'd0, data);
         access_start = $realtime;
         #0.1;
         check(q !== expected[0], "Q changed at the clock edge, ahead of the read access time");
@@ -107,10 +101,7 @@ module model_tb;
 
         // read, capture Q, then power down: Q clamps from the falling edge that latches PD
         read_word(4'd5);
-        #(PERIOD_NS / 2 - SETUP_NS);
-        ce = 1'b0;
-        #(SETUP_NS);
-        clk = 1'b1;
+        rise(1'b0, 1'b0, 4'd0, data);
         #1;
         check(q === expected[5], "Q lost before power-down");
         pd = 1'b1;
@@ -129,14 +120,7 @@ module model_tb;
         check(dut.violations == violations, "an access in power-down counted as a violation");
 
         // wake-up: release at a falling edge, an early access is ignored and flagged
-        #(PERIOD_NS / 2 - SETUP_NS);
-        ce = 1'b1;
-        we = 1'b0;
-        address = 4'd5;
-        #(SETUP_NS);
-        clk = 1'b1;
-        #(PERIOD_NS / 2);
-        clk = 1'b0;
+        cycle(1'b1, 1'b0, 4'd5, data);
         pd = 1'b0;
         #(dut.ready_ns / 2);
         clk = 1'b1;
@@ -145,12 +129,7 @@ module model_tb;
         check(q === 16'h0000, "an access before the wake-up time was carried out");
         #(dut.ready_ns);
         clk = 1'b0;
-        #(PERIOD_NS / 2 - SETUP_NS);
-        ce = 1'b0;
-        #(SETUP_NS);
-        clk = 1'b1;
-        #(PERIOD_NS / 2);
-        clk = 1'b0;
+        idle();
 
         // first read after wake-up returns the kept word
         read_word(4'd5);
@@ -158,12 +137,7 @@ module model_tb;
             read_word(word);
 
         // read followed by power-down in the same cycle
-        #(PERIOD_NS / 2 - SETUP_NS);
-        ce = 1'b1;
-        we = 1'b0;
-        address = 4'd9;
-        #(SETUP_NS);
-        clk = 1'b1;
+        rise(1'b1, 1'b0, 4'd9, data);
         #1;
         pd = 1'b1;
         #(PERIOD_NS / 2 - 1.1);

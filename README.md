@@ -56,12 +56,13 @@ ends with `SIGNOFF OPEN`.
 | standby_current | at most 50 nA | 14.5 nA | tt, 1.2 V | extracted | met |
 | leakage_per_bit (stretch) | at most 1 nA | 2.64 nA | ff, 1.32 V | extracted | missed (stretch, gates nothing) |
 | write_energy | at most 1.5 pJ | 1.779 pJ at code 3 (1.044 pJ at code 0) | tt, 0.8 V, codes 0 to 3 | extracted | missed, pending |
-| model_agreement | at most 15 % | not measured | | | pending: model not built |
-| sequencer_bench | 0 checks | not measured | | | pending: sequencer not built |
-| sequencer_reset | 0 outputs | not measured | | | pending: sequencer not built |
-| flow_violations | 0 | not measured | | | pending: flow not built |
-| flow_setup_slack | at least 0 ns | not measured | | | pending: flow not built |
-| flow_hold_slack | at least 0 ns | not measured | | | pending: flow not built |
+| model_agreement | at most 15 % | 3.39 % (model 1.719 pJ, transistors 1.779 pJ) | tt, 0.8 V, code 3 | model against extracted | met |
+| sequencer_bench | 0 checks | 0 | logic, Icarus, sequencer against the model | model | met |
+| sequencer_reset | 0 outputs | 0 | logic, Icarus | | met |
+| flow_violations | 0 | 0 | OpenROAD flow, 10 ns clock | routed | met |
+| flow_setup_slack | at least 0 ns | 1.452 ns | slow and fast corners, 5 % derate | routed | met |
+| flow_hold_slack | at least 0 ns | 0.097 ns | slow and fast corners, 5 % derate | routed | met |
+| model_selfcheck (own) | 0 checks | 0 | tt, 0.8 V tables | model | met |
 | pattern_supply_tt (own) | 0 bits | 0 | tt, 1.2 V, code 2 | extracted | met |
 | pattern_supply_ff (own) | 0 bits | 0 | ff and fs, 1.32 V, code 2 | extracted | met |
 | degree_code1_high, _low (own) | 8 to 12 % | 9.13 to 9.66 % | every corner, 0.8/1.0/1.32 V | extracted | met |
@@ -82,6 +83,40 @@ alone take about 0.5 pJ at code 3, so the row is out of reach with this assist o
 (design notes, "Write energy of the drawn column"). Code 3 degree at ss and 0.8 V (26.05 %) and
 the idle floor at ss and 1.32 V (-0.297 V) are the tightest met rows. Over 8 fixed-seed mismatch
 samples of `make read_mismatch`, read access at ss spans 8.90 to 9.96 ns.
+
+## Behavioural model and sequencer
+
+`model/oraassistram_model.sv` is a real-number SystemVerilog model with the macro's pins. It stores
+the 16 words, writes and reads in one cycle, latches PD while CLK is low, clamps Q low from the CLK
+falling edge that latches PD, ignores and flags an access before its wake-up time after PD is
+released, and flags code 3 above 1.0 V. Each access adds its energy from block tables, and a read
+drives Q after the control, wordline and column delays of the tables:
+
+    E(write) = E(control) + E(decoder) + E(plates, code) + E(power control) + 22 E(latch)
+               + sum over the 16 bits of E(column: flip to 0, flip to 1 or keep, code)
+               + E(latch toggle) for every D bit that changes while the latches are open
+    t(access) = t(control) + t(wordline) + t(RWL to Q)
+
+The model bench (`model` in `signoff/oraassistram.toml`) builds the tables from a one-column slice
+of the macro, in which each block has its own supply sense, at every assist code and at the row's
+corner, and from the power control alone for the wake-up delay. It then runs the model and the
+transistor macro on the write_energy schedule and prints `model.error_pct`.
+`model/tables_tt_0v8.txt` holds the tables of one such run (`make model_tables`), which the logic
+testbenches use. `model/model_tb.sv` checks the model itself (pattern, Q clamp after a read, access
+during wake-up, code 3 above 1.0 V).
+
+`rtl/sequencer.sv` runs the macro from the always-on domain. It launches the access pins and PD
+from falling-edge registers, so they stand half a period on either side of the sampling edge,
+raises PD only after the last read's Q has been captured, releases it at a CLK falling edge, and
+starts no access before the wake-up time. `tests/logic/` holds its testbench against the model and
+its Icarus reset test, and `flow/run.py` takes it through the stock OpenROAD flow of the PDK at a
+10 ns clock and times it at the slow and fast corners with a 5 % derate.
+
+Three circuit faults and one logic fault are planted as patches in `tests/faults/`: two assist
+select slips (group B on the wrong code bit, caught by `degree_code2_low`; group C on every nonzero
+code, caught by `degree_code1_high`, which also raises the model's plate recharge at codes 1 and 2),
+a dummy via in the layout (column configuration), and PD raised one edge early in the sequencer
+(caught by `sequencer_bench`).
 
 ## Sign-off
 
