@@ -410,6 +410,39 @@ KLU in the slice
    KLU and reltol=5e-4 on the same loaded machine, so the slices keep the configuration's settings.
    The whole model bench costs about 9 CPU-minutes (540 s), 3 of them in the transistor macro run.
 
+Sequencer
+---------
+
+Reset in the testbench
+   The first testbench run had the model count one violation at the first rising edge, because CE
+   was unknown there. Reset was asserted by a declaration initialiser, which gives no edge, so the
+   falling-edge registers were cleared only at the first falling edge. The testbench now asserts
+   reset at 1 ns on an edge of its own.
+
+Least wake-up count
+   req_ready is registered at CLK rising, so the earliest access after release is sampled 1.5
+   periods later, and WAKE_CYCLES of 0 behaves as 1. The default of 2 gives 25 ns at a 10 ns clock
+   and 75 ns at 30 ns, against about 15 ns to READY at the worst corner. WAKE_CYCLES of 1 at 10 ns
+   fails the testbench's 20 ns check.
+
+Falling-edge registers on the PDK
+   The PDK has no falling-edge flip-flop. Synthesis gives each of the 23 pin registers its own
+   inverter after the clock tree's leaves.
+
+KLayout DRC of the block
+   The flow's klayout.sh stops when KLAYOUT_CMD is unset outside the flow's Makefile, so run.py
+   calls klayout directly. The minimal deck's density rules then fail on the bare 140 um block
+   (Activ, GatPoly, Metal1 to Metal5 and TopMetal). Metal fill clears only the TopMetal ones. These
+   rules apply to the filled chip, so the block is checked with densityRules=false.
+
+Fanout count in OpenSTA
+   sta::max_fanout_violation_count stopped OpenROAD with signal 11 until report_check_types had run
+   in the same session. flow/sta.tcl runs it first.
+
+Hold margin after routing
+   The flow asks for 0.1 ns of hold margin, and 0.097 ns remained after routing at the fast corner
+   (the D[0] register through its own hold multiplexer). The row holds, but narrowly.
+
 Simulation time
 ---------------
 

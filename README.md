@@ -112,6 +112,27 @@ starts no access before the wake-up time. `tests/logic/` holds its testbench aga
 its Icarus reset test, and `flow/run.py` takes it through the stock OpenROAD flow of the PDK at a
 10 ns clock and times it at the slow and fast corners with a 5 % derate.
 
+The sequencer's client side is synchronous to CLK rising. A request is taken at the falling edge
+of a cycle in which req_valid and req_ready are both high. Its pins stand from that edge to the
+next, and the read word appears on rdata with rdata_valid high one cycle after the rising edge that
+captures it. sleep_req is a level: accepted accesses finish, PD rises two falling edges after the
+last launch, and req_ready stays low until WAKE_CYCLES rising edges (default 2) have passed after PD
+falls. Reset holds PD high.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| req_valid, req_write, req_addr[3:0], req_wdata[15:0] | in | request |
+| req_ready | out | a request presented in this cycle is accepted |
+| sleep_req | in | power down while high |
+| rdata[15:0], rdata_valid | out | read word and its one-cycle strobe |
+| asleep | out | PD as driven |
+| CE, WE, A[3:0], D[15:0], PD | out | macro pins, launched at CLK falling |
+| Q[15:0] | in | macro output |
+
+`python3 -m oraassistram.logic` runs the testbench at 30 and 10 ns and the reset test in Icarus
+(about 1 s). `python3 flow/run.py` runs the flow in `build/flow` (about 65 s wall and 74
+CPU-seconds on 2 cores).
+
 Three circuit faults and one logic fault are planted as patches in `tests/faults/`: two assist
 select slips (group B on the wrong code bit, caught by `degree_code2_low`; group C on every nonzero
 code, caught by `degree_code1_high`, which also raises the model's plate recharge at codes 1 and 2),
