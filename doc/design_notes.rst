@@ -405,6 +405,14 @@ Read access of the slice
    carries the lumped load of the other columns (38 fF) rather than the drawn lanes of 16 columns,
    so the Q latches open early. The figure is printed and judged by no row.
 
+Planted fault on the model's tables
+   The patch kick_group_c_select feeds group C's select from the any-code line, so codes 1 and 2
+   kick group C too. The column_write bench at tt, 0.8 V and code 1 then delivers 15.66 % against
+   the 12 % of degree_code1_high. On a patched copy the model bench moves the plate recharge from
+   0.251 to 0.426 pJ at code 1 and from 0.563 to 0.738 pJ at code 2, while code 3, the model
+   row's code, stays at 0.738 pJ (``signoff sim signoff/oraassistram.toml model --corner tt --at
+   vdd=0.8 --at assist=3`` on the patched copy).
+
 KLU in the slice
    The code 3 slice took 96 CPU-seconds with the configuration's settings and more than 170 with
    KLU and reltol=5e-4 on the same loaded machine, so the slices keep the configuration's settings.
