@@ -57,6 +57,18 @@ module model_tb;
         clk = 1'b0;
     endtask
 
+    // raise PD in the high phase, then check Q up to and after the falling edge that latches it
+    task automatic power_down(input logic [3:0] word, input string when);
+        #1;
+        pd = 1'b1;
+        #(PERIOD_NS / 2 - 1.1);
+        check(q === expected[word], {when, ": Q lost before the falling edge that latches PD"});
+        #0.1;
+        clk = 1'b0;
+        #0.1;
+        check(q === 16'h0000, {when, ": Q not clamped after the falling edge that latches PD"});
+    endtask
+
     task automatic idle();
         cycle(1'b0, 1'b0, '0, '0);
     endtask
@@ -102,15 +114,7 @@ module model_tb;
         // read, capture Q, then power down: Q clamps from the falling edge that latches PD
         read_word(4'd5);
         rise(1'b0, 1'b0, 4'd0, data);
-        #1;
-        check(q === expected[5], "Q lost before power-down");
-        pd = 1'b1;
-        #(PERIOD_NS / 2 - 1.1);
-        check(q === expected[5], "Q clamped before the falling edge that latches PD");
-        #0.1;
-        clk = 1'b0;
-        #0.1;
-        check(q === 16'h0000, "Q not clamped after the falling edge that latches PD");
+        power_down(4'd5, "power-down after a captured read");
 
         // accesses in power-down are ignored and the words kept
         violations = dut.violations;
@@ -138,14 +142,7 @@ module model_tb;
 
         // read followed by power-down in the same cycle
         rise(1'b1, 1'b0, 4'd9, data);
-        #1;
-        pd = 1'b1;
-        #(PERIOD_NS / 2 - 1.1);
-        check(q === expected[9], "read before power-down lost its word");
-        #0.1;
-        clk = 1'b0;
-        #0.1;
-        check(q === 16'h0000, "Q not clamped after a read followed by power-down");
+        power_down(4'd9, "read followed by power-down");
         repeat (2) idle();
         pd = 1'b0;
         repeat (2) idle();
