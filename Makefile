@@ -9,13 +9,14 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 CONFIG := signoff/oraassistram.toml
 
-.PHONY: setup generate layout extract rules pattern test unit signoff crossings read_mismatch clean
+.PHONY: setup generate layout extract rules pattern test unit signoff crossings read_mismatch datasheet \
+	datasheet_runs plots characteristics clean
 
 setup: $(VENV)/ready
 
 $(VENV)/ready: Makefile
 	python3 -m venv $(VENV)
-	$(VENV)/bin/pip install -q numpy pytest klayout
+	$(VENV)/bin/pip install -q numpy pytest klayout matplotlib
 	touch $@
 
 # type out the regular netlists and benches
@@ -59,6 +60,49 @@ crossings: setup layout
 read_mismatch: setup layout
 	signoff sim $(CONFIG) read_access --corner ss --at vdd=0.8 --at assist=3 --samples 8 -j 3 \
 		--out build/read_mismatch 2>&1 | tee build/read_mismatch.log
+
+# outside CI: the datasheet's runs into build/datasheet, then its plots in doc/. A run is made
+# again when a design file has changed since, and its stamp keeps the command and the commit.
+DATASHEET := build/datasheet
+DATASHEET_RUNS := column_write read_access_code3 read_access_code2 read_access_tt write_margin standby
+DESIGN_FILES := $(wildcard spice/*.spice benches/*.sp benches/*.toml layout/*.py signoff/*.toml) \
+	$(filter-out oraassistram/plots.py oraassistram/characteristics.py,$(wildcard oraassistram/*.py))
+DESIGN_FOLDERS := spice benches layout oraassistram signoff \
+	':!oraassistram/plots.py' ':!oraassistram/characteristics.py'
+
+RUN_column_write := column_write --corner ss --at vdd=0.8 --at assist=3
+RUN_read_access_code3 := read_access --corner ss --at vdd=0.8,1.0 --at assist=3 -j 2
+RUN_read_access_code2 := read_access --corner ss --at vdd=1.2,1.32 --at assist=2 -j 2
+RUN_read_access_tt := read_access --corner tt --at vdd=1.2 --at assist=2
+RUN_write_margin := write_margin --corner ss --at vdd=0.8 --at assist=3 --samples 24 -j 2
+RUN_standby := standby --corner tt --at vdd=1.2 --at temp=-40,27,85 -j 2
+
+datasheet: datasheet_runs plots
+
+datasheet_runs: $(DATASHEET_RUNS:%=$(DATASHEET)/%.run)
+
+# one run at a time, so at most two simulations share the machine, and the plots after them
+.NOTPARALLEL: datasheet datasheet_runs
+
+# signoff sim exits 1 whenever a row of the bench misses at the conditions forced here (the code 1
+# degree window judged at code 3, the standby limit at 85 C). Such an exit is let through, and
+# the plot script checks every figure and waveform that it takes from the run.
+$(DATASHEET_RUNS:%=$(DATASHEET)/%.run): $(DATASHEET)/%.run: $(DESIGN_FILES) | setup extract
+	rm -f $@
+	signoff sim $(CONFIG) $(RUN_$*) --out $(DATASHEET)/$* || test $$? -eq 1
+	{ echo "command signoff sim $(CONFIG) $(RUN_$*)"; echo "commit $$(git log -1 --format=%H)"; \
+		git status --porcelain -- $(DESIGN_FOLDERS) | sed 's/^/changed /'; } > $@
+
+# plots of the runs above, and the layout of the drawn column
+plots: setup layout
+	python3 -m oraassistram.plots $(DATASHEET) doc
+
+# electrical characteristics from the spec folder of a sign-off run; COMMIT names the sources that
+# the run simulated, HEAD unless given
+SPEC := build/signoff/oraassistram/spec
+COMMIT := $(shell git log -1 --format=%h)
+characteristics: setup
+	python3 -m oraassistram.characteristics $(SPEC) doc/characteristics.rst --commit $(COMMIT)
 
 test: unit rules signoff
 
