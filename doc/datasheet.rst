@@ -1,0 +1,245 @@
+oraassistram datasheet
+======================
+
+oraassistram is a 16-word by 16-bit single-port SRAM hard macro on IHP SG13G2, built from sg13_lv
+transistors. Each bit is an 8T cell, a 6T core sized for writing with a decoupled two-transistor
+read port. Writes use a negative-bitline (NegBL) assist whose degree you select with the static
+ASSIST pins. The periphery sits behind a PMOS header, so in power-down it loses its supply while
+the array keeps VDD and its data. The macro works from 0.8 to 1.32 V (nominal 1.2 V) over -40 to
+85 C, from one supply pin.
+
+The bitline column (16 cells, precharge, write driver with its MIM units, read sense) is drawn,
+passes DRC and LVS, and is extracted into every macro and column testbench. The row decoder, the
+control, the input latches, the assist select, the header and the power control are simulated
+from their SPICE netlists and are not drawn yet.
+
+Block diagram
+-------------
+
+::
+
+              VDD ─────────────┬────────────────────────────── array supply (always on)
+                          [header] <── PDL ── [power_control] ── READY (always on)
+                               └── VDDP (periphery, gated)         PD, CLK ──┘
+  CLK ────────────────[control]── LATCH PREB WEN WEN_B REN_B QEN CLAMP KICK
+  CE WE A[3:0] ──[input_latch]──[row_decoder: NAND2 predecode, NOR3, 32 wl_driver]── WWL[15:0] RWL[15:0]
+  D[15:0] ───────[input_latch]──┐
+  ASSIST[1:0] ──[assist_select]── KICKA (3 units), KICKB (4 units), KICKC (2 units) in every column
+                                v
+    column x16 (drawn): 16 bitcells, precharge, write_driver (NBL, MIM units, ballast), read_sense ── Q[15:0]
+                                                                            q_clamp on each Q ──┘
+
+Ports
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 10 26 50
+
+   * - Pin
+     - Direction
+     - Domain
+     - Function
+   * - CLK
+     - input
+     - periphery and always on
+     - Clock. The high phase accesses and the low phase precharges.
+   * - CE
+     - input
+     - periphery
+     - Access in this cycle when high, sampled at CLK rising.
+   * - WE
+     - input
+     - periphery
+     - Write when high, read when low, sampled at CLK rising.
+   * - A[3:0]
+     - input
+     - periphery
+     - Word address, sampled at CLK rising.
+   * - D[15:0]
+     - input
+     - periphery
+     - Write data, sampled at CLK rising.
+   * - Q[15:0]
+     - output
+     - periphery, clamped low in power-down
+     - Read data, held until the next read.
+   * - ASSIST[1:0]
+     - input
+     - static
+     - NegBL code (see Write assist). Hold it steady while the macro is in use.
+   * - PD
+     - input
+     - always on
+     - Power-down, active high.
+   * - VDD
+     - supply
+     -
+     - 0.8 to 1.32 V, for the array, the always-on logic and, through the header, the periphery.
+   * - VSS
+     - supply
+     -
+     - Ground.
+
+Every input pin drives transistor gates only, so you may leave a pin high while the periphery is
+powered down.
+
+Operation
+---------
+
+An access takes one clock period at 50 % duty. Every testbench uses a 30 ns period at every
+supply, so that is the only period that has been verified. The access runs in the high phase and
+the bitlines precharge in the low phase. The inputs pass transparent-low latches that close at CLK
+rising and reopen only after every wordline is off. In every testbench the inputs change in the
+middle of the low phase, 7.5 ns before CLK rises, and setup and hold times have not been
+characterized.
+
+In a write, the decoded write wordline rises after CLK rising, and the write driver pulls the low
+bitline to the column's NBL node. A replica of the write path then releases the NBL clamp and drops
+the selected kick lines, which push NBL and the low bitline below ground. The kick ends with the
+write phase. In a read, the read port discharges RBL when the stored bit is 0, and the Q latch
+opens a sense delay after the read enable, so each Q bit changes at most once per read and never
+shows the precharged value. Read access is measured from CLK rising to the last Q bit settled, and
+Q holds its value until the next read.
+
+Power-down and wake-up
+~~~~~~~~~~~~~~~~~~~~~~
+
+PD passes an always-on latch that is transparent only while CLK is low, so an access in progress
+always completes. The latched PD turns the header off, and an always-on NMOS discharges VDDP.
+READY, an internal always-on signal, falls at once. It turns on the wordline clamps and the Q
+clamps, so Q is clamped low from the CLK falling edge that latches PD. Raise PD only after you have
+captured the last Q.
+
+To wake the macro, release PD at a CLK falling edge. READY rises an always-on delay later (5.7 to
+11.0 ns over the corners) and passes a second latch that is transparent only while CLK is low, so
+the first access is at the next CLK rising edge after READY. The wake-up time to the first correct
+read is therefore half a period plus the read access. A PD released later in the low phase still
+works, but the macro may ignore the next rising edge.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Event
+     - Timing
+   * - PD latched
+     - while CLK is low
+   * - Q clamped low
+     - from the CLK falling edge that latches PD
+   * - PD released
+     - at a CLK falling edge
+   * - First access
+     - the next CLK rising edge after READY
+   * - Wake-up to the first correct read
+     - T/2 plus the read access (row ``wake_up`` below)
+
+Write assist
+------------
+
+Every capacitor on a column's NBL node is the same 1.9 um MIM unit. KICKA drives three units,
+KICKB four and KICKC two, and seventeen ballast units tie NBL to VSS. The ASSIST code selects the
+kick lines by thermometer decode. The degree of each code is the idle step of the written bitline
+as a share of VDD, taken with the wordline masked so that no cell draws current. The ranges below
+cover every corner and allowed supply on the extracted column.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 26 30 30
+
+   * - ASSIST[1:0]
+     - Kick lines
+     - Idle step, % of VDD
+     - Allowed supply
+   * - 0
+     - none
+     - 0
+     - 0.8 to 1.32 V
+   * - 1
+     - KICKA
+     - 9.13 to 9.66
+     - 0.8 to 1.32 V
+   * - 2
+     - KICKA, KICKB
+     - 20.35 to 21.99
+     - 0.8 to 1.32 V
+   * - 3
+     - KICKA, KICKB, KICKC
+     - 26.05 to 28.21
+     - 0.8 to 1.0 V
+
+Use code 3 only at or below 1.0 V. Above that its step would take the bitline below -0.30 V, the
+floor that the specification sets to limit junction forward bias and stress on the access-device
+oxide.
+In a real write the flipped cell drains part of the kick, so the bitline reaches 86 to 91 % of
+the idle step.
+
+Electrical characteristics
+--------------------------
+
+The table below is written by ``make characteristics`` from the spec folder of a whole sign-off
+run (``SPEC``, by default ``build/signoff/oraassistram/spec``), and ``COMMIT`` names the sources
+that the run simulated. Run it again after every sign-off run that changes a figure.
+
+.. include:: characteristics.rst
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Item
+     - Size
+   * - Column, drawn box with the well overhang
+     - 5.12 by 91.60 um, 468.99 um2
+   * - Column pitch
+     - 4.8 um
+   * - Bitcell
+     - 4.8 by 3.2 um
+   * - Periphery
+     - not drawn yet
+
+Only the column is drawn. The macro area will be known once the row decoder, the control and the
+rest of the periphery are drawn, and a floorplan with 16 columns at the 4.8 um pitch and strips for
+the decoder and the control beside and below the array puts it at about 12,200 um2.
+
+Plots
+-----
+
+Each plot is made by ``make datasheet``, which runs the testbenches below through ``signoff sim``
+into ``build/datasheet`` and draws the plots from their waveforms and figures. The runs take about
+48 CPU-minutes with at most two simulations at a time, and a run is repeated only when a design
+file has changed. The captions name the command, the commit and the netlist of each run.
+
+.. include:: figures.rst
+
+Limits and open items
+---------------------
+
+- Write energy is not met. A word write takes 1.779 pJ at tt, 0.8 V and code 3 against the
+  specification's 1.5 pJ (1.044 pJ at code 0). Six recorded attempts on the drawn column brought
+  it no lower than 1.7085 pJ, because the kick plates of 16 columns alone take about 0.47 pJ at
+  code 3 and the unit count is set by the degree windows across the cap corners.
+- Leakage per bit is 2.64 nA at ff, 1.32 V and 85 C against the stretch row's 1 nA. The stretch
+  row gates nothing.
+- The row decoder, the control and the rest of the periphery are schematic only, with estimated
+  wire loads. Their layout and extraction may move read access, wake-up and write energy.
+- The supply current in power-down rises steeply with temperature (see the standby plot). The
+  specification sets its 50 nA limit at tt, 1.2 V and 27 C only.
+- Only the 30 ns period has been verified, and setup and hold times are not characterized.
+
+Behavioural model
+-----------------
+
+A real-number SystemVerilog model of the macro, with its ports, its stored words, the Q clamp and
+the energy and access time of each access from block tables, is being built. This section will be
+completed when it lands.
+
+Sequencer
+---------
+
+A SystemVerilog wake-up and access sequencer for the always-on domain, which raises PD only after
+the last Q has been captured and releases it at a CLK falling edge, is being built with its flow.
+This section will be completed when it lands.
