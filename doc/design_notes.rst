@@ -54,8 +54,13 @@ Kick timed at the wrong plate
 
 Near-threshold stages at ss
    The detector, the kick inverter and the slow clamp fall switch near threshold, so they slow down
-   far more at ss, 0.8 V and -40 C than the bitline does. The kick lands 9.1 ns after CLK at ss with
-   5 ns of slack, and with only 0.19 ns of slack at ff, where no row binds the bitline at the kick.
+   far more at ss, 0.8 V and -40 C than the bitline does. On the schematic the kick landed 9.1 ns
+   after CLK at ss. On the extracted column it lands later: in column_write at ss, 0.8 V and code 3,
+   CLAMP falls 11.7 ns after CLK rises and the first kick line passes 99 % of VDD at 14.45 ns, 0.6
+   ns before CLK falls, so the wordline stays up only 2.4 ns after the kick (make datasheet, write
+   waveform). The cell in that run flips 4.0 ns after CLK without the assist, and write_margin and
+   the pattern pass at ss, but a cell that needs the assist gets about 2.4 ns of it. This is open:
+   the replica and clamp timing have not been reworked for the extracted column.
 
 Input pass gate in power-down
    The first input latch took the pin through a pass gate. In power-down G and its complement both
@@ -382,6 +387,11 @@ Read access under mismatch
    eight samples are above 12 ns, so the nominal read at ss meets the limit with less margin than the
    mismatch takes. Most of the time lay between QEN and Q (4 to 5 ns of the 11.9 ns). After the
    redraw of the latch (Slow output latch at ss) the same target gives 8.90 to 9.96 ns.
+
+Standby settling
+   In the standby bench at tt and 1.2 V the supply current still falls across its 1.5 to 2.0 us
+   averaging window, by 7.8 % between its halves at -40 C, 4.1 % at 27 C and 0.5 % at 85 C, so
+   current_na reads slightly high, most when cold (make datasheet, standby plot).
 
 Behavioural model
 -----------------

@@ -165,10 +165,14 @@ Set-up is done by the make targets themselves, from the repository's root:
 | `make crossings` | Outside CI: the shortest bench of each block at the corner crossings of `benches/crossings.toml` |
 | `make read_mismatch` | Outside CI: read_access at ss, 0.8 V, 30 % code over 8 fixed-seed mismatch samples |
 | `make generate` | Types out the top level and the macro benches again after you edit their generators |
+| `make model_tables` | The model bench at tt, 0.8 V, code 3, then copies its tables to `model/tables_tt_0v8.txt` |
+| `make datasheet` | Outside CI: the datasheet's runs into `build/datasheet` (about 48 CPU-minutes, two simulations at a time, repeated only when a design file changes), then its plots and `doc/figures.rst` |
+| `make characteristics` | Writes `doc/characteristics.rst` from the spec folder of a whole sign-off run (`SPEC=`, default `build/signoff/oraassistram/spec`; `COMMIT=` names its sources) |
 
-The targets create a Python environment in `build/venv` with NumPy, pytest and KLayout's module.
-ngspice, KLayout, Magic, Netgen, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` must be
-installed. `.ci/run` installs the rest and calls `make test`. The design notes record the figures
+The targets create a Python environment in `build/venv` with NumPy, pytest, KLayout's module and
+matplotlib.
+ngspice, KLayout, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts under
+`$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` must be installed. `.ci/run` installs the rest and calls `make test`. The design notes record the figures
 of `make crossings` and `make read_mismatch`.
 
 While you design, run one bench at one corner, for example
