@@ -229,17 +229,53 @@ Limits and open items
 - The supply current in power-down rises steeply with temperature (see the standby plot). The
   specification sets its 50 nA limit at tt, 1.2 V and 27 C only.
 - Only the 30 ns period has been verified, and setup and hold times are not characterized.
+- At ss, 0.8 V and code 3 the kick lands 14.45 ns after CLK rises, 0.6 ns before CLK falls (write
+  plot). Writes pass there, but a cell that needs the assist has about 2.4 ns of it.
 
 Behavioural model
 -----------------
 
-A real-number SystemVerilog model of the macro, with its ports, its stored words, the Q clamp and
-the energy and access time of each access from block tables, is being built. This section will be
-completed when it lands.
+``model/oraassistram_model.sv`` is a real-number SystemVerilog model with the macro's pins for your
+system simulations. It stores the 16 words, writes and reads in one cycle, latches PD while CLK is
+low, clamps Q low from the CLK falling edge that latches PD, ignores an access before the wake-up
+time after PD is released, and flags code 3 above 1.0 V. Each access adds its supply energy from
+block tables (``energy_pj``), and a read drives Q after the control, wordline and column delays of
+the tables. The tables are read from the file that ``+tables=`` names, by default
+``model/tables_tt_0v8.txt`` (tt, 0.8 V, from ``make model_tables``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Figure at tt, 0.8 V, code 3
+     - Model
+     - Transistors
+     - Error
+   * - Word write energy
+     - 1.719 pJ
+     - 1.779 pJ
+     - 3.39 %
+   * - Kick plate recharge, codes 1, 2, 3
+     - 0.251, 0.563, 0.738 pJ
+     -
+     -
+   * - Read access, one output
+     - 4.83 ns
+     - 5.41 ns (slowest of 16)
+     -
+
+The model's figures come from ``signoff sim signoff/oraassistram.toml model --corner tt --at
+vdd=0.8 --at assist=3`` (commit 5ddd67f, extracted column in the transistor run). The model's read
+access is short of the macro's, because the slice that its tables come from lumps the load of the
+other 15 columns on QEN, so use the read_access figures for timing.
 
 Sequencer
 ---------
 
-A SystemVerilog wake-up and access sequencer for the always-on domain, which raises PD only after
-the last Q has been captured and releases it at a CLK falling edge, is being built with its flow.
-This section will be completed when it lands.
+``rtl/sequencer.sv`` is a synthesisable sequencer for the always-on domain, clocked by CLK. It
+launches CE, WE, A, D and PD from falling-edge registers, so each stands half a period on either
+side of the rising edge that samples it. It raises PD only after the last read's Q has been
+captured, releases PD at a CLK falling edge, and starts no access until WAKE_CYCLES rising edges
+(default 2) have passed. Reset holds PD high. Through the PDK's stock OpenROAD flow at a 10 ns
+clock it routes with no violation, with 1.452 ns of setup slack and 0.097 ns of hold slack over
+the slow and fast corners with a 5 % derate (``signoff sim signoff/oraassistram.toml flow``).
