@@ -170,8 +170,16 @@ def netlist(path):
     return "schematic" if others else "schematic column"
 
 
+# command benches whose figures come from no transistor netlist alone
+COMMAND_VIEWS = {"sequencer": "logic, Icarus", "flow": "routed logic, OpenROAD",
+                 "model": "model against the extracted column"}
+
+
 def column_view(spec, row, figures):
     """Netlist of the column and of the rest, the same in every run of a row."""
+    bench = row["figure"].split(".")[0]
+    if bench in COMMAND_VIEWS:
+        return COMMAND_VIEWS[bench]
     views = {netlist(os.path.join(run_folder(spec, row, figure), "cells.spice")) for figure in figures}
     if len(views) != 1:
         raise InputError(f"row {row['name']}: its runs saw different netlists ({', '.join(sorted(views))})")
