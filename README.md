@@ -307,14 +307,20 @@ of the macro benches").
 | write_margin | 25 macro-config runs and 10 idle floor runs, 6 on the column | 0.5 to 0.75 | ss, 0.8 and 1.32 V |
 | column_write | 55 | 0.3 | ss, 1.32 V |
 | pattern_burst, wake_up, standby | 3, 5, 2 | a few each | inside the whole run |
+| model | 1 | 9.0 | tt, 0.8 V, code 3: four slices, the power control and the macro |
+| sequencer | 1 | 0.02 | Icarus |
+| flow | 1 | 1.2 | OpenROAD, 2 cores |
 
 
 The whole `signoff run signoff/oraassistram.toml` of the results table took 1,923 s (32 minutes)
 of wall time and 13,696 s (228 CPU-minutes) on 8 cores, with the eight pattern runs in one wave
 of about 19 minutes. `signoff run signoff/column.toml` adds about 3 CPU-minutes and the unit
 tests under one. The whole of `.ci/run` on a clean clone with an empty HOME took 1,963 s (33
-minutes) of wall time and 230 CPU-minutes on 8 cores, 5 % over the 220 that a 2-core machine allows
-in 120 minutes. The pattern runs alone take about 150 of them: the 0.3 ns
+minutes) of wall time and 230 CPU-minutes on 8 cores before the model bench and the flow were
+added, 5 % over the 220 that a 2-core machine allows in 120 minutes. With them, on a clean clone of
+commit ae7894a and with two other workers' simulations on the same machine, it passed in 3,612 s
+of wall time and 18,353 CPU-seconds (306 CPU-minutes); the contention inflates both, and the
+budget stays open. The pattern runs alone take about 150 of them: the 0.3 ns
 step cap, which keeps ngspice from diverging at ss, sets 100 of the 168 time points a cycle, and
 device evaluation of the 3,300 PSP transistors takes 89 % of the time (design notes, "Simulation
 time"). The remaining 5 % is not closed.
