@@ -464,6 +464,18 @@ Hold margin after routing
 Simulation time
 ---------------
 
+Unmet solver check on wake_up
+   A later side-by-side comparison found that the wake_up deck's KLU with reltol=5e-4, which the
+   sign-off uses, reads max_wordline_v 8.1 % low at ff (0.0443 against 0.0482 V with the
+   configuration's settings) and 6.3 % low at tt, outside the 2 % allowance; wake_ns moves by under
+   1 %. The row's limit is 0.1 V, so its verdict does not change, but the setting fails its own
+   check. Adding trtol=1.4 brings it within 0.1 % at 1.5 times the CPU time. That change, and the
+   other solver changes compared with it (read_access, write_energy and standby on KLU with
+   reltol=5e-4, column_write on KLU with reltol=2e-4 and trtol=3.5, write_margin on KLU, a 0.4 ns
+   step cap for pattern), are estimated to bring the existing benches from about 227 to 215
+   CPU-minutes. They were not merged, because no whole sign-off run has been made with them.
+
+
 Where the CPU time goes
    Before the column was drawn, a read_access run (nine 30 ns cycles, schematic) spent about 80 %
    of its CPU time evaluating the 3,300 PSP transistors, about 20 ms per Newton iteration over
