@@ -7,11 +7,22 @@ import re
 from oraassistram import MeasureError
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
-PERIOD = 30e-9
-EDGE = 100e-12
-SETUP = 7.5e-9
-SOURCE_OHMS = 1000
-Q_LOAD_FF = 10
+
+
+def bench_generator():
+    """The macro benches' generator, whose timing, sources and loads the slice shares."""
+    spec = importlib.util.spec_from_file_location("bench_generator", ROOT / "benches" / "generate.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    return generator
+
+
+GENERATOR = bench_generator()
+PERIOD = GENERATOR.PERIOD
+EDGE = GENERATOR.EDGE
+SETUP = GENERATOR.SETUP
+SOURCE_OHMS = GENERATOR.SOURCE_OHMS
+Q_LOAD_FF = GENERATOR.Q_LOAD_FF
 ROW = 6
 BITS = 16
 
@@ -24,14 +35,6 @@ SENSED = ("power", "control", "assist", "decoder", "column", "latch_data", "latc
 WRITES = [("write", 1), ("write", 0), ("write", 1), ("write", 0)]
 FULL = WRITES + [("write", 0), ("read", 0), ("write", 1), ("read", 1), ("write", 0), ("read", 0), ("idle", 0)]
 FIRST_EDGE = 60e-9
-
-
-def bench_loads():
-    """Wire and gate loads of the other 15 columns, shared with the column benches."""
-    spec = importlib.util.spec_from_file_location("bench_generator", ROOT / "benches" / "generate.py")
-    generator = importlib.util.module_from_spec(spec)
-    spec.loader.exec_module(generator)
-    return generator.GLOBAL_WIRE_FF, generator.WORDLINE_WIRE_FF, generator.OTHER_COLUMNS_FF
 
 
 def top_body():
@@ -85,7 +88,8 @@ def pin_wave(levels, first_level):
 
 def slice_deck(code, sequence, header, netlist):
     """Deck of the slice at one assist code, writing its waveform and schedule into the run folder."""
-    global_wire, wordline_wire, other_columns = bench_loads()
+    global_wire, wordline_wire, other_columns = (GENERATOR.GLOBAL_WIRE_FF, GENERATOR.WORDLINE_WIRE_FF,
+                                                 GENERATOR.OTHER_COLUMNS_FF)
     edges = [FIRST_EDGE + index * PERIOD for index in range(len(sequence))]
     stop = edges[-1] + PERIOD
     vdd = "{vdd}"
@@ -162,8 +166,13 @@ def ready_deck(header, netlist):
         f"vpd pd_source 0 pwl(0 {{vdd}} 20n {{vdd}} {20 + EDGE * 1e9:.3f}n 0)",
         f"rpd pd_source pd {SOURCE_OHMS}",
         "xpower pd clk pdl ready readyb vdd 0 power_control",
-        "cready ready 0 30f",
-        "creadyb readyb 0 30f",
+        "* READY's next stages: the two enable gates of the control",
+        "xwen_load ready vdd wen_b vdd vdd 0 nand2_x4",
+        "xren_load ready vdd ren_b vdd vdd 0 nand2_x4",
+        "* READYB's next stages: 16 Q clamps, 32 wordline clamps and the strap of the top level",
+        *[f"xqclamp{bit} q{bit} readyb 0 q_clamp" for bit in range(BITS)],
+        *[f"xwl{row} 0 wl{row} readyb 0 vdd 0 wl_driver" for row in range(32)],
+        "cwire_readyb readyb 0 26f",
         ".control", "set num_threads=1", "save v(pd) v(ready)",
         "tran 20p 80n 0 0.3n", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
         "wrdata ready.dat v(pd) v(ready)", ".endc", ".end"]) + "\n"
