@@ -31,8 +31,8 @@ of the periphery is simulated from its hand-written SPICE netlists.
 
 Every row of the specification and the project's own rows (marked "own"), from the
 `signoff run signoff/oraassistram.toml` inside `.ci/run` on a clean clone of commit ae7894a. Later
-commits change documents, the datasheet scripts and the model testbench's structure, not the
-benches or the circuits. The macro and column benches simulate the column extracted from its layout, and the rest of
+commits change documents, the datasheet scripts, the model testbench's structure and the loads of
+the model bench's READY deck (its delay stayed at 6.51 ns), not the circuits or the bench decks. The macro and column benches simulate the column extracted from its layout, and the rest of
 the periphery from its SPICE netlists. signoff marks such runs "schematic" because not every block
 is drawn. The Column entry of each row says which view of the column it saw. The corners are those
 of the locked limits: tt (1.2 V, 27 C), ss (0.8 V, -40 C, wcs), ff (1.32 V, 85 C, bcs), sf (0.8 V,
