@@ -41,6 +41,40 @@ def written_bitline(access):
     return "xdut.wblb" if access.data & 1 else "xdut.wbl"
 
 
+def held_bitline(access):
+    return "xdut.wbl" if access.data & 1 else "xdut.wblb"
+
+
+def plate_fall(schedule, wave, access):
+    """First kick line through 50 % of VDD, falling, in an access, or None for code 0."""
+    times = [first_crossing(wave.time, wave[line], 0.5 * schedule.vdd, -1, access.edge,
+                            access.edge + 0.5 * schedule.period) for line in KICK_LINES]
+    times = [when for when in times if when is not None]
+    return min(times) if times else None
+
+
+def write_order(schedule, wave, access, row):
+    """Kick lead before CLK falls, and wordline lead after the later of the low bitline and the kick."""
+    half = 0.5 * schedule.vdd
+    stop = access.edge + schedule.period
+    rise = first_crossing(wave.time, wave["clk"], half, +1, access.edge - 0.25 * schedule.period, stop)
+    if rise is None:
+        raise MeasureError(f"CLK does not rise at the access of {access.edge:.4g} s")
+    fall = first_crossing(wave.time, wave["clk"], half, -1, rise, stop)
+    if fall is None:
+        raise MeasureError(f"CLK does not fall after {rise:.4g} s")
+    plate = plate_fall(schedule, wave, access)
+    kick_lead = None if plate is None else fall - plate
+    if access.kind != "write":
+        return kick_lead, None
+    low = first_crossing(wave.time, wave[written_bitline(access)], half, -1, rise, fall)
+    wordline = first_crossing(wave.time, wave[f"wwl{row}"], half, +1, rise, fall)
+    if low is None or wordline is None:
+        raise MeasureError(f"the low bitline or the wordline does not move in the write at {access.edge:.4g} s")
+    taken = low if plate is None else max(low, plate)
+    return kick_lead, wordline - taken
+
+
 def write_margin(schedule, wave):
     """Lowest write trip margin of the cells written by wordline ramps, the NBL rise, the idle step and floor."""
     lowest = None
@@ -173,6 +207,23 @@ def column_write(schedule, wave):
         low = min(float(wave["xdut.wbl"][span].min()), float(wave["xdut.wblb"][span].min()))
         lowest = low if lowest is None else min(lowest, low)
     figures = {"bitline_min_v": lowest}
+
+    sags, kick_leads, wen_leads = [], [], []
+    for access in masked + writes:
+        kick_lead, wen_lead = write_order(schedule, wave, access, row)
+        if kick_lead is not None:
+            kick_leads.append(kick_lead)
+        if access.kind == "write":
+            wen_leads.append(wen_lead)
+            span = (wave.time >= access.edge) & (wave.time <= access.edge + 0.5 * schedule.period)
+            sag = schedule.vdd - float(wave[held_bitline(access)][span].min())
+            sags.append(100.0 * sag / schedule.vdd)
+            print(f"column_write: write of {access.data & 1}, high bitline sag {sags[-1]:.2f} % of VDD, "
+                  f"wordline {wen_lead * 1e9:.2f} ns after the bitline and kick")
+    figures["high_sag_pct"] = max(sags)
+    figures["wen_lead_ns"] = min(wen_leads) * 1e9
+    if kick_leads:
+        figures["kick_lead_ns"] = min(kick_leads) * 1e9
 
     idle, real, at_kick = [], [], []
     for access in masked + writes:

@@ -163,6 +163,39 @@ def test_column_write_figures(tmp_path, capsys):
     assert values["flips"] == 0
 
 
+def test_column_write_order_and_sag(tmp_path, capsys):
+    synthetic.column_run(tmp_path)
+    code, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+    assert code == 0
+    # KICKB crosses 50 % 5.25 ns after the edge and CLK falls at 15.05 ns
+    assert values["kick_lead_ns"] == pytest.approx(15.05 - 5.25, abs=0.05)
+    # the kick lands after the low bitline, so the wordline leads from the kick
+    assert values["wen_lead_ns"] == pytest.approx(6.0 - 5.25, abs=0.05)
+    assert values["high_sag_pct"] == pytest.approx(100 * 0.1 / 0.8, abs=0.1)
+
+
+def test_column_write_order_in_either_order(tmp_path, capsys):
+    for sags, wordline_ns in (((0.1, 0.06), (6.5, 6.0)), ((0.06, 0.1), (6.0, 6.5))):
+        synthetic.column_run(tmp_path, sags=sags, wordline_ns=wordline_ns)
+        _, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+        assert values["wen_lead_ns"] == pytest.approx(0.75, abs=0.05)
+        assert values["high_sag_pct"] == pytest.approx(12.5, abs=0.1)
+
+
+def test_column_write_wordline_before_the_kick_leads_negative(tmp_path, capsys):
+    synthetic.column_run(tmp_path, wordline_ns=(3.0, 3.0))
+    _, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+    assert values["wen_lead_ns"] == pytest.approx(3.0 - 5.25, abs=0.05)
+
+
+def test_column_write_without_a_kick_leads_from_the_bitline(tmp_path, capsys):
+    synthetic.column_run(tmp_path, kick=False, wordline_ns=(3.0, 3.0))
+    _, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+    assert "kick_lead_ns" not in values
+    # the low bitline falls at 1 ns
+    assert values["wen_lead_ns"] == pytest.approx(2.0, abs=0.1)
+
+
 def test_column_write_picks_the_extreme_steps_in_either_order(tmp_path, capsys):
     for idle, real in (((0.16, 0.17), (0.15, 0.14)), ((0.17, 0.16), (0.14, 0.15))):
         synthetic.column_run(tmp_path, idle_volts=idle, real_volts=real)

@@ -159,12 +159,13 @@ def wake_run(folder, access_ns=6.0, lost=(), glitch=None, cells=256):
 
 
 def column_run(folder, idle_volts=(0.17, 0.16), real_volts=(0.14, 0.15), disturb=((3, 0.04),), flipped=(),
-               low_at_kick=0.005, kick=True):
+               low_at_kick=0.005, kick=True, sags=(0.06, 0.1), wordline_ns=(6.0, 6.5), kick_ns=5.0):
     """column_write log and waveform: row 5 written 1 then 0 with its wordline masked, then for real.
 
     The bitline steps by idle_volts in the masked writes and by real_volts in the real ones, as KICKB
     falls over 0.5 ns from 5 ns. disturb lists (row, volts) excursions on unselected q nodes; flipped
-    lists rows that flip.
+    lists rows that flip. In the real writes the held bitline sags by sags and the wordline crosses
+    50 % wordline_ns after the edge; the kick starts kick_ns after it.
     """
     time = numpy.arange(0, 5 * PERIOD, STEP)
     accesses = [("masked", 5, 1, PERIOD), ("masked", 5, 0, 2 * PERIOD),
@@ -174,8 +175,9 @@ def column_run(folder, idle_volts=(0.17, 0.16), real_volts=(0.14, 0.15), disturb
     nbl = numpy.zeros_like(time)
     wbl = numpy.full_like(time, VDD)
     wblb = numpy.full_like(time, VDD)
-    for (_, _, data, edge), step in zip(accesses, steps):
-        share = numpy.clip((time - edge - 5e-9) / 0.5e-9, 0, 1) * (time < edge + 14e-9) * kick
+    wordline = numpy.zeros_like(time)
+    for (kind, _, data, edge), step in zip(accesses, steps):
+        share = numpy.clip((time - edge - kick_ns * 1e-9) / 0.5e-9, 0, 1) * (time < edge + 14e-9) * kick
         columns["kickb"] -= VDD * share
         nbl -= step * share
         low = numpy.where((time >= edge + 1e-9) & (time < edge + 15e-9), low_at_kick, VDD) - step * share
@@ -184,7 +186,18 @@ def column_run(folder, idle_volts=(0.17, 0.16), real_volts=(0.14, 0.15), disturb
             wblb = numpy.minimum(wblb, numpy.where(window, low, VDD))
         else:
             wbl = numpy.minimum(wbl, numpy.where(window, low, VDD))
-    columns.update({"xdut.wbl": wbl, "xdut.wblb": wblb, "xdut.xwd.nbl": nbl})
+        if kind == "write":
+            order = accesses.index((kind, 5, data, edge)) - 2
+            rise = edge + wordline_ns[order] * 1e-9
+            wordline = numpy.maximum(wordline, VDD * numpy.clip((time - rise) / 0.2e-9 + 0.5, 0, 1)
+                                     * (time < edge + 15e-9))
+            dip = sags[order] * numpy.clip(1 - numpy.abs(time - rise - 1e-9) / 1e-9, 0, 1)
+            if data & 1:
+                wbl = wbl - dip
+            else:
+                wblb = wblb - dip
+    columns.update({"xdut.wbl": wbl, "xdut.wblb": wblb, "xdut.xwd.nbl": nbl, "wwl5": wordline,
+                    "clk": clock(time, 4)})
     for row in range(16):
         q = numpy.full_like(time, VDD * (row % 2))
         if row == 5:
