@@ -1,7 +1,7 @@
 Design review
 =============
 
-Two reviews of the plan, by reading and hand calculation, found the faults below. Each row gives
+Reviews of the plan, by reading and hand calculation, found the faults below. Each row gives
 the failing case, its severity, the fix and the run that covers it in this project. The figures
 named in the last column are printed by ``signoff run signoff/oraassistram.toml`` and listed in
 the README.
@@ -174,4 +174,89 @@ and the model was read again.
        and the input latches, so the model reads about a third low on write energy.
      - serious
      - Tables per kick-plate recharge for each code and per input latch.
-     - ``model_agreement``, not built yet and listed in ``signoff/pending``
+     - ``model_agreement`` (``model.error_pct``), and the plate recharge table printed for each
+       code by the model bench
+
+Fourth round
+------------
+
+The drawn column was read at its column_write waveforms and its model tables after a whole sign-off
+run, the main job was run from a fresh clone, and the plan's changes for the write energy and the
+periphery layout were read again by hand calculation.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R12
+     - A word write at tt, 0.8 V and code 3 took 1.779 pJ against 1.5 pJ. The plates took
+       0.738 pJ (0.534 pJ in the units), the columns 0.56 pJ and the control 0.256 pJ.
+     - fatal
+     - The high bitline is held (R14), the plate drivers are lighter, the NBL node's non-MIM load
+       is cut before the MIM shrinks, budget 1.33 pJ.
+     - ``write_energy``; the energy table per block in the design notes (Write energy budget);
+       ``model_agreement``
+   * - R13
+     - The kick landed 0.3 ns before CLK fell at ss, 0.8 V, code 3, so a weak cell had about
+       2 ns of assist and the write hung on the clock's duty cycle.
+     - serious
+     - A small replica whose own bitline is most of its node times the kick.
+     - ``kick_lead`` (``column_write.kick_lead_ns``, at least 7.5 ns) at every corner, 0.8 V,
+       code 3
+   * - R14
+     - The wordline rose before the low bitline fell, and the high bitline, held only by a keeper
+       that turned on after the other bitline fell, sagged to 0.32 to 0.74 V in every real write.
+     - serious
+     - A PMOS selected by data holds the high bitline at VDDP through the write phase, and the
+       write wordline rises only after the kick.
+     - ``high_sag_low_supply`` and ``high_sag_high_supply`` (``column_write.high_sag_pct``, at
+       most 15 %), ``wen_lead_low_supply`` and ``wen_lead_high_supply``
+       (``column_write.wen_lead_ns``, at least 0), at every corner, 0.8 V code 3 and 1.32 V code 2
+   * - R15
+     - A replica at the column's node ratios trips on the pull-down edge and releases the clamp
+       with 20 to 30 mV still on the bitline.
+     - serious
+     - The replica's bitline is most of its node and its clamp is narrower, with NMOS-only slow
+       edges.
+     - ``bitline_at_kick`` (at most 20 mV) at every corner, 0.8 V, code 3
+   * - R16
+     - With an early kick, NBL floats from the clamp's release while a cell flips or fights, which
+       raises the bitline before the kick.
+     - serious
+     - The write wordline rises after the kick, so no cell draws current while NBL floats.
+     - ``wen_lead_low_supply``, ``wen_lead_high_supply``, ``bitline_at_kick``,
+       ``pattern_mismatch``, ``pattern_supply_ff``; the design note on the wordline at high supply
+   * - R17
+     - A ballast cut alone widens the degree spread as much as it saves, which breaks code 3's
+       lower limit and the idle floor at ss, 1.32 V, code 2.
+     - serious
+     - The non-MIM load of NBL comes off first, then the MIM shrinks in finer units.
+     - ``degree_code1_high`` to ``degree_code3_low``, ``idle_floor_code2`` and
+       ``idle_floor_code3`` at every corner and supply; the non-MIM load recorded from the
+       extraction in the design notes
+   * - R18
+     - With the periphery drawn, the write's order is judged only on column_write's stand-in
+       decoder row, and an early wordline at ff or sf would pass a longest-delay row.
+     - serious
+     - Decoder and plate-driver rows of the drawn leaves, and wen_lead_ns in a macro bench.
+     - not built yet: the periphery is not drawn, and the item stands in ``signoff/pending``
+   * - R19
+     - The plan's first energy arithmetic counted the replica at 0.09 pJ and left out the 0.085 pJ
+       between the slice and the whole macro.
+     - minor
+     - The control is budgeted at 0.23 pJ and the slice-to-macro gap is a line of its own.
+     - the energy table in the design notes (Write energy budget)
+   * - R20
+     - ``make pattern`` on a fresh clone failed because it did not draw the column, and with the
+       column drawn it ran both mismatch samples as well, one of which stopped with a timestep too
+       small at tt.
+     - serious
+     - The main job draws and extracts the column and runs one pattern at tt. The cause of the
+       stop is mended, and the pattern runs on more seeds outside CI.
+     - ``make pattern`` on a fresh clone and ``make pattern_seeds`` (design notes, Simulation
+       time)
