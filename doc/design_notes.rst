@@ -184,6 +184,29 @@ Slow wordline at high supply
    it. At 1.32 V with a 0.2 V/ns ramp, NBL rose to +0.7 V and the write failed. The wordline must be
    fully up before CLAMP falls, which the control's replica timing gives in every access.
 
+High bitline sag in a real write
+   The high write bitline was held only by 0.3 um cross-coupled keepers, which turn on after the
+   other bitline has fallen, so the flipping cell discharged it to 0.329 V at ss and 0.8 V and to
+   0.739 V at ff and 1.32 V (high_sag_pct 58.8 % and 44.0 %). Each bitline now has a 0.6 um PMOS
+   hold whose gate is the opposite side's select, so it holds the high bitline at VDDP from the
+   moment WEN selects the data. The sag fell to 20.7 % at ss (0.8 V, code 3) and 20.1 % at ff
+   (1.32 V, code 2), and what is left comes before WEN rises. The wordline rises 1.1 ns (ff) to
+   12.8 ns (ss) ahead of the low bitline while the precharge is already off, and no hold can act
+   in that gap. Once WEN rises, the hold restores the bitline within about 0.5 ns. Write energy is
+   unchanged (1.7822 pJ against 1.7792 pJ), because the charge lost in the gap is now returned by
+   the hold instead of the precharge. Both figures are from
+   ``signoff sim signoff/oraassistram.toml column_write --corner ss --at vdd=0.8 --at assist=3
+   --samples 0`` and the same at ff with ``vdd=1.32`` and ``assist=2``, and from write_energy at
+   tt, 0.8 V and code 3, all on the extracted column.
+
+Idle step cut short by a late kick
+   With the new holds, degree_min_pct at ss, 0.8 V and code 3 fell from 26.05 % to 25.30 %,
+   although the extracted WBLB load fell by 0.4 fF. The kick lands 0.37 ns before CLK falls, and
+   the idle step is read only up to CLK falling, while the bitline takes about 1 ns to reach its
+   lowest point. The full step on WBLB is 27.9 % before and 28.0 % after. The degree rows will
+   read the full step only once the kick leads CLK falling by a few nanoseconds, so the MIM must
+   not be re-centred on the cut-short step.
+
 Leakage from a negative source
    An off NMOS whose source sits at -0.28 V leaks about 1 uA per 0.15 um at ff and 85 C, about 1,900
    times its leakage at zero gate-source voltage. A longer channel makes it worse in sg13_lv, so the

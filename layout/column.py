@@ -8,6 +8,7 @@ import pya
 # Sizes from the schematic
 PULL_DOWN_WIDTH = 2.4
 CLAMP_WIDTH = 1.2
+HOLD_WIDTH = 0.6
 MIM_SIDE = 1.9
 KICK_GROUPS = {"KICKA": 3, "KICKB": 4, "KICKC": 2}
 BALLAST_UNITS = 17
@@ -318,18 +319,18 @@ class Block:
 
 
 # Write driver
-# The keepers and the pull-downs stand in the two rows next to the array, so WBL and WBLB end
+# The holds and the pull-downs stand in the two rows next to the array, so WBL and WBLB end
 # one row below it. The gate drivers share those rows, which keeps nbl inside one channel, and the
 # selects and data inverter lie further down.
 def draw_write_driver():
     block = Block(layout.create_cell("write_driver"))
     finger = PULL_DOWN_WIDTH / 2
 
-    # Place the keepers, gate-driver pull-ups and well tie
+    # Place the holds, gate-driver pull-ups and well tie
     bottom = block.channel(-0.6, ["WBLB", "WBL", "VSS", "VDDP", "gate_wblb", "gate_wbl", "VDD"])
     top = bottom - 0.1
     block.strip("pmos", 0.04, top - 0.6, [(0.6, 0.13, 1)] * 2, ["gate_wbl", "sel_wblb", "VDDP", "sel_wblbb", "gate_wblb"], True)
-    block.strip("pmos", 1.57, top - 0.3, [(0.3, 0.13, 1)] * 2, ["WBL", "WBLB", "VDDP", "WBL", "WBLB"], True)
+    block.strip("pmos", 1.57, top - HOLD_WIDTH, [(HOLD_WIDTH, 0.13, 1)] * 2, ["WBL", "sel_wblbb", "VDDP", "sel_wblb", "WBLB"], True)
     rect(block.cell, "psd", -0.14, top - 0.9, 3.07, top + 0.3)
     block.tap("ntap1", 3.3, top - 1.0, True)
     rect(block.cell, "nwell", 0, top - 1.31, CELL_WIDTH, top + 0.31)
@@ -338,7 +339,9 @@ def draw_write_driver():
     block.pin("VSS", 4.0, 0, 0)
 
     # Place the pull-downs, clamp and gate-driver pull-downs
-    bottom = block.channel(top - 1.22, ["sel_wblb", "sel_wblbb", "WBLB", "gate_wblb", "WBL", None, "VSS", "gate_wbl", "nbl"])
+    # sel_wblbb takes the top track, so that the WBL hold's gate stub ends above the WBLB stub
+    # that rises beside it from the pull-down.
+    bottom = block.channel(top - 1.22, ["sel_wblbb", "sel_wblb", "WBLB", "gate_wblb", "WBL", None, "VSS", "gate_wbl", "nbl"])
     top = bottom - 0.1
     pull_downs = [(finger, 0.13, 2)] * 2
     nets = ["nbl", "gate_wbl", "WBL", "gate_wbl", "nbl", "gate_wblb", "WBLB", "gate_wblb", "nbl"]

@@ -31,8 +31,11 @@ xpdwbl WBL gate_wbl nbl VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 $ about 300 Ohm
 xpdwblb WBLB gate_wblb nbl VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 $ as xpdwbl
 
 * Hold high bitline
-xpkwbl WBL WBLB VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ on once WBLB falls
-xpkwblb WBLB WBL VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ on once WBL falls
+* Each hold is selected by data with the opposite pull-down, so it holds the high bitline at VDDP
+* from the start of the write phase against the flipping cell. In idle both are off and the
+* precharge holds the bitlines.
+xphwbl WBL sel_wblbb VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ widest in the row, keeps the high bitline within 15 % of VDD
+xphwblb WBLB sel_wblb VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ as xphwbl
 
 * Clamp NBL
 * Once the clamp is off NBL floats, and a cell that has not flipped feeds its pull-up current into
