@@ -9,7 +9,7 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 CONFIG := signoff/oraassistram.toml
 
-.PHONY: setup generate layout extract rules pattern test unit signoff crossings read_mismatch model_tables \
+.PHONY: setup generate layout extract nbl_load rules pattern test unit signoff crossings read_mismatch model_tables \
 	datasheet datasheet_runs plots characteristics clean
 
 setup: $(VENV)/ready
@@ -38,6 +38,10 @@ pattern: setup
 
 unit: setup extract
 	python3 -m pytest -q tests
+
+# the extracted column's non-MIM load on NBL: nbl wiring and junctions, and the heavier write bitline's
+nbl_load: setup extract
+	python3 -m oraassistram.extraction build/extracted/column.spice
 
 # own check of LU.b and the wide-line space rules on the drawn column
 rules: setup layout

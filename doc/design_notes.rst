@@ -207,6 +207,47 @@ Idle step cut short by a late kick
    read the full step only once the kick leads CLK falling by a few nanoseconds, so the MIM must
    not be re-centred on the cut-short step.
 
+Non-MIM load on NBL
+   The ballast is sized in proportion to the load on NBL that the cap corners do not move, and
+   every femtofarad of it costs about 1 fJ of plate recharge per column. ``make nbl_load`` sums
+   it from the extracted column: the wiring of nbl, the wiring of the heavier write bitline (its
+   coupling to nbl left out), and the zero-bias source and drain junctions on both, from the kit's
+   unit values. Extracting the MIM units as separate nets showed about 0.2 fF of wiring per unit
+   (edge to its own plate and to VSS) and 2.8 fF on the upper dummy alone, which lay over the read
+   end's lanes. The upper dummy's plates are now both tied to the ballast plate, and the nbl track
+   of the driver no longer lies beside gate_wbl.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15
+
+      * - Part (fF)
+        - before
+        - after
+      * - nbl wiring
+        - 17.63
+        - 14.70
+      * - nbl to VSS
+        - 9.91
+        - 8.83
+      * - junctions on nbl
+        - 1.70
+        - 1.70
+      * - wblb wiring (3.56 of it to rbl)
+        - 16.95
+        - 16.97
+      * - junctions on wblb
+        - 3.09
+        - 3.09
+      * - non-MIM load
+        - 39.37
+        - 36.46
+
+   The lighter node raised every code by about 1.5 % of its value, so the idle floor at ss, 1.32 V
+   and code 2 reached -0.3019 V (write_margin, extracted), until the MIM was scaled down with it
+   (next note). The 30 fF goal is not met yet. The rest lies in the bitline's coupling to rbl
+   and VSS in the array and in the per-unit edge wiring of the MIM file.
+
 Leakage from a negative source
    An off NMOS whose source sits at -0.28 V leaks about 1 uA per 0.15 um at ff and 85 C, about 1,900
    times its leakage at zero gate-source voltage. A longer channel makes it worse in sg13_lv, so the

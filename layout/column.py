@@ -340,8 +340,8 @@ def draw_write_driver():
 
     # Place the pull-downs, clamp and gate-driver pull-downs
     # sel_wblbb takes the top track, so that the WBL hold's gate stub ends above the WBLB stub
-    # that rises beside it from the pull-down.
-    bottom = block.channel(top - 1.22, ["sel_wblbb", "sel_wblb", "WBLB", "gate_wblb", "WBL", None, "VSS", "gate_wbl", "nbl"])
+    # that rises beside it from the pull-down. A spare track keeps gate_wbl off the nbl track.
+    bottom = block.channel(top - 1.22, ["sel_wblbb", "sel_wblb", "WBLB", "gate_wblb", "WBL", "gate_wbl", "VSS", None, "nbl"])
     top = bottom - 0.1
     pull_downs = [(finger, 0.13, 2)] * 2
     nets = ["nbl", "gate_wbl", "WBL", "gate_wbl", "nbl", "gate_wblb", "WBLB", "gate_wblb", "nbl"]
@@ -470,9 +470,10 @@ def draw_read_end():
 # One file of equal units runs up the column from the write driver. Each kick group and the
 # ballast are contiguous runs of units on one shared Metal5 plate, so a group needs no lane, and
 # the kick groups sit next to the driver. A dummy closes each end. NBL is every unit's top plate,
-# on one TopMetal1 strip. Each dummy's Metal5 plate is tied to that strip through TopVia1, so it
-# holds no charge and LVS drops it as a shorted device. The lower dummy is centred on the nbl
-# track of the write driver and meets it through one via stack, so NBL needs no lane.
+# on one TopMetal1 strip. The lower dummy's Metal5 plate is tied to that strip through TopVia1 and
+# the upper dummy's top plate to the ballast plate, so neither holds charge and LVS drops both as
+# shorted devices. The lower dummy is centred on the nbl track of the write driver and meets it
+# through one via stack, so NBL needs no lane.
 FILE_CENTRE = 2.4
 NBL_LANE, VSS_LANE, VDDP_LANE = 1.3, 2.8, 3.3
 PLATE_LANES = {"NBL": NBL_LANE, "VSS": VSS_LANE}
@@ -483,7 +484,7 @@ def mim_order():
     order = ["NBL"]
     for group, units in KICK_GROUPS.items():
         order += [group] * units
-    return order + ["VSS"] * BALLAST_UNITS + ["NBL"]
+    return order + ["VSS"] * BALLAST_UNITS + ["DUMMY"]
 
 
 def draw_mims(cell, bottom, array_top, column_top):
@@ -491,7 +492,7 @@ def draw_mims(cell, bottom, array_top, column_top):
     plate = MIM_SIDE / 2 + 0.6
     centres = [bottom]
     for below, unit in zip(order, order[1:]):
-        shared = unit == below and unit != "NBL"
+        shared = unit == below and unit not in ("NBL", "DUMMY")
         centres.append(centres[-1] + (SHARED_PITCH if shared else MIM_PITCH))
     if centres[-1] + plate + 1.25 > column_top:
         fail(f"the MIM file ends at {centres[-1] + plate + 1.25:.2f} um, above the column's top")
@@ -507,11 +508,16 @@ def draw_mims(cell, bottom, array_top, column_top):
             via(cell, "via4", PLATE_LANES[net], y, lower=VERTICAL)
 
     # Tie the dummies and join the top plates
+    # The TopMetal1 strip of NBL stops on the last ballast unit, so it does not carry the upper
+    # dummy's 2.5 fF of wiring over the read end.
+    last = centres[-2]
+    rect(cell, "m5", FILE_CENTRE - plate, last, FILE_CENTRE + plate, centres[-1])
     for y, outward in ((centres[0], -1), (centres[-1], 1)):
         rect(cell, "m5", FILE_CENTRE - plate, y, FILE_CENTRE + plate, y + outward * (plate + 1.2))
         edge = y + outward * (plate + 0.6)
         rect(cell, "topvia1", FILE_CENTRE - 0.21, edge - 0.21, FILE_CENTRE + 0.21, edge + 0.21)
-    rect(cell, "tm1", FILE_CENTRE - 0.82, centres[0] - plate - 1.25, FILE_CENTRE + 0.82, centres[-1] + plate + 1.25)
+    rect(cell, "tm1", FILE_CENTRE - 0.82, centres[0] - plate - 1.25, FILE_CENTRE + 0.82, last + MIM_SIDE / 2)
+    rect(cell, "tm1", FILE_CENTRE - 0.82, centres[-1] - 0.82, FILE_CENTRE + 0.82, centres[-1] + plate + 1.25)
     return {net: next(y for unit, y in zip(order, centres) if unit == net) for net in KICK_GROUPS}
 
 
