@@ -159,6 +159,10 @@ Write energy of the drawn column
         - 1.7186
       * - 1.9 um units, 17 ballast units (holds the floor, next note)
         - 1.7789
+      * - high bitline held by PMOS selected by data
+        - 1.7822
+      * - upper MIM dummy off NBL, 1.83 um units
+        - 1.7425
 
    Code 0 took 1.044 pJ on the last layout, which leaves 0.46 pJ for the kick at code 3. The
    plates alone need 16 columns times nine units of about 5 fF at 0.8 V squared, about 0.47 pJ,
@@ -247,6 +251,19 @@ Non-MIM load on NBL
    and code 2 reached -0.3019 V (write_margin, extracted), until the MIM was scaled down with it
    (next note). The 30 fF goal is not met yet. The rest lies in the bitline's coupling to rbl
    and VSS in the array and in the per-unit edge wiring of the MIM file.
+
+MIM scaled with the non-MIM load
+   The units are now 1.83 um (about 5.3 fF), which scales the MIM by about the same 0.93 as the
+   non-MIM load, so its share of the node and the corner spread stay as they were. The smaller
+   file also takes 0.26 fF off the nbl wiring (36.20 fF non-MIM load). Over tt, ss, ff, sf and fs
+   the idle step is 9.11 to 9.69 % at code 1, 20.29 to 22.09 % at code 2 and 26.07 to 28.33 %
+   at code 3 (``signoff sim signoff/oraassistram.toml column_write --corner tt,ss,ff,sf,fs
+   --at vdd=0.8,1.0,1.32 --at assist=1,2,3 --samples 0 -j 3``, code 3 read at 0.8 and 1.0 V only).
+   The idle floor is -0.2989 V at ss, 1.32 V and code 2, and -0.2887 V at ss, 1.0 V and code 3
+   (write_margin at the five corners, extracted). Code 3 at ss and 0.8 V (26.07 %) is read on the
+   step cut short by the late kick, so the degree windows leave no room for a finer re-centring
+   until the kick leads CLK falling. Write energy at tt, 0.8 V and code 3 fell from 1.7822 pJ to
+   1.7425 pJ (write_energy, extracted).
 
 Leakage from a negative source
    An off NMOS whose source sits at -0.28 V leaks about 1 uA per 0.15 um at ff and 85 C, about 1,900
