@@ -265,6 +265,75 @@ MIM scaled with the non-MIM load
    until the kick leads CLK falling. Write energy at tt, 0.8 V and code 3 fell from 1.7822 pJ to
    1.7425 pJ (write_energy, extracted).
 
+WBLB beside the read port
+   In the array, WBLB was the heavier write bitline (20.06 fF against 15.05 fF on WBL with
+   junctions), and ``make nbl_load`` counts the heavier one, because either can be written. Most
+   of the difference was its coupling to RBL (3.56 fF), half of it between the WBLB contact pad
+   and the RBL contact pad 0.25 um away, and to the storage node qb that its contact stub crosses.
+   The read port now stands 0.2 um further right (as far as its VSS strap allows) and the WBLB
+   track moved from 2.1 to 2.4 um, further from the VSS stack and the write wordline's pad. RBL
+   then ended 0.11 um from the write driver's VSS pin at the array's edge (M2.b), so that pin
+   moved to 3.2 um, and the read end's own VSS pin, which RBL now crosses, was dropped, since the
+   top VSS rail reaches the read end through its stack. Sweeping the WBLB track from 1.8 to 2.6 um
+   showed that 2.4 um is the lightest. At 1.8 um it ran into the VSS stack pad and took 13.9 fF
+   to VSS. RBL fell from 20.5 to 19.1 fF with junctions.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15
+
+      * - Part (fF)
+        - before
+        - after
+      * - nbl wiring
+        - 14.44
+        - 14.44
+      * - nbl to VSS
+        - 8.65
+        - 8.65
+      * - junctions on nbl
+        - 1.70
+        - 1.70
+      * - wblb wiring
+        - 16.97
+        - 14.99
+      * - wblb to rbl
+        - 3.56
+        - 2.76
+      * - wblb to VSS
+        - 3.40
+        - 3.33
+      * - junctions on wblb
+        - 3.09
+        - 3.09
+      * - wbl with junctions
+        - 15.05
+        - 14.89
+      * - non-MIM load
+        - 36.20
+        - 34.23
+
+   The 30 fF goal is still not met. What is left on nbl lies in the MIM file. Extracting it apart
+   from the driver (Magic on a copy of the layout with the MIM file's vias to the driver and to
+   the ballast plate left out) put about 6.3 fF of its wiring on VSS and 2.9 fF on the ballast
+   plate beyond the units themselves, against 0.7 fF to VSS on the driver's part of nbl. Taking
+   the array's VSS lane away from under the file changed nothing, so that coupling does not come
+   through the gaps between the plates.
+
+   With the lighter WBLB, column_write at ss, 0.8 V and code 3 reads degree_min_pct 25.59 %
+   against 26.06 % before, below the 26 % limit, while degree_pct rose from 26.63 to 26.76 %. The
+   kick lands 0.30 to 0.32 ns before CLK falls, and the step is read at that edge while the
+   bitline is still falling. The full idle step grew as the load fell: WBLB reaches -0.2288 V
+   (28.6 %) against -0.2266 V (28.3 %) before, and WBL -0.2331 V against -0.2328 V. The high
+   bitline sag rose from 20.6 to 22.2 %, because the lighter WBLB loses more voltage to the
+   flipping cell before WEN rises. At ff, 1.32 V and code 2 the idle steps are 20.46 and 20.67 %
+   (20.29 and 20.66 % before) and the sag 19.8 %. The idle floor at ss, 1.32 V and code 2 is
+   -0.2992 V (-0.2989 V before). The MIM units have not been re-sized for the lighter node,
+   because the kick timing is being reworked (Idle step cut short by a late kick). The figures
+   come from ``signoff sim signoff/oraassistram.toml column_write --corner ss --at vdd=0.8 --at
+   assist=3 --samples 0``, the same at ff with ``vdd=1.32`` and ``assist=2``, and write_margin
+   at ss with ``vdd=1.32`` and ``assist=2``, all on the extracted column.
+
 Leakage from a negative source
    An off NMOS whose source sits at -0.28 V leaks about 1 uA per 0.15 um at ff and 85 C, about 1,900
    times its leakage at zero gate-source voltage. A longer channel makes it worse in sg13_lv, so the

@@ -20,11 +20,14 @@ ROWS = 16
 MIM_PITCH = MIM_SIDE + 1.8
 
 # Bitline tracks
-# WBLB leaves its contact for a track halfway between WBL and RBL, because 0.31 um beside RBL
-# cost RBL 9 fF. VSS reaches the Metal4 lane through a stack on every shared VSS rail, so no
-# Metal2 strap runs beside WBL. VDD reaches a Metal4 lane at the cell edge in the same way, which
-# keeps RBL 1.2 um or more from every other vertical Metal2 line.
-WBL_X, WBLB_X, RBL_X = 0.7, 2.1, 3.49
+# WBLB leaves its contact for a track between WBL and RBL, because 0.31 um beside RBL cost RBL
+# 9 fF. The track lies 0.2 um right of the midpoint, where WBLB sees less of the VSS stack and
+# the write wordline's pad. The read port stands as far right as its VSS strap allows, so the
+# WBLB and RBL contact pads are 0.45 um apart. VSS reaches the Metal4 lane through a stack on
+# every shared VSS rail, so no Metal2 strap runs beside WBL. VDD reaches a Metal4 lane at the
+# cell edge in the same way, which keeps RBL 1.2 um or more from every other vertical Metal2 line.
+READ_PORT = 3.54
+WBL_X, WBLB_X, RBL_X = 0.7, 2.4, READ_PORT + 0.15
 WBLB_CONTACT = 2.98
 VSS_STACK_X = 1.4
 VDD_LANE = 4.5
@@ -130,7 +133,7 @@ def vdd_stack(cell, y):
 # tie along the top, so that mirrored rows share both.
 def draw_bitcell():
     cell = layout.create_cell("bitcell")
-    core, read_port, nmos_row, pmos_row = 0.55, 3.34, 1.25, 2.57
+    core, read_port, nmos_row, pmos_row = 0.55, READ_PORT, 1.25, 2.57
     wordline, lower, upper = 0.7, 1.84, 2.28
 
     # Place the devices
@@ -336,7 +339,8 @@ def draw_write_driver():
     rect(block.cell, "nwell", 0, top - 1.31, CELL_WIDTH, top + 0.31)
     for net, x in (("WBL", WBL_X), ("WBLB", WBLB_X), ("VDD", VDD_LANE)):
         block.pin(net, x, 0, 0, cut=False)
-    block.pin("VSS", 4.0, 0, 0)
+    # Take VSS from the array's edge left of RBL, clear of its Metal2 end
+    block.pin("VSS", 3.2, 0, 0)
 
     # Place the pull-downs, clamp and gate-driver pull-downs
     # sel_wblbb takes the top track, so that the WBL hold's gate stub ends above the WBLB stub
@@ -405,10 +409,11 @@ def draw_read_end():
     top = bottom - 0.1
     block.strip("pmos", 0.04, top - 0.5, [(0.5, 0.13, 1)] * 2, ["WBL", "PREB", "VDDP", "PREB", "WBLB"], True)
     block.tap("ntap1", 1.71, top - 1.0, True)
-    block.strip("pmos", 3.06, top - 0.5, [(0.5, 0.13, 1)], ["RBL", "PREB", "VDDP"], True)
+    # The RBL drain faces the column edge, where RBL comes down from the array. The array's
+    # top VSS rail reaches the read end's VSS through its own stack, so it has no pin here.
+    block.strip("pmos", 3.06, top - 0.5, [(0.5, 0.13, 1)], ["VDDP", "PREB", "RBL"], True)
     for net, x in (("WBL", WBL_X), ("WBLB", WBLB_X), ("RBL", RBL_X), ("VDD", VDD_LANE)):
         block.pin(net, x, 0, 0, cut=False)
-    block.pin("VSS", 4.0, 0, 0)
     well_top = top + 0.31
 
     # Place the enable pull-up, the RBL keeper and the sense pull-up, gates up
