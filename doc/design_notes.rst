@@ -163,6 +163,8 @@ Write energy of the drawn column
         - 1.7822
       * - upper MIM dummy off NBL, 1.83 um units
         - 1.7425
+      * - read port and WBLB track apart, MIM not yet re-sized
+        - 1.7247
 
    Code 0 took 1.044 pJ on the last layout, which leaves 0.46 pJ for the kick at code 3. The
    plates alone need 16 columns times nine units of about 5 fF at 0.8 V squared, about 0.47 pJ,
@@ -274,8 +276,8 @@ WBLB beside the read port
    track moved from 2.1 to 2.4 um, further from the VSS stack and the write wordline's pad. RBL
    then ended 0.11 um from the write driver's VSS pin at the array's edge (M2.b), so that pin
    moved to 3.2 um, and the read end's own VSS pin, which RBL now crosses, was dropped, since the
-   top VSS rail reaches the read end through its stack. Sweeping the WBLB track from 1.8 to 2.6 um
-   showed that 2.4 um is the lightest. At 1.8 um it ran into the VSS stack pad and took 13.9 fF
+   top VSS rail reaches the read end through its stack. Moving the WBLB track further, to 2.5 or
+   2.6 um, gained under 0.1 fF. At 1.8 um it ran into the VSS stack pad and took 13.9 fF
    to VSS. RBL fell from 20.5 to 19.1 fF with junctions.
 
    .. list-table::
@@ -332,7 +334,12 @@ WBLB beside the read port
    because the kick timing is being reworked (Idle step cut short by a late kick). The figures
    come from ``signoff sim signoff/oraassistram.toml column_write --corner ss --at vdd=0.8 --at
    assist=3 --samples 0``, the same at ff with ``vdd=1.32`` and ``assist=2``, and write_margin
-   at ss with ``vdd=1.32`` and ``assist=2``, all on the extracted column.
+   at ss with ``vdd=1.32`` and ``assist=2``, all on the extracted column. Write energy at tt,
+   0.8 V and code 3 fell from 1.7425 to 1.7247 pJ (``signoff sim signoff/oraassistram.toml
+   write_energy --corner tt --at vdd=0.8 --at assist=3 --samples 0``, extracted), before any
+   change to the MIM. ``signoff run signoff/column.toml`` passes DRC, LVS, the planted fault and
+   its rows (write_margin 211.9 mV, idle floor -0.2889 V at 1.0 V and code 3, worst of tt, ss
+   and ff).
 
 Leakage from a negative source
    An off NMOS whose source sits at -0.28 V leaks about 1 uA per 0.15 um at ff and 85 C, about 1,900
