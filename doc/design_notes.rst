@@ -159,6 +159,10 @@ Write energy of the drawn column
         - 1.7186
       * - 1.9 um units, 17 ballast units (holds the floor, next note)
         - 1.7789
+      * - high bitline held by PMOS selected by data
+        - 1.7822
+      * - upper MIM dummy off NBL, 1.83 um units
+        - 1.7425
 
    Code 0 took 1.044 pJ on the last layout, which leaves 0.46 pJ for the kick at code 3. The
    plates alone need 16 columns times nine units of about 5 fF at 0.8 V squared, about 0.47 pJ,
@@ -183,6 +187,83 @@ Slow wordline at high supply
    With the clamp off, NBL floats, and a cell that has not flipped feeds its pull-up current into
    it. At 1.32 V with a 0.2 V/ns ramp, NBL rose to +0.7 V and the write failed. The wordline must be
    fully up before CLAMP falls, which the control's replica timing gives in every access.
+
+High bitline sag in a real write
+   The high write bitline was held only by 0.3 um cross-coupled keepers, which turn on after the
+   other bitline has fallen, so the flipping cell discharged it to 0.329 V at ss and 0.8 V and to
+   0.739 V at ff and 1.32 V (high_sag_pct 58.8 % and 44.0 %). Each bitline now has a 0.6 um PMOS
+   hold whose gate is the opposite side's select, so it holds the high bitline at VDDP from the
+   moment WEN selects the data. The sag fell to 20.7 % at ss (0.8 V, code 3) and 20.1 % at ff
+   (1.32 V, code 2), and what is left comes before WEN rises. The wordline rises 1.1 ns (ff) to
+   12.8 ns (ss) ahead of the low bitline while the precharge is already off, and no hold can act
+   in that gap. Once WEN rises, the hold restores the bitline within about 0.5 ns. Write energy is
+   unchanged (1.7822 pJ against 1.7792 pJ), because the charge lost in the gap is now returned by
+   the hold instead of the precharge. Both figures are from
+   ``signoff sim signoff/oraassistram.toml column_write --corner ss --at vdd=0.8 --at assist=3
+   --samples 0`` and the same at ff with ``vdd=1.32`` and ``assist=2``, and from write_energy at
+   tt, 0.8 V and code 3, all on the extracted column.
+
+Idle step cut short by a late kick
+   With the new holds, degree_min_pct at ss, 0.8 V and code 3 fell from 26.05 % to 25.30 %,
+   although the extracted WBLB load fell by 0.4 fF. The kick lands 0.37 ns before CLK falls, and
+   the idle step is read only up to CLK falling, while the bitline takes about 1 ns to reach its
+   lowest point. The full step on WBLB is 27.9 % before and 28.0 % after. The degree rows will
+   read the full step only once the kick leads CLK falling by a few nanoseconds, so the MIM must
+   not be re-centred on the cut-short step.
+
+Non-MIM load on NBL
+   The ballast is sized in proportion to the load on NBL that the cap corners do not move, and
+   every femtofarad of it costs about 1 fJ of plate recharge per column. ``make nbl_load`` sums
+   it from the extracted column: the wiring of nbl, the wiring of the heavier write bitline (its
+   coupling to nbl left out), and the zero-bias source and drain junctions on both, from the kit's
+   unit values. Extracting the MIM units as separate nets showed about 0.2 fF of wiring per unit
+   (edge to its own plate and to VSS) and 2.8 fF on the upper dummy alone, which lay over the read
+   end's lanes. The upper dummy's plates are now both tied to the ballast plate, and the nbl track
+   of the driver no longer lies beside gate_wbl.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15
+
+      * - Part (fF)
+        - before
+        - after
+      * - nbl wiring
+        - 17.63
+        - 14.70
+      * - nbl to VSS
+        - 9.91
+        - 8.83
+      * - junctions on nbl
+        - 1.70
+        - 1.70
+      * - wblb wiring (3.56 of it to rbl)
+        - 16.95
+        - 16.97
+      * - junctions on wblb
+        - 3.09
+        - 3.09
+      * - non-MIM load
+        - 39.37
+        - 36.46
+
+   The lighter node raised every code by about 1.5 % of its value, so the idle floor at ss, 1.32 V
+   and code 2 reached -0.3019 V (write_margin, extracted), until the MIM was scaled down with it
+   (next note). The 30 fF goal is not met yet. The rest lies in the bitline's coupling to rbl
+   and VSS in the array and in the per-unit edge wiring of the MIM file.
+
+MIM scaled with the non-MIM load
+   The units are now 1.83 um (about 5.3 fF), which scales the MIM by about the same 0.93 as the
+   non-MIM load, so its share of the node and the corner spread stay as they were. The smaller
+   file also takes 0.26 fF off the nbl wiring (36.20 fF non-MIM load). Over tt, ss, ff, sf and fs
+   the idle step is 9.11 to 9.69 % at code 1, 20.29 to 22.09 % at code 2 and 26.07 to 28.33 %
+   at code 3 (``signoff sim signoff/oraassistram.toml column_write --corner tt,ss,ff,sf,fs
+   --at vdd=0.8,1.0,1.32 --at assist=1,2,3 --samples 0 -j 3``, code 3 read at 0.8 and 1.0 V only).
+   The idle floor is -0.2989 V at ss, 1.32 V and code 2, and -0.2887 V at ss, 1.0 V and code 3
+   (write_margin at the five corners, extracted). Code 3 at ss and 0.8 V (26.07 %) is read on the
+   step cut short by the late kick, so the degree windows leave no room for a finer re-centring
+   until the kick leads CLK falling. Write energy at tt, 0.8 V and code 3 fell from 1.7822 pJ to
+   1.7425 pJ (write_energy, extracted).
 
 Leakage from a negative source
    An off NMOS whose source sits at -0.28 V leaks about 1 uA per 0.15 um at ff and 85 C, about 1,900
