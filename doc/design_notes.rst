@@ -58,9 +58,58 @@ Near-threshold stages at ss
    after CLK at ss. On the extracted column it lands later: in column_write at ss, 0.8 V and code 3,
    CLAMP falls 11.7 ns after CLK rises and the first kick line passes 99 % of VDD at 14.45 ns, 0.6
    ns before CLK falls, so the wordline stays up only 2.4 ns after the kick (make datasheet, write
-   waveform). The cell in that run flips 4.0 ns after CLK without the assist, and write_margin and
-   the pattern pass at ss, but a cell that needs the assist gets about 2.4 ns of it. This is open:
-   the replica and clamp timing have not been reworked for the extracted column.
+   waveform). The replica, the clamp release and the kick have since been reworked (the notes
+   below). The first plate line now crosses 50 % 8.1 ns before CLK falls at ss, 0.8 V and code 3,
+   and 10.6 to 12.5 ns before it at the other corners, with the low bitline within 3.2 mV of VSS
+   at the kick at every corner.
+
+Replica bitline held up by its own pull-down
+   The replica was first drawn as the plan has it, with its bitline two thirds of its node, so that
+   it would share down to about 0.65 VDDP and then drain through a narrow replica clamp. At ss,
+   0.8 V and -40 C the replica NBL rose only to 0.19 V and stayed there, and the replica bitline
+   ramped down at the clamp's current instead. With its source at the replica NBL the pull-down
+   cuts off at VDDP minus its threshold with body effect, about 0.6 V there, so no NMOS pull-down
+   driven from VDDP can share a bitline above about 0.2 V at that corner. Kick lead was 3.5 ns.
+
+Replica running ahead at high supply
+   With the plateau held by the pull-down, the replica's delay went with the clamp's current at
+   the follower's drain voltage, which grows with the supply twice (once in the gate drive and once
+   in the drain voltage), while the column's tail goes with the clamp's on resistance. A replica
+   that landed the kick 7.9 ns ahead of CLK falling at ss and 0.8 V released the clamp at ff and
+   1.32 V with the bitline at 29 mV, one tail constant after its plateau. A saturated NMOS is no
+   better alone, since its current goes with the square of the overdrive. The replica now drains
+   its bitline through a minimum pull-down (0.15 um) into a replica NBL that a wider clamp (0.6 um)
+   holds near VSS, and the detector is a 0.6 um NMOS against a weak PMOS load that is on only in
+   the write phase, so it trips just above Vth. The swing to the trip is then about the overdrive,
+   and the delay goes with its inverse, as the clamp's on resistance does. The replica's select and
+   gate driver copy the write driver's, with MIM in place of their extracted wire and a copy of the
+   bitline hold's gate on the select.
+
+Detector load at sf
+   With a 0.15/0.13 um load the detector tripped higher where the PMOS is fast, and at sf, 0.8 V
+   and code 3 it crossed only 0.5 column tail constants after the plateau, with 10 mV left on the
+   bitline at the kick. The load is 0.15/0.4 um, so the trip follows the NMOS threshold alone.
+
+Clamp release at ss
+   Every gate at ss, 0.8 V and -40 C waits for its input to pass Vtn on the way up and VDD - Vtp
+   (about 0.2 V) on the way down, because Vtn and Vtp add up to more than VDD there. Behind a 0.3
+   um CLAMP pull-down, KICK rose 1.7 ns after CLAMP crossed 50 %. An NMOS that pulls CLAMP down
+   once KICK rises did not help there, and a copy of the clamp against a weak load, to fire KICK as
+   CLAMP passes the clamp's threshold, still gave only 7.1 ns of kick lead behind a 0.45 um
+   pull-down. CLAMP is now pulled down
+   by 1.8 um. At ss, 1.32 V and code 2 that adds 1.6 mV of turn-off charge against the 0.3 um
+   pull-down in the same chain, and the masked write floors at -0.2990 V, exactly as with the
+   previous control on the same column, where the clamp was released long before the kick.
+
+Wordline racing the plates
+   Opening the write rows from KICK itself put the wordline at 50 % only 0.02 to 0.08 ns after the
+   first plate at 1.32 V (ff, ss), and at ff the written cell fed NBL while the plates were still
+   falling, so the bitline stood at 19 mV at the kick and the real write reached 81 % of the idle
+   step. WEN_B now
+   waits for a replica plate line in the control, a NAND2, an inverter and a 0.3 um driver on 6 fF,
+   which is about the plate drivers' load per micrometre. The wordline then crosses 50 % 0.21 ns
+   (ff, 1.32 V) to 1.9 ns (ss, 0.8 V) after the plates, and a real write reaches 99 % of the idle
+   step.
 
 Input pass gate in power-down
    The first input latch took the pin through a pass gate. In power-down G and its complement both
@@ -87,6 +136,14 @@ Plates falling one after the other
    sf and 0.8 V, because the group A and B NAND2 drove three buffers and the group C one only two.
    The real write then reached 81 % of the idle step. The selects are now nand2_x4 and every
    final stage has the same NMOS width per femtofarad of plate, so the three lines fall together.
+
+Lighter plate drivers at ff
+   With the wordline low while the plates fall, the plate drivers were cut to 1.6, 2.4 and 3.6 um
+   of NMOS per unit from 4.8 um. The degree at ff, 1.0 V and code 3 fell to 25.52, 25.77 and
+   25.99 %, below the 26 % window, against 26.23 % with 4.8 um. At ff and 85 C the clamp, with its
+   gate at VSS and its source at the negative NBL, and the pass gates of the other rows leak
+   several microamperes into NBL, so a slower plate edge loses part of the step before the bitline
+   reaches its lowest point. The drivers keep their 4.8 um per unit.
 
 Off pull-down below its source
    With NBL below ground, an off pull-down whose gate sits at VSS has Vgs = abs(NBL) and leaks
