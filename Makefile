@@ -9,8 +9,8 @@ export PATH := $(abspath $(VENV))/bin:$(PATH)
 export PDK := ihp-sg13g2
 CONFIG := signoff/oraassistram.toml
 
-.PHONY: setup generate layout extract rules pattern test unit signoff crossings read_mismatch model_tables \
-	datasheet datasheet_runs plots characteristics clean
+.PHONY: setup generate layout extract rules pattern pattern_seeds test unit signoff crossings read_mismatch \
+	model_tables datasheet datasheet_runs plots characteristics clean
 
 setup: $(VENV)/ready
 
@@ -32,9 +32,19 @@ layout:
 extract: layout
 	signoff extract signoff/column.toml column
 
-# main job: the 64-access pattern at the typical corner, 0.8 V, code 3
-pattern: setup
-	signoff sim $(CONFIG) pattern --corner tt --at vdd=0.8 --at assist=3
+# main job: the 64-access pattern at the typical corner, 0.8 V, code 3, without the mismatch samples.
+# signoff extracts the drawn column into the run folder.
+pattern: setup layout
+	signoff sim $(CONFIG) pattern --corner tt --at vdd=0.8 --at assist=3 --samples 0 --out build/pattern \
+		2>&1 | tee build/pattern.log
+
+# outside CI: the pattern at tt and sf, 0.8 V, code 3, nominal and over fixed-seed mismatch samples 1 to
+# PATTERN_SAMPLES (each about 20 CPU-minutes, three at a time); every run must complete
+PATTERN_SAMPLES := 6
+
+pattern_seeds: setup layout
+	signoff sim $(CONFIG) pattern --corner tt,sf --at vdd=0.8 --at assist=3 --samples $(PATTERN_SAMPLES) -j 3 \
+		--out build/pattern_seeds 2>&1 | tee build/pattern_seeds.log
 
 unit: setup extract
 	python3 -m pytest -q tests
