@@ -52,8 +52,9 @@ class Bench:
         self.measure_supply = False
         self.clock_stopped = False
         self.tmax = "0.3n"
-        # KLU and a looser reltol, after the configuration's options so that they win
-        self.solver = "klu reltol=5e-4"
+        # KLU and a looser reltol, after the configuration's options so that they win. At reltol=5e-4
+        # the step grew to the cap across the read sense and QEN edge, and that Newton solve diverged.
+        self.solver = "klu reltol=2e-4"
         self.sample_cells = False
         self.stop = None
         self.assist_code = None
@@ -315,6 +316,9 @@ def wake_up():
 
     bench.expected = expected
     bench.sample_cells = True
+    # trtol=1.4 keeps the truncation error check as tight as at reltol=1e-4, which the highest
+    # wordline in power-down needs
+    bench.solver = "klu reltol=5e-4 trtol=1.4"
     lines = [f"v({kind}{row})" for kind in ("xdut.wwl", "xdut.rwl") for row in range(WORDS)]
     bench.saves += ["v(pd)", "v(xdut.vddp)"] + lines
     return bench
