@@ -39,12 +39,13 @@ pattern: setup layout
 		2>&1 | tee build/pattern.log
 
 # outside CI: the pattern at tt and sf, 0.8 V, code 3, nominal and over fixed-seed mismatch samples 1 to
-# PATTERN_SAMPLES (each about 20 CPU-minutes, three at a time); every run must complete
+# PATTERN_SAMPLES (each about 25 CPU-minutes, PATTERN_JOBS at a time); every run must complete
 PATTERN_SAMPLES := 6
+PATTERN_JOBS := 3
 
 pattern_seeds: setup layout
-	signoff sim $(CONFIG) pattern --corner tt,sf --at vdd=0.8 --at assist=3 --samples $(PATTERN_SAMPLES) -j 3 \
-		--out build/pattern_seeds 2>&1 | tee build/pattern_seeds.log
+	signoff sim $(CONFIG) pattern --corner tt,sf --at vdd=0.8 --at assist=3 --samples $(PATTERN_SAMPLES) \
+		-j $(PATTERN_JOBS) --out build/pattern_seeds 2>&1 | tee build/pattern_seeds.log
 
 unit: setup extract
 	python3 -m pytest -q tests
