@@ -464,17 +464,37 @@ Hold margin after routing
 Simulation time
 ---------------
 
-Unmet solver check on wake_up
-   A later side-by-side comparison found that the wake_up deck's KLU with reltol=5e-4, which the
-   sign-off uses, reads max_wordline_v 8.1 % low at ff (0.0443 against 0.0482 V with the
-   configuration's settings) and 6.3 % low at tt, outside the 2 % allowance; wake_ns moves by under
-   1 %. The row's limit is 0.1 V, so its verdict does not change, but the setting fails its own
-   check. Adding trtol=1.4 brings it within 0.1 % at 1.5 times the CPU time. That change, and the
-   other solver changes compared with it (read_access, write_energy and standby on KLU with
-   reltol=5e-4, column_write on KLU with reltol=2e-4 and trtol=3.5, write_margin on KLU, a 0.4 ns
-   step cap for pattern), are estimated to bring the existing benches from about 227 to 215
-   CPU-minutes. They were not merged, because no whole sign-off run has been made with them.
+Main job without a drawn column
+   On a fresh clone ``make pattern`` stopped at once, because nothing had drawn
+   build/layout/column.gds yet, and with the layout in place it also ran the two mismatch samples of
+   pattern_mismatch at tt. The target now draws the column first, signoff extracts it into the run
+   folder, and ``--samples 0`` leaves the samples to ``make pattern_seeds``.
 
+Timestep too small in a read of a mismatch sample
+   Mismatch sample 2 of the pattern at tt, 0.8 V and code 3 stopped at 1.50298 us with a timestep
+   too small at the CLK node, under the pattern deck's KLU and reltol=5e-4 (``signoff sim
+   signoff/oraassistram.toml pattern --corner tt --at vdd=0.8 --at assist=3``, extracted column).
+   That is 2.98 ns after CLK rises in cycle 50, a read of word 1. The same deck with every node
+   saved stopped at the same time, and no node sat near metastability there. The sense inverters of
+   the columns that read a 0 were crossing 0.4 V and QEN's first stage (qen_pre, 0.23 V) was
+   starting its edge, as in every read: in cycle 49 the sense nodes crossed 0.4 V 2.75 to 3.06 ns
+   after CLK and qen_pre 3.19 ns after it. At reltol=5e-4 the truncation error check let the step
+   grow to the 0.3 ns cap just ahead of that event, and the Newton solve of the step from 2.98 ns
+   diverged (see "Timestep too small after a diverged Newton solve"). With the configuration's
+   settings the same sample takes 35 to 100 ps steps from 2.61 ns on and passes, so the cause is the
+   solver setting and not the circuit.
+
+   The pattern and pattern_burst decks now run at reltol=2e-4 with KLU. Sample 2 then completes
+   with no wrong bit, and its read of word 1 in cycle 50 takes 5.3180 ns against 5.3188 ns with the
+   configuration's settings. At reltol=2e-4 the step across that event is still 0.27 ns, so the
+   margin is small, and ``make pattern_seeds`` checks it over more seeds and the sf corner.
+
+Solver check on wake_up
+   The wake_up deck's KLU with reltol=5e-4 read max_wordline_v 8.1 % low at ff (0.0443 against
+   0.0482 V with the configuration's settings), outside the 2 % that a setting may move a figure.
+   The deck now adds trtol=1.4, which keeps the truncation error check as tight as at reltol=1e-4
+   while Newton still stops at reltol=5e-4. At ff it reads 0.04821 V and 16.480 ns, within 0.1 % of
+   the configuration's settings, at 271 CPU-s against 345 s for those and 186 s for KLU alone.
 
 Where the CPU time goes
    Before the column was drawn, a read_access run (nine 30 ns cycles, schematic) spent about 80 %
@@ -496,14 +516,17 @@ Timestep too small after a diverged Newton solve
    every step within reach of those events, so it stays, and every setting must be run at ss.
 
 Solver settings of the macro benches
-   The pattern, pattern_burst and wake_up decks add ``.option klu reltol=5e-4`` after the
-   configuration's own options. read_access, write_energy, standby and the column benches keep the
-   configuration's settings, because access_ns lies within 1 % of its limit and the supply charge
-   and the floor are small differences. The write_margin deck caps its step at 50 ps, where
-   ngspice would otherwise step at most 20 ps. Each change was run against the configuration's
-   settings on the extracted column, with one ngspice thread a run on a loaded 8-core machine.
-   pattern_burst and wake_up took the pattern's settings without a comparison of their own. The
-   first two pattern rows were run on the column with 1.8 um units, the others with 1.9 um units.
+   The pattern and pattern_burst decks add ``.option klu reltol=2e-4`` after the configuration's
+   own options, and wake_up adds ``.option klu reltol=5e-4 trtol=1.4``. read_access, write_energy,
+   standby and the column benches keep the configuration's settings, because the supply charge and
+   the floor are small differences, and trtol=1.4 saves read_access almost nothing. The write_margin
+   deck caps its step at 50 ps, where ngspice would otherwise step at most 20 ps. Each change was run
+   against the configuration's settings on the extracted column, with one ngspice thread a run on a
+   loaded 8-core machine. pattern_burst took the pattern's settings without a comparison of its own.
+   The first two pattern rows were run on the column with 1.8 um units, the others with 1.9 um
+   units. The later rows come from ``python3 benches/solver_check.py FOLDER --option SETTING --out
+   OUT``, which runs the deck of a ``signoff sim`` run folder again with its own solver line
+   replaced and prints the CPU time and figures of each setting.
 
    .. list-table::
       :header-rows: 1
@@ -574,12 +597,58 @@ Solver settings of the macro benches
         - 44
         - margin_mv, bitline_min_v
         - 461.53 (+0.6 %), -0.2970
+      * - pattern, KLU and reltol=5e-4
+        - tt, 0.8 V, code 3, sample 2
+        - 1,107 to the stop
+        - none
+        - stopped at 1.50298 us
+      * - pattern, configuration's settings
+        - tt, 0.8 V, code 3, sample 2
+        - 1,953 to 1.54 us
+        - read of word 1, cycle 50
+        - 5.3188
+      * - pattern, KLU and reltol=2e-4
+        - tt, 0.8 V, code 3, sample 2
+        - 1,542
+        - read of word 1, cycle 50, slowest_read_ns
+        - 5.3180 (-0.02 %), 5.3531
+      * - read_access, configuration's settings
+        - ss, 0.8 V, code 3
+        - CONFIG_RA
+        - access_ns
+        - 9.1287
+      * - read_access, KLU and reltol=5e-4
+        - ss, 0.8 V, code 3
+        - 145
+        - access_ns
+        - 9.2827 (+1.7 %)
+      * - read_access, KLU, reltol=5e-4 and trtol=1.4
+        - ss, 0.8 V, code 3
+        - 240
+        - access_ns
+        - 9.1277 (-0.01 %)
+      * - wake_up, configuration's settings
+        - ff, 1.32 V
+        - 345
+        - max_wordline_v, wake_ns
+        - 0.048197, 16.4806
+      * - wake_up, KLU and reltol=5e-4
+        - ff, 1.32 V
+        - 186
+        - max_wordline_v, wake_ns
+        - 0.044295 (-8.1 %), 16.4924 (+0.07 %)
+      * - wake_up, KLU, reltol=5e-4 and trtol=1.4
+        - ff, 1.32 V
+        - 271
+        - max_wordline_v, wake_ns
+        - 0.048205 (+0.02 %), 16.4803 (-0.00 %)
 
    Every pattern run read no wrong bit. A reltol of 1e-3 moves the slowest read at tt by 1.1 % against
    reltol=5e-4, which had already moved it by 1.2 %, so it would take the pattern past the 2 % that
-   a setting may move a figure. KLU on read_access would put access_ns over its limit. Neither is
-   used. KLU alone left the column_write and write_margin figures unchanged and saved no time on the
-   column.
+   a setting may move a figure. KLU with reltol=5e-4 on the earlier read_access (11.9 ns) would have
+   put access_ns over its limit. On the present one it moves access_ns by 1.7 %, but it is the
+   setting that stopped the pattern in a read, so read_access keeps the configuration's settings. KLU alone left the column_write and write_margin figures unchanged and
+   saved no time on the column.
 
    The pattern run at tt with KLU and reltol=5e-4 (1.9 um units) solved 12,737 equations over
    10,912 accepted and 2,042 rejected time points, 168 a cycle, with 48,383 Newton iterations (4.4 a

@@ -158,12 +158,13 @@ Set-up is done by the make targets themselves, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make pattern` | Main job: the 64-access pattern at the typical corner, 0.8 V, 30 % code |
+| `make pattern` | Main job: draws the column, then runs the 64-access pattern on it at the typical corner, 0.8 V, 30 % code (one run, about 20 CPU-minutes, into `build/pattern`) |
 | `make test` | Unit tests, the own layout rules, then `signoff run` on both configurations in `signoff/` |
 | `make layout` | Draws the column into `build/layout/column.gds` |
 | `make extract` | Extracts the drawn column into `build/extracted/column.spice` (the unit tests need it) |
 | `make rules` | Own check of LU.b and the wide-line space rules on the column's GDS |
 | `make crossings` | Outside CI: the shortest bench of each block at the corner crossings of `benches/crossings.toml` |
+| `make pattern_seeds` | Outside CI: the pattern at tt and sf, 0.8 V, 30 % code, nominal and over fixed-seed mismatch samples 1 to 6 (14 runs, three at a time) |
 | `make read_mismatch` | Outside CI: read_access at ss, 0.8 V, 30 % code over 8 fixed-seed mismatch samples |
 | `make generate` | Types out the top level and the macro benches again after you edit their generators |
 | `make model_tables` | The model bench at tt, 0.8 V, code 3, then copies its tables to `model/tables_tt_0v8.txt` |
@@ -174,7 +175,8 @@ The targets create a Python environment in `build/venv` with NumPy, pytest, KLay
 matplotlib.
 ngspice, KLayout, Magic, Netgen, Icarus Verilog, Yosys, OpenROAD with its flow scripts under
 `$FLOW_HOME`, the IHP SG13G2 PDK under `$PDK_ROOT` and `signoff` must be installed. `.ci/run` installs the rest and calls `make test`. The design notes record the figures
-of `make crossings` and `make read_mismatch`.
+of `make crossings`, `make read_mismatch` and `make pattern_seeds`. Every target that simulates the column draws it first,
+and `signoff` extracts it into each run folder.
 
 While you design, run one bench at one corner, for example
 `signoff sim signoff/oraassistram.toml read_access --corner ss --at vdd=0.8 --at assist=3`. The
