@@ -244,7 +244,8 @@ periphery layout were read again by hand calculation.
        decoder row, and an early wordline at ff or sf would pass a longest-delay row.
      - serious
      - Decoder and plate-driver rows of the drawn leaves, and wen_lead_ns in a macro bench.
-     - not built yet: the periphery is not drawn, and the item stands in ``signoff/pending``
+     - not built yet: the periphery is not drawn, and the item stands in ``signoff/pending`` as
+       periphery_write_order
    * - R19
      - The plan's first energy arithmetic counted the replica at 0.09 pJ and left out the 0.085 pJ
        between the slice and the whole macro.
