@@ -8,24 +8,37 @@ xboth_b ASSIST0 ASSIST1 both_b VDDP VDD VSS nand2
 xboth both_b both VDDP VDD VSS inv
 
 * Select the groups
-xselecta KICK any selecta_b VDDP VDD VSS nand2_x4
-xselectb KICK ASSIST1 selectb_b VDDP VDD VSS nand2_x4
-xselectc KICK both selectc_b VDDP VDD VSS nand2_x4
+* Only the edges toward the kick are fast: the NAND's stack pulls its output down, the buffer's
+* PMOS pulls the select up and the driver's NMOS pulls the plates down. The other devices only
+* return the lines in the low phase, so they are small and keep the gate load off KICK.
+xpselecta_kick selecta_b KICK VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ returns the buffer before the plates rise
+xpselecta_code selecta_b any VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ returns the buffer before the plates rise
+xnselecta_kick selecta_b KICK selecta_mid VSS sg13_lv_nmos w=1.2u l=0.13u $ stack drives the buffer's 3.6 um PMOS
+xnselecta_code selecta_mid any VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ as xnselecta_kick
+xpselectb_kick selectb_b KICK VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ as group A
+xpselectb_code selectb_b ASSIST1 VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ as group A
+xnselectb_kick selectb_b KICK selectb_mid VSS sg13_lv_nmos w=1.2u l=0.13u $ as group A
+xnselectb_code selectb_mid ASSIST1 VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ as group A
+xpselectc_kick selectc_b KICK VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ as group A
+xpselectc_code selectc_b both VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ as group A
+xnselectc_kick selectc_b KICK selectc_mid VSS sg13_lv_nmos w=1.2u l=0.13u $ as group A
+xnselectc_code selectc_mid both VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ as group A
 
 * Buffer the selects
-xbuffera0 selecta_b selecta VDDP VDD VSS inv_x4
-xbuffera1 selecta_b selecta VDDP VDD VSS inv_x4
-xbufferb0 selectb_b selectb VDDP VDD VSS inv_x4
-xbufferb1 selectb_b selectb VDDP VDD VSS inv_x4
-xbufferc0 selectc_b selectc VDDP VDD VSS inv_x4
+xpbuffera selecta selecta_b VDDP VDD sg13_lv_pmos w=3.6u l=0.13u ng=3 $ raises the driver gates in about 0.1 ns at tt
+xnbuffera selecta selecta_b VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ turns the driver NMOS off before its PMOS opens
+xpbufferb selectb selectb_b VDDP VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 $ as group A, per micrometre of driver
+xnbufferb selectb selectb_b VSS VSS sg13_lv_nmos w=1.5u l=0.13u $ as group A
+xpbufferc selectc selectc_b VDDP VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ as group A, per micrometre of driver
+xnbufferc selectc selectc_b VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ as group A
 
 * Drive the plate lines
 * The falling plate edge is the kick and must be short against the written cell's drain of NBL,
 * so the drivers are NMOS-heavy. The plates return high in the low phase, where time is plenty.
-xnkicka KICKA selecta VSS VSS sg13_lv_nmos w=14.4u l=0.13u ng=12 $ 250 fF of plates and wire in 0.3 ns at ss, 1.2 um fingers
-xpkicka KICKA selecta VDDP VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 $ return within the low phase
-xnkickb KICKB selectb VSS VSS sg13_lv_nmos w=19.2u l=0.13u ng=16 $ four units, 4/3 of group A
-xpkickb KICKB selectb VDDP VDD sg13_lv_pmos w=6u l=0.13u ng=5 $ as group A
-xnkickc KICKC selectc VSS VSS sg13_lv_nmos w=9.6u l=0.13u ng=8 $ two units, 2/3 of group A
-xpkickc KICKC selectc VDDP VDD sg13_lv_pmos w=3.6u l=0.13u ng=3 $ as group A
+xnkicka KICKA selecta VSS VSS sg13_lv_nmos w=11.9u l=0.13u ng=10 $ 0.9 um a femtofarad of plate, as each group
+xpkicka KICKA selecta VDDP VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ return within the low phase
+xnkickb KICKB selectb VSS VSS sg13_lv_nmos w=14.9u l=0.13u ng=12 $ five units, 5/4 of group A
+xpkickb KICKB selectb VDDP VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ as group A
+xnkickc KICKC selectc VSS VSS sg13_lv_nmos w=8.9u l=0.13u ng=7 $ three units, 3/4 of group A
+xpkickc KICKC selectc VDDP VDD sg13_lv_pmos w=1.6u l=0.13u ng=2 $ as group A
 .ends assist_select

@@ -84,8 +84,8 @@ xnclamp CLAMP clamp_drive VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=2 $ through the
 * End the kick with the early write enable, ahead of the clamp. The plates then rise with NBL
 * floating, so NBL follows them back up and the plates draw about a quarter less charge. WEN_B
 * cannot end it, because WEN_B waits for the kick.
-xpkick_end kick_top write_enable_b VDDP VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 $ stack of two, drives four select gates
-xpkick KICK CLAMP kick_top VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 $ as xpkick_end
+xpkick_end kick_top write_enable_b VDDP VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ stack of two, drives the three select stacks and the replica plate's NAND
+xpkick KICK CLAMP kick_top VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ as xpkick_end
 xnkick KICK CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ holds KICK low until CLAMP is below the PMOS threshold
 xnkick_end KICK write_enable_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ ends the kick as the write phase closes
 

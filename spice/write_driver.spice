@@ -50,34 +50,40 @@ xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ drains the heavy NBL node
 * group B keep code 3 at 9/7 of code 2, which leaves room for the spread of the extracted bitline,
 * wiring and junctions, about a quarter of the node, which the cap corners do not move. The unit
 * side follows that load, so that its share of the node stays the same.
-xkicka0 nbl KICKA cap_cmim w=1.83u l=1.83u $ group A, codes 1 to 3
-xkicka1 nbl KICKA cap_cmim w=1.83u l=1.83u $ group A
-xkicka2 nbl KICKA cap_cmim w=1.83u l=1.83u $ group A
-xkickb0 nbl KICKB cap_cmim w=1.83u l=1.83u $ group B, codes 2 and 3
-xkickb1 nbl KICKB cap_cmim w=1.83u l=1.83u $ group B
-xkickb2 nbl KICKB cap_cmim w=1.83u l=1.83u $ group B
-xkickb3 nbl KICKB cap_cmim w=1.83u l=1.83u $ group B
-xkickc0 nbl KICKC cap_cmim w=1.83u l=1.83u $ group C, code 3
-xkickc1 nbl KICKC cap_cmim w=1.83u l=1.83u $ group C
 
 * Ballast units
 * Seventeen units centre code 2 between its lower limit at ff (bcs MIM) and the -0.30 V floor
 * at ss (wcs MIM) and 1.32 V, which also takes about 0.4 % of VDD of clamp charge before the kick.
-xballast0 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast1 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast2 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast3 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast4 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast5 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast6 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast7 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast8 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast9 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast10 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast11 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast12 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast13 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast14 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast15 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
-xballast16 nbl VSS cap_cmim w=1.83u l=1.83u $ ballast unit
+xkicka0 nbl KICKA cap_cmim w=1.43u l=1.43u
+xkicka1 nbl KICKA cap_cmim w=1.43u l=1.43u
+xkicka2 nbl KICKA cap_cmim w=1.43u l=1.43u
+xkicka3 nbl KICKA cap_cmim w=1.43u l=1.43u
+xkickb0 nbl KICKB cap_cmim w=1.43u l=1.43u
+xkickb1 nbl KICKB cap_cmim w=1.43u l=1.43u
+xkickb2 nbl KICKB cap_cmim w=1.43u l=1.43u
+xkickb3 nbl KICKB cap_cmim w=1.43u l=1.43u
+xkickb4 nbl KICKB cap_cmim w=1.43u l=1.43u
+xkickc0 nbl KICKC cap_cmim w=1.43u l=1.43u
+xkickc1 nbl KICKC cap_cmim w=1.43u l=1.43u
+xkickc2 nbl KICKC cap_cmim w=1.43u l=1.43u
+xballast0 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast1 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast2 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast3 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast4 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast5 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast6 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast7 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast8 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast9 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast10 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast11 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast12 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast13 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast14 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast15 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast16 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast17 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast18 nbl VSS cap_cmim w=1.43u l=1.43u
+xballast19 nbl VSS cap_cmim w=1.43u l=1.43u
 .ends
