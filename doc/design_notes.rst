@@ -398,6 +398,72 @@ WBLB beside the read port
    its rows (write_margin 211.9 mV, idle floor -0.2889 V at 1.0 V and code 3, worst of tt, ss
    and ff).
 
+Lower dummy on NBL
+   The lower MIM dummy had its Metal5 plate tied to the strip, because that plate was where the
+   driver's nbl stack landed. The 3.0 by 4.2 um plate lay over the driver's lanes, and with the
+   strip over the dummy it carried about 1.3 fF of nbl wiring to the select, gate and supply lanes
+   and to VSS. Both plates of the lower dummy now go to the driver's VSS lane, as the upper dummy's
+   go to the ballast plate, and the nbl stack lands on a 0.62 um Metal5 pad with one TopVia1 at the
+   start of the strip, 0.24 um from the first kick plate. The strip stops on the last ballast unit's
+   own TopMetal1. The via pads of the three bitline contacts in the cell were 0.29 um squares,
+   wider than the contact pads and the tracks. They are now 0.26 by 0.36 um on Metal1 and 0.2 by
+   0.29 um on Metal2, which puts the WBLB pad 0.51 um from the RBL pad. Every unit count and size
+   is unchanged, and LVS still drops both dummies as shorted devices.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 15
+
+      * - Part (fF)
+        - before
+        - landing
+        - via pads
+      * - nbl wiring
+        - 14.44
+        - 13.10
+        - 13.05
+      * - nbl to VSS
+        - 8.65
+        - 8.28
+        - 8.23
+      * - nbl to the kick plates
+        - 1.82
+        - 1.90
+        - 1.90
+      * - junctions on nbl
+        - 1.70
+        - 1.70
+        - 1.70
+      * - wblb wiring
+        - 14.99
+        - 15.01
+        - 14.78
+      * - wblb to rbl
+        - 2.76
+        - 2.76
+        - 2.66
+      * - junctions on wblb
+        - 3.09
+        - 3.09
+        - 3.09
+      * - wbl with junctions
+        - 14.89
+        - 14.92
+        - 14.77
+      * - non-MIM load
+        - 34.23
+        - 32.91
+        - 32.63
+
+   RBL with junctions fell from 19.10 to 18.71 fF. In column_write at ss, 0.8 V and code 3,
+   degree_pct rose from 28.47 to 28.72 %, degree_min_pct from 28.23 to 28.50 % and bitline_min_v
+   went from -0.2305 to -0.2324 V. At ff, 1.32 V and code 2 they moved from 20.72 to 20.92 %,
+   20.52 to 20.72 % and -0.2822 to -0.2848 V (``signoff sim signoff/oraassistram.toml
+   column_write --corner ss --at vdd=0.8 --at assist=3 --samples 0``, the same at ff with
+   ``vdd=1.32`` and ``assist=2``, extracted, MIM not re-sized). ``signoff run
+   signoff/column.toml`` passes, with write_margin at 213.5 mV and the idle floor at -0.2913 V at
+   1.0 V and code 3, worst of tt, ss and ff.
+
 Leakage from a negative source
    An off NMOS whose source sits at -0.28 V leaks about 1 uA per 0.15 um at ff and 85 C, about 1,900
    times its leakage at zero gate-source voltage. A longer channel makes it worse in sg13_lv, so the

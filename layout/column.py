@@ -180,9 +180,10 @@ def draw_bitcell():
     rect(cell, "m3", 0, 1.2, CELL_WIDTH, 1.4)
 
     # Run the bitlines
+    # The via pads are no wider than the contact pads and the tracks, which keeps the WBLB pad
+    # 0.51 um from RBL's.
     for x, y in ((core + 0.15, nmos_row + 0.15), (core + 2.43, nmos_row + 0.15), (read_port + 0.15, nmos_row + 0.2)):
-        rect(cell, "m1", x - 0.13, y - 0.18, x + 0.13, y + 0.18)
-        via(cell, "via1", x, y)
+        via(cell, "via1", x, y, lower=(0.26, 0.36), upper=VERTICAL)
     for x in (WBL_X, WBLB_X, RBL_X):
         rect(cell, "m2", x - 0.1, 0, x + 0.1, ROW_PITCH)
     rect(cell, "m2", WBLB_X - 0.1, nmos_row + 0.05, WBLB_CONTACT + 0.1, nmos_row + 0.25)
@@ -474,55 +475,72 @@ def draw_read_end():
 # MIM units
 # One file of equal units runs up the column from the write driver. Each kick group and the
 # ballast are contiguous runs of units on one shared Metal5 plate, so a group needs no lane, and
-# the kick groups sit next to the driver. A dummy closes each end. NBL is every unit's top plate,
-# on one TopMetal1 strip. The lower dummy's Metal5 plate is tied to that strip through TopVia1 and
-# the upper dummy's top plate to the ballast plate, so neither holds charge and LVS drops both as
-# shorted devices. The lower dummy is centred on the nbl track of the write driver and meets it
-# through one via stack, so NBL needs no lane.
+# the kick groups sit next to the driver. NBL is every unit's top plate, on one TopMetal1 strip
+# that starts at a TopVia1 landing over the nbl track of the write driver, so NBL needs no lane.
+# A dummy closes each end with both plates on VSS, so neither holds charge and LVS drops both as
+# shorted devices. The lower dummy lies below the landing and reaches the driver's VSS lane, the
+# upper one joins the ballast plate.
 FILE_CENTRE = 2.4
 NBL_LANE, VSS_LANE, VDDP_LANE = 1.3, 2.8, 3.3
-PLATE_LANES = {"NBL": NBL_LANE, "VSS": VSS_LANE}
+DRIVER_VSS_LANE = 4.3
+PLATE_LANES = {"VSS": VSS_LANE}
 SHARED_PITCH = MIM_SIDE + 0.6
+PLATE = MIM_SIDE / 2 + 0.6
+TOP_PAD = MIM_SIDE / 2 - 0.285
+
+# Landing and dummy spacing
+# The landing's Metal5 pad keeps the wide-line space (0.24 um) from the first kick plate. The
+# strip starts 0.42 um below the landing's TopVia1, and the lower dummy's TopMetal1 keeps TM1.b
+# (1.64 um) from it.
+LANDING = 0.31
+STRIP_START = LANDING + 0.32
+FIRST_UNIT = LANDING + 0.24 + PLATE
+LOWER_DUMMY = STRIP_START + 1.64 + TOP_PAD
 
 
 def mim_order():
-    order = ["NBL"]
+    order = []
     for group, units in KICK_GROUPS.items():
         order += [group] * units
     return order + ["VSS"] * BALLAST_UNITS + ["DUMMY"]
 
 
-def draw_mims(cell, bottom, array_top, column_top):
+def draw_mims(cell, landing, array_top, column_top):
     order = mim_order()
-    plate = MIM_SIDE / 2 + 0.6
-    centres = [bottom]
+    centres = [landing + FIRST_UNIT]
     for below, unit in zip(order, order[1:]):
-        shared = unit == below and unit not in ("NBL", "DUMMY")
-        centres.append(centres[-1] + (SHARED_PITCH if shared else MIM_PITCH))
-    if centres[-1] + plate + 1.25 > column_top:
-        fail(f"the MIM file ends at {centres[-1] + plate + 1.25:.2f} um, above the column's top")
+        centres.append(centres[-1] + (SHARED_PITCH if unit == below else MIM_PITCH))
+    lower = landing - LOWER_DUMMY
+    if centres[-1] + PLATE + 1.25 > column_top:
+        fail(f"the MIM file ends at {centres[-1] + PLATE + 1.25:.2f} um, above the column's top")
 
     # Place the units
-    for y in centres:
+    for y in [lower] + centres:
         device(cell, "cmim", FILE_CENTRE - MIM_SIDE / 2, y - MIM_SIDE / 2, w=MIM_SIDE, l=MIM_SIDE)
 
-    # Join each plate to its lane
+    # Join the ballast plate to the VSS lane
     # The upper dummy gets no via, because the read end's own lanes run under it.
     for net, y in zip(order[:-1], centres[:-1]):
         if net in PLATE_LANES and y < array_top:
             via(cell, "via4", PLATE_LANES[net], y, lower=VERTICAL)
 
-    # Tie the dummies and join the top plates
-    # The TopMetal1 strip of NBL stops on the last ballast unit, so it does not carry the upper
-    # dummy's 2.5 fF of wiring over the read end.
+    # Land NBL on the strip
+    # The strip stops on the last ballast unit's own TopMetal1, off the upper dummy over the read end.
+    rect(cell, "m5", NBL_LANE - 0.145, landing - LANDING, FILE_CENTRE + LANDING, landing + LANDING)
+    via(cell, "via4", NBL_LANE, landing, lower=VERTICAL)
+    rect(cell, "topvia1", FILE_CENTRE - 0.21, landing - 0.21, FILE_CENTRE + 0.21, landing + 0.21)
     last = centres[-2]
-    rect(cell, "m5", FILE_CENTRE - plate, last, FILE_CENTRE + plate, centres[-1])
-    for y, outward in ((centres[0], -1), (centres[-1], 1)):
-        rect(cell, "m5", FILE_CENTRE - plate, y, FILE_CENTRE + plate, y + outward * (plate + 1.2))
-        edge = y + outward * (plate + 0.6)
+    rect(cell, "tm1", FILE_CENTRE - 0.82, landing - STRIP_START, FILE_CENTRE + 0.82, last + TOP_PAD)
+
+    # Tie the dummies to VSS
+    rect(cell, "m5", FILE_CENTRE - PLATE, last, FILE_CENTRE + PLATE, centres[-1])
+    rect(cell, "m5", FILE_CENTRE + PLATE - 0.1, lower - 0.145, DRIVER_VSS_LANE + 0.145, lower + 0.145)
+    via(cell, "via4", DRIVER_VSS_LANE, lower, lower=VERTICAL)
+    for y, outward in ((lower, -1), (centres[-1], 1)):
+        rect(cell, "m5", FILE_CENTRE - PLATE, y, FILE_CENTRE + PLATE, y + outward * (PLATE + 1.2))
+        edge = y + outward * (PLATE + 0.6)
         rect(cell, "topvia1", FILE_CENTRE - 0.21, edge - 0.21, FILE_CENTRE + 0.21, edge + 0.21)
-    rect(cell, "tm1", FILE_CENTRE - 0.82, centres[0] - plate - 1.25, FILE_CENTRE + 0.82, last + MIM_SIDE / 2)
-    rect(cell, "tm1", FILE_CENTRE - 0.82, centres[-1] - 0.82, FILE_CENTRE + 0.82, centres[-1] + plate + 1.25)
+        rect(cell, "tm1", FILE_CENTRE - 0.82, y - outward * TOP_PAD, FILE_CENTRE + 0.82, y + outward * (PLATE + 1.25))
     return {net: next(y for unit, y in zip(order, centres) if unit == net) for net in KICK_GROUPS}
 
 
