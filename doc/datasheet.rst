@@ -193,7 +193,7 @@ Area
    * - Item
      - Size
    * - Column, drawn box with the well overhang
-     - 5.12 by 91.60 um, 468.99 um2
+     - 5.13 by 89.96 um, 461.49 um2
    * - Column pitch
      - 4.8 um
    * - Bitcell
@@ -203,7 +203,7 @@ Area
 
 Only the column is drawn. The macro area will be known once the row decoder, the control and the
 rest of the periphery are drawn, and a floorplan with 16 columns at the 4.8 um pitch and strips for
-the decoder and the control beside and below the array puts it at about 12,200 um2.
+the decoder and the control beside and below the array puts it at about 12,000 um2.
 
 Plots
 -----

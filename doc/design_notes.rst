@@ -464,6 +464,156 @@ Lower dummy on NBL
    signoff/column.toml`` passes, with write_margin at 213.5 mV and the idle floor at -0.2913 V at
    1.0 V and code 3, worst of tt, ss and ff.
 
+Write bitlines through lanes
+   In the write driver, WBL and WBLB reached their holds through Metal3 tracks in the channel next
+   to the array and Metal4 lanes down to the pull-down channel. The WBLB lane ran 0.3 um beside the
+   gate_wblb lane for 3.9 um and under the KICKA plate, and carried 1.6 fF (Magic on a copy with
+   WBLB cut into pieces). Each hold now shares diffusion and gate with the gate-driver pull-up of
+   the same select, and the two gates of each strip meet on one contact under the middle pad, so the
+   bitline passes over its hold's outer pad on Metal2 straight down to the pull-down row. WBLB jogs
+   to its pull-down pad on a Metal3 track of the pull-down channel. The hold row's well tie is 0.52
+   um wide, the least whose nBuLay meets NBL.a. At the read end WBL and WBLB end on their precharge
+   drains straight below the array, and the WBLB precharge shares its VDDP pad with RBL's. The well
+   tie there first stood at the column edge, where its nBuLay met the nBuLay that the deck grows
+   inside the wide well over only 0.55 um, which broke NBL.a. It now starts where that grown nBuLay
+   starts.
+
+   With the holds out of the way, the WBLB track moved from 2.4 to 2.8 um, clear of the qb strap.
+   RBL leaves its contact for a track 0.2 um further right, beside the read wordline's strap, which
+   is now 0.2 um wide and 0.1 um further right. In the write driver WBLB jogs back to 2.4 um in the
+   channel next to the array, because its hold must fit beside the well tie, and the driver takes
+   VSS from the array's edge at 3.35 um, between WBLB and RBL. The nbl stack rises under the strip
+   at 2.35 um, so the landing's Metal5 pad is a 0.62 um square instead of a 1.56 um bar over the
+   driver's lanes. Each step below is ``make nbl_load``.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 70 15
+
+      * - Change
+        - non-MIM load (fF)
+      * - lower dummy on VSS, narrow bitline via pads (previous note)
+        - 32.63
+      * - bitlines straight through the write driver
+        - 31.05
+      * - bitlines straight at the read end
+        - 30.75
+      * - VDDP on the driver channel's lowest track, next to the holds
+        - 30.62
+      * - RBL track 0.2 um right of its contact
+        - 30.44
+      * - WBLB track at 2.8 um, with a jog to 2.4 um in the driver
+        - 30.21
+      * - nbl stack under the strip, landing pad 0.62 um
+        - 29.95
+      * - gate_wbl above VSS in the pull-down channel
+        - 29.92
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15
+
+      * - Part (fF)
+        - before
+        - after
+      * - nbl wiring
+        - 13.05
+        - 12.80
+      * - nbl to VSS
+        - 8.23
+        - 8.19
+      * - nbl to the kick plates
+        - 1.90
+        - 1.72
+      * - junctions on nbl
+        - 1.70
+        - 1.70
+      * - wblb wiring
+        - 14.78
+        - 12.32
+      * - wblb to rbl
+        - 2.66
+        - 3.10
+      * - wblb to VSS
+        - 3.29
+        - 2.53
+      * - junctions on wblb
+        - 3.09
+        - 3.09
+      * - wbl with junctions
+        - 14.77
+        - 12.51
+      * - non-MIM load
+        - 32.63
+        - 29.92
+
+   The column is 89.96 um tall (1.64 um less) and its drawn box 461 um2. RBL with junctions rose
+   from 18.71 to 20.18 fF, because the read wordline straps now stand 0.21 um beside it, and read
+   access at ss, 0.8 V and code 3 is 9.131 ns against 9.132 ns on the layout before both notes
+   (``signoff sim signoff/oraassistram.toml read_access --corner ss --at vdd=0.8 --at assist=3``,
+   extracted). RBL is now 1.41 um from the next column's WBL instead of 1.61 um, which the
+   extraction of one column does not see. By the extraction's sidewall rule that puts about 0.2 fF
+   more on WBL in the macro, which stays 2.9 fF lighter than WBLB. In column_write at ss, 0.8 V and
+   code 3, degree_pct is 28.92 %, degree_min_pct 28.70 % and bitline_min_v -0.2342 V. At ff, 1.32 V
+   and code 2 they are 20.99 %, 20.83 % and -0.2860 V (``signoff sim signoff/oraassistram.toml
+   column_write --corner ss --at vdd=0.8 --at assist=3 --samples 0``, the same at ff with
+   ``vdd=1.32`` and ``assist=2``, extracted, MIM not re-sized). Against the layout before both notes
+   every step rose by 1.3 to 1.7 % of its value. ``signoff run signoff/column.toml`` passes, with
+   write_margin at 218.2 mV and the idle floor at -0.2932 V at 1.0 V and code 3, worst of tt, ss and
+   ff. The lighter node takes the floor at ss, 1.32 V and code 2 past the specification's -0.30 V.
+   write_margin reads bitline_min_v -0.3033 V there against -0.2992 V on the layout before both
+   notes, and the masked writes of column_write -0.3036 V against -0.2996 V (``signoff sim
+   signoff/oraassistram.toml write_margin --corner ss --at vdd=1.32 --at assist=2 --samples 0`` and
+   the same for column_write, extracted). The rows bitline_floor and idle_floor_code2 miss there
+   until the MIM units are scaled down with the node, as after the earlier cut (MIM scaled with the
+   non-MIM load).
+
+Moves that did not cut the non-MIM load
+   The moves below were measured with ``make nbl_load`` on the layout of their time, and those that
+   break a rule with Magic on an edited copy of the layout. Magic charges every TopMetal1 edge about
+   37 aF per um to the substrate, and Metal5 beneath shields only about 5 % of it, so the strip's
+   two 68 um edges cost about 5 fF to VSS whatever the strip's width, and only a shorter strip would
+   cut it. The units of each group already stand at the least MIM space (MIM.b). The nbl junctions
+   (1.70 fF) come from one outer and two inner pull-down pads, the clamp's share and the gate
+   drivers' pull-downs, and no other order of the pull-down strip puts less diffusion on nbl without
+   putting more on a bitline.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 15 35
+
+      * - Move
+        - change (fF)
+        - why not kept
+      * - TopMetal1 strip 1.26 um wide, as the units' own pads
+        - -0.47
+        - TM1.a needs 1.64 um
+      * - Metal5 plate margins 0.3 um
+        - -1.2
+        - MIM.c needs 0.6 um
+      * - plates of neighbouring groups 0.24 um apart instead of 0.6 um
+        - -0.18
+        - adds 0.36 fF from KICKC to the ballast plate and between the kick plates, which the plate
+          drivers would have to carry
+      * - VSS stack pad 0.3 by 0.48 um instead of 0.52 by 0.29 um
+        - +0.02
+        -
+      * - bitline contact pads 0.21 by 0.43 um on Metal1
+        - +0.03
+        - no gain over 0.26 by 0.36 um
+      * - array's VDDP lane at 3.8 um, or none
+        - -0.07 on WBLB
+        - too small for the rerouting it needs
+      * - array's VSS lane at 2.3 um
+        - +0.09
+        -
+      * - WBLB lane 0.45 um from the gate_wblb lane in the old driver
+        - -0.15
+        - the straight bitlines removed both lanes
+      * - other orders of the driver's channel tracks
+        - -0.03 to +0.05
+        -
+
 Leakage from a negative source
    An off NMOS whose source sits at -0.28 V leaks about 1 uA per 0.15 um at ff and 85 C, about 1,900
    times its leakage at zero gate-source voltage. A longer channel makes it worse in sg13_lv, so the

@@ -19,15 +19,20 @@ ROW_PITCH = 3.2
 ROWS = 16
 MIM_PITCH = MIM_SIDE + 1.8
 
+# Narrow well ties, the least width whose nBuLay meets NBL.a
+TIE_WIDTH = 0.52
+
 # Bitline tracks
 # WBLB leaves its contact for a track between WBL and RBL, because 0.31 um beside RBL cost RBL
-# 9 fF. The track lies 0.2 um right of the midpoint, where WBLB sees less of the VSS stack and
-# the write wordline's pad. The read port stands as far right as its VSS strap allows, so the
-# WBLB and RBL contact pads are 0.45 um apart. VSS reaches the Metal4 lane through a stack on
-# every shared VSS rail, so no Metal2 strap runs beside WBL. VDD reaches a Metal4 lane at the
-# cell edge in the same way, which keeps RBL 1.2 um or more from every other vertical Metal2 line.
+# 9 fF. The track lies right of the qb strap, which it would otherwise cover, and RBL leaves its
+# contact for a track beside the read wordline's strap, so WBLB and RBL are 0.89 um apart and the
+# contact pads 0.51 um. The read port stands as far right as its VSS strap allows. VSS reaches the
+# Metal4 lane through a stack on every shared VSS rail, so no Metal2 strap runs beside WBL. VDD
+# reaches a Metal4 lane at the cell edge in the same way, which keeps RBL 1.4 um from the next
+# column's WBL. In the write driver WBLB jogs to 2.4 um, where its hold fits beside the well tie.
 READ_PORT = 3.54
-WBL_X, WBLB_X, RBL_X = 0.7, 2.4, READ_PORT + 0.15
+WBL_X, WBLB_X, RBL_X = 0.7, 2.8, READ_PORT + 0.35
+DRIVER_WBLB_X = 2.4
 WBLB_CONTACT = 2.98
 VSS_STACK_X = 1.4
 VDD_LANE = 4.5
@@ -172,11 +177,11 @@ def draw_bitcell():
 
     # Strap the read wordline
     rect(cell, "poly", read_port + 0.34, wordline - 0.065, read_port + 0.47, nmos_row)
-    rect(cell, "poly", read_port + 0.34, wordline - 0.15, read_port + 0.81, wordline + 0.15)
-    poly_contact(cell, read_port + 0.66, wordline)
-    rect(cell, "m2", read_port + 0.51, wordline - 0.15, read_port + 0.81, 1.45)
-    via(cell, "via1", read_port + 0.66, wordline)
-    via(cell, "via2", read_port + 0.66, 1.3)
+    rect(cell, "poly", read_port + 0.34, wordline - 0.15, read_port + 0.91, wordline + 0.15)
+    poly_contact(cell, read_port + 0.76, wordline)
+    rect(cell, "m2", read_port + 0.66, wordline - 0.145, read_port + 0.86, 1.445)
+    via(cell, "via1", read_port + 0.76, wordline, upper=VERTICAL)
+    via(cell, "via2", read_port + 0.76, 1.3, lower=VERTICAL)
     rect(cell, "m3", 0, 1.2, CELL_WIDTH, 1.4)
 
     # Run the bitlines
@@ -184,6 +189,7 @@ def draw_bitcell():
     # 0.51 um from RBL's.
     for x, y in ((core + 0.15, nmos_row + 0.15), (core + 2.43, nmos_row + 0.15), (read_port + 0.15, nmos_row + 0.2)):
         via(cell, "via1", x, y, lower=(0.26, 0.36), upper=VERTICAL)
+    rect(cell, "m2", read_port + 0.05, nmos_row + 0.055, RBL_X + 0.1, nmos_row + 0.345)
     for x in (WBL_X, WBLB_X, RBL_X):
         rect(cell, "m2", x - 0.1, 0, x + 0.1, ROW_PITCH)
     rect(cell, "m2", WBLB_X - 0.1, nmos_row + 0.05, WBLB_CONTACT + 0.1, nmos_row + 0.25)
@@ -239,12 +245,13 @@ class Block:
         self.channels.append({net: top - 0.1 - index * TRACK_PITCH for index, net in enumerate(nets) if net})
         return top - 0.2 - len(nets) * TRACK_PITCH
 
-    def strip(self, kind, x, y, devices, nets, gates_down):
+    def strip(self, kind, x, y, devices, nets, gates_down, joined=None):
         """Devices sharing diffusion, as (finger width, length, fingers). nets alternates pads
         and gates, None for an inner pad. y is the diffusion bottom for gates down, else its top.
-        The row lies between the last channel and the next one."""
+        The row lies between the last channel and the next one. With joined, every gate of the
+        strip is one net, on a poly bar with a single contact at that x."""
         above, below = len(self.channels) - 1, len(self.channels)
-        pads, at, tallest = [], x, 0.3
+        pads, gates, at, tallest = [], [], x, 0.3
         for width, length, fingers in devices:
             height = max(width, 0.3)
             tallest = max(tallest, height)
@@ -256,10 +263,20 @@ class Block:
                 contact = bottom - 0.4 if gates_down else bottom + height + 0.4
                 end = bottom if gates_down else bottom + height
                 rect(self.cell, "poly", gate - length / 2, contact, gate + length / 2, end)
-                poly_contact(self.cell, gate, contact)
-                self.pin(nets[2 * len(pads) - 1], gate, contact, below if gates_down else above)
+                gates.append((gate, length, contact, nets[2 * len(pads) - 1]))
                 at += finger_pitch(width, length)
         pads.append((at + 0.15, bottom, height))
+        if joined is None:
+            for gate, length, contact, net in gates:
+                poly_contact(self.cell, gate, contact)
+                self.pin(net, gate, contact, below if gates_down else above)
+        else:
+            if len({net for *_, net in gates}) != 1:
+                fail("a strip with joined gates needs one gate net")
+            contact = gates[0][2]
+            rect(self.cell, "poly", gates[0][0] - gates[0][1] / 2, contact - 0.15, gates[-1][0] + gates[-1][1] / 2, contact + 0.15)
+            poly_contact(self.cell, joined, contact)
+            self.pin(gates[0][3], joined, contact, below if gates_down else above)
         for index, (centre, bottom, height) in enumerate(pads):
             level = bottom + height - 0.15 if gates_down else bottom + 0.15
             rect(self.cell, "m1", centre - 0.13, level - 0.18, centre + 0.13, level + 0.18)
@@ -323,33 +340,42 @@ class Block:
 
 
 # Write driver
-# The holds and the pull-downs stand in the two rows next to the array, so WBL and WBLB end
-# one row below it. The gate drivers share those rows, which keeps nbl inside one channel, and the
-# selects and data inverter lie further down.
+# The holds and the pull-downs stand in the two rows next to the array, and WBL and WBLB run down
+# to them on Metal2 with no lane. The gate drivers share those rows, which keeps nbl inside one
+# channel, and the selects and data inverter lie further down.
 def draw_write_driver():
     block = Block(layout.create_cell("write_driver"))
     finger = PULL_DOWN_WIDTH / 2
 
     # Place the holds, gate-driver pull-ups and well tie
-    bottom = block.channel(-0.6, ["WBLB", "WBL", "VSS", "VDDP", "gate_wblb", "gate_wbl", "VDD"])
+    # WBL and WBLB come down from the array on Metal2 and pass over their holds' outer pads, so the
+    # holds share diffusion and gate with the gate-driver pull-up of the same select, and each
+    # strip's gates meet on one contact under the middle pad, clear of the bitline.
+    bottom = block.channel(-0.6, ["VSS", "WBLB", "gate_wbl", "VDD", "gate_wblb", "VDDP"])
     top = bottom - 0.1
-    block.strip("pmos", 0.04, top - 0.6, [(0.6, 0.13, 1)] * 2, ["gate_wbl", "sel_wblb", "VDDP", "sel_wblbb", "gate_wblb"], True)
-    block.strip("pmos", 1.57, top - HOLD_WIDTH, [(HOLD_WIDTH, 0.13, 1)] * 2, ["WBL", "sel_wblbb", "VDDP", "sel_wblb", "WBLB"], True)
-    rect(block.cell, "psd", -0.14, top - 0.9, 3.07, top + 0.3)
-    block.tap("ntap1", 3.3, top - 1.0, True)
-    rect(block.cell, "nwell", 0, top - 1.31, CELL_WIDTH, top + 0.31)
-    for net, x in (("WBL", WBL_X), ("WBLB", WBLB_X), ("VDD", VDD_LANE)):
-        block.pin(net, x, 0, 0, cut=False)
-    # Take VSS from the array's edge left of RBL, clear of its Metal2 end
-    block.pin("VSS", 3.2, 0, 0)
+    low = top - HOLD_WIDTH
+    hold = [(HOLD_WIDTH, 0.13, 1)] * 2
+    block.strip("pmos", WBL_X - 0.15, low, hold, [None, "sel_wblbb", "VDDP", "sel_wblbb", "gate_wblb"], True, joined=WBL_X + 0.51)
+    end = block.strip("pmos", DRIVER_WBLB_X - 0.15, low, hold, [None, "sel_wblb", "VDDP", "sel_wblb", "gate_wbl"], True, joined=DRIVER_WBLB_X + 0.51)
+    rect(block.cell, "psd", WBL_X - 0.33, low - 0.3, end + 0.18, top + 0.3)
+    tie = end + 0.41 + TIE_WIDTH / 2
+    device(block.cell, "ntap1", end + 0.41, low, w=TIE_WIDTH, l=HOLD_WIDTH)
+    rect(block.cell, "m1", tie - 0.13, low + 0.12, tie + 0.13, low + 0.48)
+    block.pin("VDD", tie, low + HOLD_WIDTH / 2, 0)
+    rect(block.cell, "nwell", 0, low - 0.71, CELL_WIDTH, top + 0.31)
+    hold_level = top - 0.15
+    block.pin("VDD", VDD_LANE, 0, 0, cut=False)
+    # Take VSS from the array's edge between WBLB and RBL
+    block.pin("VSS", 3.35, 0, 0)
 
     # Place the pull-downs, clamp and gate-driver pull-downs
-    # sel_wblbb takes the top track, so that the WBL hold's gate stub ends above the WBLB stub
-    # that rises beside it from the pull-down. A spare track keeps gate_wbl off the nbl track.
-    bottom = block.channel(top - 1.22, ["sel_wblbb", "sel_wblb", "WBLB", "gate_wblb", "WBL", "gate_wbl", "VSS", None, "nbl"])
+    # WBLB moves to the pull-down's pad on a Metal3 jog. The selects take the top tracks, so their
+    # contact stubs end above the stubs that rise beside them from the pull-downs, and a spare
+    # track keeps gate_wbl off the nbl track.
+    bottom = block.channel(low - 0.62, ["sel_wblb", "sel_wblbb", "WBLB", "gate_wblb", "gate_wbl", "VSS", None, "nbl"])
     top = bottom - 0.1
     pull_downs = [(finger, 0.13, 2)] * 2
-    nets = ["nbl", "gate_wbl", "WBL", "gate_wbl", "nbl", "gate_wblb", "WBLB", "gate_wblb", "nbl"]
+    nets = ["nbl", "gate_wbl", None, "gate_wbl", "nbl", "gate_wblb", "WBLB", "gate_wblb", "nbl"]
     if CLAMP_WIDTH == finger:
         end = block.strip("nmos", 0.04, top - finger, pull_downs + [(CLAMP_WIDTH, 0.13, 1)], nets + ["CLAMP", "VSS"], True)
     else:
@@ -359,6 +385,15 @@ def draw_write_driver():
     if end > CELL_WIDTH - 0.21:
         fail(f"the pull-down row ends at {end:.2f} um, past the column's width")
     tallest = max(finger, CLAMP_WIDTH)
+
+    # Run the bitlines down to their holds and pull-downs
+    pull_down_level = top - 0.15
+    rect(block.cell, "m2", WBL_X - 0.1, pull_down_level, WBL_X + 0.1, 0)
+    via(block.cell, "via1", WBL_X, hold_level, upper=VERTICAL)
+    via(block.cell, "via1", WBL_X, pull_down_level, upper=VERTICAL)
+    block.pin("WBLB", WBLB_X, 0, 0, cut=False)
+    block.pin("WBLB", DRIVER_WBLB_X, hold_level, 0)
+    block.pin("WBLB", DRIVER_WBLB_X, hold_level, 1, cut=False)
 
     # Place the NAND2 pull-ups, data inverter and well tie
     bottom = block.channel(top - tallest - 0.61, ["gate_wbl", "gate_wblb", "CLAMP", "sel_wblbb", "sel_wblb", "dinb", "VDDP", "VDD"])
@@ -377,15 +412,12 @@ def draw_write_driver():
     block.channel(top - 0.36, ["VSS", "sel_wblbb", "sel_wblb", "dinb"])
 
     # Join the channels
-    # nbl stays in one channel and meets the lower MIM dummy there, on a stack that no lane crosses.
-    # VSS comes down from the array's edge at the column side, away from the dummy's plate.
+    # nbl stays in one channel and meets the MIM file's landing there, on a stack under the strip.
     block.lane("gate_wbl", 0.3, 0, 1, 2)
     block.lane("sel_wblb", 0.8, 1, 2, 4)
-    block.lane("WBL", 1.3, 0, 1)
     block.lane("nbl", NBL_LANE, 1)
     block.lane("dinb", 1.3, 2, 3, 4)
     block.lane("sel_wblbb", 1.8, 1, 2, 4)
-    block.lane("WBLB", 2.3, 0, 1)
     block.lane("gate_wblb", VSS_LANE, 0, 1, 2)
     block.lane("VDDP", VDDP_LANE, 0, 2)
     block.lane("VDD", 3.8, 0, 2)
@@ -406,14 +438,21 @@ def draw_read_end():
     block = Block(layout.create_cell("read_end"))
 
     # Place the precharge and well tie
-    bottom = block.channel(-0.6, ["WBL", "WBLB", "VSS", "RBL", "VDD", "VDDP"])
+    # WBL and WBLB end on their precharge drains straight below the array, so they need no track.
+    # The tie's nBuLay starts where the deck grows nBuLay inside this wide well, because a step
+    # between the two breaks NBL.a. The array's top VSS rail reaches the read end's VSS through
+    # its own stack, so it has no pin here.
+    bottom = block.channel(-0.6, ["VSS", "RBL", "VDD", "VDDP"])
     top = bottom - 0.1
-    block.strip("pmos", 0.04, top - 0.5, [(0.5, 0.13, 1)] * 2, ["WBL", "PREB", "VDDP", "PREB", "WBLB"], True)
-    block.tap("ntap1", 1.71, top - 1.0, True)
-    # The RBL drain faces the column edge, where RBL comes down from the array. The array's
-    # top VSS rail reaches the read end's VSS through its own stack, so it has no pin here.
-    block.strip("pmos", 3.06, top - 0.5, [(0.5, 0.13, 1)], ["VDDP", "PREB", "RBL"], True)
-    for net, x in (("WBL", WBL_X), ("WBLB", WBLB_X), ("RBL", RBL_X), ("VDD", VDD_LANE)):
+    precharge = top - 0.15
+    block.strip("pmos", WBL_X - 0.66, top - 0.5, [(0.5, 0.13, 1)], ["VDDP", "PREB", None], True)
+    block.strip("pmos", WBLB_X - 0.15, top - 0.5, [(0.5, 0.13, 1)] * 2, [None, "PREB", "VDDP", "PREB", "RBL"], True)
+    device(block.cell, "ntap1", 1.24, top - 1.0, w=TIE_WIDTH, l=1.0)
+    block.pin("VDD", 1.24 + TIE_WIDTH / 2, top - 0.5, 0)
+    for x in (WBL_X, WBLB_X):
+        rect(block.cell, "m2", x - 0.1, precharge, x + 0.1, 0)
+        via(block.cell, "via1", x, precharge, upper=VERTICAL)
+    for net, x in (("RBL", RBL_X), ("VDD", VDD_LANE)):
         block.pin(net, x, 0, 0, cut=False)
     well_top = top + 0.31
 
@@ -481,7 +520,7 @@ def draw_read_end():
 # shorted devices. The lower dummy lies below the landing and reaches the driver's VSS lane, the
 # upper one joins the ballast plate.
 FILE_CENTRE = 2.4
-NBL_LANE, VSS_LANE, VDDP_LANE = 1.3, 2.8, 3.3
+NBL_LANE, VSS_LANE, VDDP_LANE = 2.35, 2.8, 3.3
 DRIVER_VSS_LANE = 4.3
 PLATE_LANES = {"VSS": VSS_LANE}
 SHARED_PITCH = MIM_SIDE + 0.6
@@ -526,7 +565,7 @@ def draw_mims(cell, landing, array_top, column_top):
 
     # Land NBL on the strip
     # The strip stops on the last ballast unit's own TopMetal1, off the upper dummy over the read end.
-    rect(cell, "m5", NBL_LANE - 0.145, landing - LANDING, FILE_CENTRE + LANDING, landing + LANDING)
+    rect(cell, "m5", FILE_CENTRE - LANDING, landing - LANDING, FILE_CENTRE + LANDING, landing + LANDING)
     via(cell, "via4", NBL_LANE, landing, lower=VERTICAL)
     rect(cell, "topvia1", FILE_CENTRE - 0.21, landing - 0.21, FILE_CENTRE + 0.21, landing + 0.21)
     last = centres[-2]

@@ -262,10 +262,10 @@ committed. LVS compares it with `spice/column.spice` and its four block files.
 | Item | Size |
 |---|---|
 | Column pitch | 4.8 um (5.12 um drawn box with the well overhang) |
-| Column height | 91.60 um |
-| Column area (drawn box, `column.area_um2` of `signoff run signoff/column.toml`) | 469 um2 |
+| Column height | 89.96 um |
+| Column area (drawn box, `column.area_um2` of `signoff run signoff/column.toml`) | 461 um2 |
 | Bitcell | 4.8 by 3.2 um |
-| Macro, estimated | about 107 by 114 um, 12,200 um2 |
+| Macro, estimated | about 107 by 112 um, 12,000 um2 |
 
 The macro estimate adds to 16 columns at the 4.8 um pitch (76.8 um) a 30 um strip for the row
 decoder and 32 wordline drivers beside the array, and a 22 um strip for the input latches,
