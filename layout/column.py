@@ -7,9 +7,9 @@ import pya
 
 # Sizes from the schematic
 PULL_DOWN_WIDTH = 2.4
-CLAMP_WIDTH = 1.2
+CLAMP_WIDTH = 0.6
 HOLD_WIDTH = 0.6
-MIM_SIDE = 1.43
+MIM_SIDE = 1.34
 KICK_GROUPS = {"KICKA": 4, "KICKB": 5, "KICKC": 3}
 BALLAST_UNITS = 20
 
@@ -376,7 +376,7 @@ def draw_write_driver():
     top = bottom - 0.1
     pull_downs = [(finger, 0.13, 2)] * 2
     nets = ["nbl", "gate_wbl", None, "gate_wbl", "nbl", "gate_wblb", "WBLB", "gate_wblb", "nbl"]
-    if CLAMP_WIDTH == finger:
+    if CLAMP_WIDTH <= finger:
         end = block.strip("nmos", 0.04, top - finger, pull_downs + [(CLAMP_WIDTH, 0.13, 1)], nets + ["CLAMP", "VSS"], True)
     else:
         end = block.strip("nmos", 0.04, top - finger, pull_downs, nets, True)

@@ -41,7 +41,7 @@ xphwblb WBLB sel_wblb VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ as xphwbl
 * Once the clamp is off NBL floats, and a cell that has not flipped feeds its pull-up current into
 * it. At 1.32 V a wordline still ramping after the kick lets NBL charge to +0.7 V and the write
 * fails, so the wordline must be fully up before the clamp falls.
-xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ drains the heavy NBL node before the kick, turn-off charge about 0.5 % of VDD
+xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ drains NBL before the kick; a wider clamp leaks into the negative NBL and leaves more turn-off charge
 
 * Kick units
 * Every capacitor on NBL is the same 1.83 um unit (about 5.3 fF), so the code ratios follow unit
@@ -54,36 +54,36 @@ xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ drains the heavy NBL node
 * Ballast units
 * Seventeen units centre code 2 between its lower limit at ff (bcs MIM) and the -0.30 V floor
 * at ss (wcs MIM) and 1.32 V, which also takes about 0.4 % of VDD of clamp charge before the kick.
-xkicka0 nbl KICKA cap_cmim w=1.43u l=1.43u
-xkicka1 nbl KICKA cap_cmim w=1.43u l=1.43u
-xkicka2 nbl KICKA cap_cmim w=1.43u l=1.43u
-xkicka3 nbl KICKA cap_cmim w=1.43u l=1.43u
-xkickb0 nbl KICKB cap_cmim w=1.43u l=1.43u
-xkickb1 nbl KICKB cap_cmim w=1.43u l=1.43u
-xkickb2 nbl KICKB cap_cmim w=1.43u l=1.43u
-xkickb3 nbl KICKB cap_cmim w=1.43u l=1.43u
-xkickb4 nbl KICKB cap_cmim w=1.43u l=1.43u
-xkickc0 nbl KICKC cap_cmim w=1.43u l=1.43u
-xkickc1 nbl KICKC cap_cmim w=1.43u l=1.43u
-xkickc2 nbl KICKC cap_cmim w=1.43u l=1.43u
-xballast0 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast1 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast2 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast3 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast4 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast5 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast6 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast7 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast8 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast9 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast10 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast11 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast12 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast13 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast14 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast15 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast16 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast17 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast18 nbl VSS cap_cmim w=1.43u l=1.43u
-xballast19 nbl VSS cap_cmim w=1.43u l=1.43u
+xkicka0 nbl KICKA cap_cmim w=1.34u l=1.34u
+xkicka1 nbl KICKA cap_cmim w=1.34u l=1.34u
+xkicka2 nbl KICKA cap_cmim w=1.34u l=1.34u
+xkicka3 nbl KICKA cap_cmim w=1.34u l=1.34u
+xkickb0 nbl KICKB cap_cmim w=1.34u l=1.34u
+xkickb1 nbl KICKB cap_cmim w=1.34u l=1.34u
+xkickb2 nbl KICKB cap_cmim w=1.34u l=1.34u
+xkickb3 nbl KICKB cap_cmim w=1.34u l=1.34u
+xkickb4 nbl KICKB cap_cmim w=1.34u l=1.34u
+xkickc0 nbl KICKC cap_cmim w=1.34u l=1.34u
+xkickc1 nbl KICKC cap_cmim w=1.34u l=1.34u
+xkickc2 nbl KICKC cap_cmim w=1.34u l=1.34u
+xballast0 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast1 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast2 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast3 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast4 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast5 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast6 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast7 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast8 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast9 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast10 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast11 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast12 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast13 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast14 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast15 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast16 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast17 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast18 nbl VSS cap_cmim w=1.34u l=1.34u
+xballast19 nbl VSS cap_cmim w=1.34u l=1.34u
 .ends
