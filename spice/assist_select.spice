@@ -35,10 +35,10 @@ xnbufferc selectc selectc_b VSS VSS sg13_lv_nmos w=0.9u l=0.13u $ as group A
 * Drive the plate lines
 * The falling plate edge is the kick and must be short against the written cell's drain of NBL,
 * so the drivers are NMOS-heavy. The plates return high in the low phase, where time is plenty.
-xnkicka KICKA selecta VSS VSS sg13_lv_nmos w=10.5u l=0.13u ng=9 $ 0.9 um a femtofarad of plate, as each group
-xpkicka KICKA selecta VDDP VDD sg13_lv_pmos w=1.8u l=0.13u ng=2 $ return within the low phase
-xnkickb KICKB selectb VSS VSS sg13_lv_nmos w=13.1u l=0.13u ng=11 $ five units, 5/4 of group A
-xpkickb KICKB selectb VDDP VDD sg13_lv_pmos w=2.1u l=0.13u ng=2 $ as group A
-xnkickc KICKC selectc VSS VSS sg13_lv_nmos w=7.9u l=0.13u ng=6 $ three units, 3/4 of group A
-xpkickc KICKC selectc VDDP VDD sg13_lv_pmos w=1.4u l=0.13u ng=2 $ as group A
+xnkicka KICKA selecta VSS VSS sg13_lv_nmos w=10.0u l=0.13u ng=9 $ 0.9 um a femtofarad of plate, as each group
+xpkicka KICKA selecta VDDP VDD sg13_lv_pmos w=1.7u l=0.13u ng=2 $ return within the low phase
+xnkickb KICKB selectb VSS VSS sg13_lv_nmos w=12.5u l=0.13u ng=11 $ five units, 5/4 of group A
+xpkickb KICKB selectb VDDP VDD sg13_lv_pmos w=2.0u l=0.13u ng=2 $ as group A
+xnkickc KICKC selectc VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=5 $ three units, 3/4 of group A
+xpkickc KICKC selectc VDDP VDD sg13_lv_pmos w=1.3u l=0.13u ng=2 $ as group A
 .ends assist_select

@@ -54,36 +54,35 @@ xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ drains NBL before the kic
 * Ballast units
 * Seventeen units centre code 2 between its lower limit at ff (bcs MIM) and the -0.30 V floor
 * at ss (wcs MIM) and 1.32 V, which also takes about 0.4 % of VDD of clamp charge before the kick.
-xkicka0 nbl KICKA cap_cmim w=1.34u l=1.34u
-xkicka1 nbl KICKA cap_cmim w=1.34u l=1.34u
-xkicka2 nbl KICKA cap_cmim w=1.34u l=1.34u
-xkicka3 nbl KICKA cap_cmim w=1.34u l=1.34u
-xkickb0 nbl KICKB cap_cmim w=1.34u l=1.34u
-xkickb1 nbl KICKB cap_cmim w=1.34u l=1.34u
-xkickb2 nbl KICKB cap_cmim w=1.34u l=1.34u
-xkickb3 nbl KICKB cap_cmim w=1.34u l=1.34u
-xkickb4 nbl KICKB cap_cmim w=1.34u l=1.34u
-xkickc0 nbl KICKC cap_cmim w=1.34u l=1.34u
-xkickc1 nbl KICKC cap_cmim w=1.34u l=1.34u
-xkickc2 nbl KICKC cap_cmim w=1.34u l=1.34u
-xballast0 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast1 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast2 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast3 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast4 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast5 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast6 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast7 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast8 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast9 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast10 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast11 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast12 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast13 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast14 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast15 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast16 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast17 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast18 nbl VSS cap_cmim w=1.34u l=1.34u
-xballast19 nbl VSS cap_cmim w=1.34u l=1.34u
+xkicka0 nbl KICKA cap_cmim w=1.31u l=1.31u
+xkicka1 nbl KICKA cap_cmim w=1.31u l=1.31u
+xkicka2 nbl KICKA cap_cmim w=1.31u l=1.31u
+xkicka3 nbl KICKA cap_cmim w=1.31u l=1.31u
+xkickb0 nbl KICKB cap_cmim w=1.31u l=1.31u
+xkickb1 nbl KICKB cap_cmim w=1.31u l=1.31u
+xkickb2 nbl KICKB cap_cmim w=1.31u l=1.31u
+xkickb3 nbl KICKB cap_cmim w=1.31u l=1.31u
+xkickb4 nbl KICKB cap_cmim w=1.31u l=1.31u
+xkickc0 nbl KICKC cap_cmim w=1.31u l=1.31u
+xkickc1 nbl KICKC cap_cmim w=1.31u l=1.31u
+xkickc2 nbl KICKC cap_cmim w=1.31u l=1.31u
+xballast0 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast1 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast2 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast3 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast4 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast5 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast6 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast7 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast8 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast9 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast10 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast11 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast12 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast13 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast14 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast15 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast16 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast17 nbl VSS cap_cmim w=1.31u l=1.31u
+xballast18 nbl VSS cap_cmim w=1.31u l=1.31u
 .ends
