@@ -13,8 +13,8 @@ SETUP = 7.5e-9
 
 # wire of the other 15 drawn columns on each wordline and global line (1.5 fF per column
 # extracted on a wordline), and the gates of those columns
-# Each kick line carries 15 more columns of 1.9 um plates in series with their NBL nodes (about
-# 4.6 fF a unit) and 2.3 to 3.9 fF of extracted lane a column.
+# Each kick line carries 15 more columns of 1.31 um plates in series with their NBL nodes (about
+# 2.4 fF a unit) and 2.3 to 3.9 fF of extracted lane a column.
 WORDLINE_WIRE_FF = 23
 GLOBAL_WIRE_FF = 23
 OTHER_COLUMNS_FF = {"kicka": 187, "kickb": 236, "kickc": 141, "wen": 30, "clamp": 15, "preb": 30, "qen": 15}

@@ -63,7 +63,7 @@ xcrep_gate replica_gate VSS cap_cmim w=2.5u l=2.5u $ 9.5 fF, the gate's extracte
 xprep_gate replica_gate replica_sel VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ as the write driver's gate driver
 xnrep_gate replica_gate replica_sel VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as the write driver's gate driver
 xnrep_pull replica_bl replica_gate replica_nbl VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the slow edge that sets the kick
-xnrep_clamp replica_nbl VDDP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ half the NBL clamp, four times the pull-down, holds the replica NBL near VSS
+xnrep_clamp replica_nbl VDDP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as the NBL clamp, four times the pull-down, holds the replica NBL near VSS
 xcrep_bl replica_bl VSS cap_cmim w=4u l=4u $ 24 fF, detector trips 1.5 to 2.4 column tail constants after its plateau
 xcrep_nbl replica_nbl VSS cap_cmim w=1.9u l=1.9u $ 6 fF, the replica NBL
 xprep replica_bl WEN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ recharges the replica slowly, so the clamp returns after the plates have risen

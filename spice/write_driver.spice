@@ -44,45 +44,45 @@ xphwblb WBLB sel_wblb VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ as xphwbl
 xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ drains NBL before the kick; a wider clamp leaks into the negative NBL and leaves more turn-off charge
 
 * Kick units
-* Every capacitor on NBL is the same 1.83 um unit (about 5.3 fF), so the code ratios follow unit
-* matching and the kit's cap corners move both sides together. Thermometer groups of 3, 4 and 2
-* units give codes 1 to 3 about 9, 21 and 27 % of VDD on the idle written bitline. Four units in
-* group B keep code 3 at 9/7 of code 2, which leaves room for the spread of the extracted bitline,
-* wiring and junctions, about a quarter of the node, which the cap corners do not move. The unit
-* side follows that load, so that its share of the node stays the same.
+* Every capacitor on NBL is the same 1.31 um unit (about 2.8 fF), so the code ratios follow unit
+* matching and the kit's cap corners move both sides together. Thermometer groups of 4, 5 and 3
+* units give codes 1 to 3 about 9.6, 21 and 28 % of VDD on the idle written bitline.
+xkicka0 nbl KICKA cap_cmim w=1.31u l=1.31u $ group A, codes 1 to 3
+xkicka1 nbl KICKA cap_cmim w=1.31u l=1.31u $ group A
+xkicka2 nbl KICKA cap_cmim w=1.31u l=1.31u $ group A
+xkicka3 nbl KICKA cap_cmim w=1.31u l=1.31u $ group A
+xkickb0 nbl KICKB cap_cmim w=1.31u l=1.31u $ group B, codes 2 and 3
+xkickb1 nbl KICKB cap_cmim w=1.31u l=1.31u $ group B
+xkickb2 nbl KICKB cap_cmim w=1.31u l=1.31u $ group B
+xkickb3 nbl KICKB cap_cmim w=1.31u l=1.31u $ group B
+xkickb4 nbl KICKB cap_cmim w=1.31u l=1.31u $ group B
+xkickc0 nbl KICKC cap_cmim w=1.31u l=1.31u $ group C, code 3
+xkickc1 nbl KICKC cap_cmim w=1.31u l=1.31u $ group C
+xkickc2 nbl KICKC cap_cmim w=1.31u l=1.31u $ group C
 
 * Ballast units
-* Seventeen units centre code 2 between its lower limit at ff (bcs MIM) and the -0.30 V floor
-* at ss (wcs MIM) and 1.32 V, which also takes about 0.4 % of VDD of clamp charge before the kick.
-xkicka0 nbl KICKA cap_cmim w=1.31u l=1.31u
-xkicka1 nbl KICKA cap_cmim w=1.31u l=1.31u
-xkicka2 nbl KICKA cap_cmim w=1.31u l=1.31u
-xkicka3 nbl KICKA cap_cmim w=1.31u l=1.31u
-xkickb0 nbl KICKB cap_cmim w=1.31u l=1.31u
-xkickb1 nbl KICKB cap_cmim w=1.31u l=1.31u
-xkickb2 nbl KICKB cap_cmim w=1.31u l=1.31u
-xkickb3 nbl KICKB cap_cmim w=1.31u l=1.31u
-xkickb4 nbl KICKB cap_cmim w=1.31u l=1.31u
-xkickc0 nbl KICKC cap_cmim w=1.31u l=1.31u
-xkickc1 nbl KICKC cap_cmim w=1.31u l=1.31u
-xkickc2 nbl KICKC cap_cmim w=1.31u l=1.31u
-xballast0 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast1 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast2 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast3 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast4 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast5 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast6 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast7 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast8 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast9 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast10 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast11 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast12 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast13 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast14 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast15 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast16 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast17 nbl VSS cap_cmim w=1.31u l=1.31u
-xballast18 nbl VSS cap_cmim w=1.31u l=1.31u
+* The wiring, bitline and junctions on NBL (about 30 fF) are not moved by the cap corners, so the
+* spread of every code grows with their share of the node, and the leakage into the negative NBL
+* at ff and 85 C grows as the node gets lighter. Nineteen units centre code 2 between its lower
+* limit at ff (bcs MIM) and the -0.30 V floor at ss (wcs MIM) and 1.32 V. Fewer units save plate
+* charge but widen that spread past the window.
+xballast0 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast1 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast2 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast3 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast4 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast5 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast6 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast7 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast8 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast9 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast10 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast11 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast12 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast13 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast14 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast15 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast16 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast17 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast18 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
 .ends
