@@ -114,9 +114,9 @@ cwire_qen qen 0 23f
 cwire_kicka kicka 0 23f
 cwire_kickb kickb 0 23f
 cwire_kickc kickc 0 23f
-cload_kicka kicka 0 187f
-cload_kickb kickb 0 236f
-cload_kickc kickc 0 141f
+cload_kicka kicka 0 186f
+cload_kickb kickb 0 235f
+cload_kickc kickc 0 140f
 cload_wen wen 0 30f
 cload_clamp clamp 0 15f
 cload_preb preb 0 30f

@@ -17,7 +17,7 @@ SETUP = 7.5e-9
 # 2.4 fF a unit) and 2.3 to 3.9 fF of extracted lane a column.
 WORDLINE_WIRE_FF = 23
 GLOBAL_WIRE_FF = 23
-OTHER_COLUMNS_FF = {"kicka": 187, "kickb": 236, "kickc": 141, "wen": 30, "clamp": 15, "preb": 30, "qen": 15}
+OTHER_COLUMNS_FF = {"kicka": 186, "kickb": 235, "kickc": 140, "wen": 30, "clamp": 15, "preb": 30, "qen": 15}
 
 HERE = pathlib.Path(__file__).parent
 

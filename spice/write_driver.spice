@@ -44,21 +44,21 @@ xphwblb WBLB sel_wblb VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ as xphwbl
 xclamp nbl CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ drains NBL before the kick; a wider clamp leaks into the negative NBL and leaves more turn-off charge
 
 * Kick units
-* Every capacitor on NBL is the same 1.31 um unit (about 2.8 fF), so the code ratios follow unit
+* Every capacitor on NBL is the same 1.305 um unit (about 2.8 fF), so the code ratios follow unit
 * matching and the kit's cap corners move both sides together. Thermometer groups of 4, 5 and 3
 * units give codes 1 to 3 about 9.6, 21 and 28 % of VDD on the idle written bitline.
-xkicka0 nbl KICKA cap_cmim w=1.31u l=1.31u $ group A, codes 1 to 3
-xkicka1 nbl KICKA cap_cmim w=1.31u l=1.31u $ group A
-xkicka2 nbl KICKA cap_cmim w=1.31u l=1.31u $ group A
-xkicka3 nbl KICKA cap_cmim w=1.31u l=1.31u $ group A
-xkickb0 nbl KICKB cap_cmim w=1.31u l=1.31u $ group B, codes 2 and 3
-xkickb1 nbl KICKB cap_cmim w=1.31u l=1.31u $ group B
-xkickb2 nbl KICKB cap_cmim w=1.31u l=1.31u $ group B
-xkickb3 nbl KICKB cap_cmim w=1.31u l=1.31u $ group B
-xkickb4 nbl KICKB cap_cmim w=1.31u l=1.31u $ group B
-xkickc0 nbl KICKC cap_cmim w=1.31u l=1.31u $ group C, code 3
-xkickc1 nbl KICKC cap_cmim w=1.31u l=1.31u $ group C
-xkickc2 nbl KICKC cap_cmim w=1.31u l=1.31u $ group C
+xkicka0 nbl KICKA cap_cmim w=1.305u l=1.305u $ group A, codes 1 to 3
+xkicka1 nbl KICKA cap_cmim w=1.305u l=1.305u $ group A
+xkicka2 nbl KICKA cap_cmim w=1.305u l=1.305u $ group A
+xkicka3 nbl KICKA cap_cmim w=1.305u l=1.305u $ group A
+xkickb0 nbl KICKB cap_cmim w=1.305u l=1.305u $ group B, codes 2 and 3
+xkickb1 nbl KICKB cap_cmim w=1.305u l=1.305u $ group B
+xkickb2 nbl KICKB cap_cmim w=1.305u l=1.305u $ group B
+xkickb3 nbl KICKB cap_cmim w=1.305u l=1.305u $ group B
+xkickb4 nbl KICKB cap_cmim w=1.305u l=1.305u $ group B
+xkickc0 nbl KICKC cap_cmim w=1.305u l=1.305u $ group C, code 3
+xkickc1 nbl KICKC cap_cmim w=1.305u l=1.305u $ group C
+xkickc2 nbl KICKC cap_cmim w=1.305u l=1.305u $ group C
 
 * Ballast units
 * The wiring, bitline and junctions on NBL (about 30 fF) are not moved by the cap corners, so the
@@ -66,23 +66,23 @@ xkickc2 nbl KICKC cap_cmim w=1.31u l=1.31u $ group C
 * at ff and 85 C grows as the node gets lighter. Nineteen units centre code 2 between its lower
 * limit at ff (bcs MIM) and the -0.30 V floor at ss (wcs MIM) and 1.32 V. Fewer units save plate
 * charge but widen that spread past the window.
-xballast0 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast1 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast2 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast3 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast4 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast5 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast6 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast7 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast8 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast9 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast10 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast11 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast12 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast13 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast14 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast15 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast16 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast17 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
-xballast18 nbl VSS cap_cmim w=1.31u l=1.31u $ ballast unit
+xballast0 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast1 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast2 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast3 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast4 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast5 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast6 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast7 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast8 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast9 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast10 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast11 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast12 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast13 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast14 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast15 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast16 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast17 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
+xballast18 nbl VSS cap_cmim w=1.305u l=1.305u $ ballast unit
 .ends
