@@ -222,13 +222,119 @@ Write energy of the drawn column
         - 1.7425
       * - read port and WBLB track apart, MIM not yet re-sized
         - 1.7247
+      * - kick timed by the new replica, wordline after the plates (next notes)
+        - 1.6535
+      * - final plate stages half as wide (not kept, see "Lighter plate drivers at ff")
+        - 1.6257
+      * - 1.43 um units in groups of 4, 5 and 3, 20 ballast units
+        - 1.5526
+      * - select stages fast only toward the kick, first cut
+        - 1.5568
+      * - select stages with return devices sized against the drivers' crowbar
+        - 1.5483
+      * - kick stack halved
+        - 1.5404
+      * - non-MIM load cut to 29.9 fF, 1.34 um units
+        - 1.4366
+      * - clamp 0.6 um, 1.31 um units, 19 ballast units
+        - 1.4054
+      * - 1.305 um units (present design)
+        - FINAL_ENERGY
 
-   Code 0 took 1.044 pJ on the last layout, which leaves 0.46 pJ for the kick at code 3. The
-   plates alone need 16 columns times nine units of about 5 fF at 0.8 V squared, about 0.47 pJ,
-   before any driver or lane charge, and the unit count is set by the degree windows across the cap
-   corners. The row cannot be met with this assist on this column, so it stays pending with its best
-   figure (1.7085 pJ). The 1.9 um units that now hold the floor (next note) add about a tenth to
-   the plate charge, so the floor is held at the cost of 0.06 pJ.
+   The row is met. Code 0 takes 0.955 pJ with the new control (``signoff sim
+   signoff/oraassistram.toml write_energy --corner tt --at vdd=0.8 --at assist=0 --samples 0``
+   at commit dca6036), so the kick's share fell from about 0.70 to about 0.45 pJ. The plan's
+   1.33 pJ was not reached. The rest of the kick's charge is set by the degree windows, as the
+   notes below show.
+
+Plates recharged in full
+   Splitting the supply of the write_energy deck by block (at tt, 0.8 V and code 3, commit
+   dca6036) put 0.737 pJ in the assist select, 0.289 pJ in the control, 0.449 pJ in the columns,
+   0.070 pJ in the latches and 0.029 pJ in the decoder for the costliest word. Of the 922 fC that
+   the assist select drew in one write, 83 fC went into the select stages as the kick fell and the
+   rest recharged the plates, 162 fC of it after the clamp had pulled NBL back from +0.24 V. The
+   plates rise with NBL floating, but by then the flipped cell's pull-down has already brought NBL
+   back to VSS through its pass gate and the bitline (in about 3 ns at tt), so the plates draw
+   their whole charge, about the MIM times VDD, and not the three quarters expected. Only the units
+   and their plate wiring are left to cut, so the MIM was re-centred on the lightest node that the
+   windows allow.
+
+Select stages that wasted their saving
+   The select NAND2s and buffers of the plate drivers took 88 fJ of a write. They were redrawn with
+   only the edges toward the kick strong (NAND stack, buffer PMOS) and 0.3 um return devices, to
+   take gate load off KICK. Write energy rose from 1.5526 to 1.5568 pJ: the weak buffer NMOS let
+   each select fall slowly at the end of the write, and the large plate drivers conducted from
+   VDDP to VSS while their gates passed mid-rail. The return devices are now 0.6 um in the NAND2s
+   and 0.9 to 1.5 um in the buffers, and the energy is 1.5483 pJ. The kick stack in the control,
+   which now drives three NAND2 stacks, is half as wide (1.5404 pJ).
+
+Clamp leaking into the negative NBL
+   With 1.43 um units and 20 ballast units (about 140 fF on NBL), code 2 at 1.32 V reached only
+   20.09 % at ff and the floor at ss was -0.2987 V, so no unit size left room at either end. The
+   1.2 um clamp was the cause at both ends. With its gate at VSS and its source at the negative
+   NBL it leaks into NBL at ff and 85 C while the plates fall, and at every corner it leaves more
+   turn-off charge on NBL before the kick. Halving it (with 1.34 um units and 20 ballast units)
+   raised the idle step at ff, 1.32 V and code 2 from 19.86 to 20.06 % and moved the floor at ss
+   from -0.2973 to -0.2910 V (column_write, extracted). The replica's own clamp is already
+   0.6 um. The low bitline at the kick is now within 9.5 mV of VSS at sf and 0.8 V, and within
+   5.2 mV elsewhere (limit 20 mV).
+
+MIM re-centred on the lighter node
+   The spread of each code has two parts: the share of NBL that is not MIM (the cap corners move
+   the MIM by 10 %), and leakage into the negative NBL at ff and 85 C, whose loss grows as the node
+   gets lighter. A lighter node saves plate charge in proportion. Each step below is the idle step
+   over tt, ss, ff, sf and fs (``signoff sim signoff/oraassistram.toml column_write --corner
+   tt,ss,ff,sf,fs --at vdd=0.8,1.0,1.32 --at assist=1,2,3 --samples 0``, extracted).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 22 22
+
+      * - Units
+        - code 2 at ff, 1.32 V
+        - floor at ss, 1.32 V, code 2
+        - code 3 at ff, 1.0 V
+      * - 1.83 um, 3/4/2, 17 ballast, 1.2 um clamp
+        - 20.52 %
+        - -0.2996 V
+        - 26.38 %
+      * - 1.43 um, 4/5/3, 20 ballast
+        - 20.09 %
+        - -0.2987 V
+        - 26.63 %
+      * - 1.34 um, 4/5/3, 20 ballast, lighter node
+        - 19.86 %
+        - -0.2973 V
+        - 26.28 %
+      * - as above, 0.6 um clamp
+        - 20.03 %
+        - -0.2910 V
+        - 26.51 %
+      * - 1.26 um, 18 ballast
+        - 20.25 %
+        - -0.2996 V
+        - 26.77 %
+      * - 1.31 um, 19 ballast
+        - 20.23 %
+        - -0.2962 V
+        - 26.75 %
+      * - 1.305 um, 19 ballast (present)
+        - FINAL_C2FF
+        - FINAL_FLOOR
+        - FINAL_C3FF
+
+   Eighteen ballast units left too little room at both ends of code 2. With 1.31 um units the idle
+   floor of the write_margin bench, whose clamp edge is faster, was -0.2991 V at ss, 1.32 V and
+   code 2 and at ss, 1.0 V and code 3, so the unit was trimmed to 1.305 um.
+
+Holds and off pull-down against the kick
+   Taking both 0.6 um holds out of the extracted column raised the idle step at ff, 1.32 V and
+   code 2 from 20.23 to 20.36 %, and at ss, 1.0 V and code 3 from 28.95 to 29.16 %, and moved the
+   floor by 2.7 and 2.8 mV (1.31 um units). The change is no larger at ff and 85 C than at ss and
+   -40 C, so it is the holds' drain and overlap capacitance on the bitline, which the MIM was
+   centred with, and not the off hold's leakage. Taking the pull-down of the high bitline out
+   deepened the written bitline at ff, 1.32 V and code 2 by 4.3 mV, which includes its source
+   junction on NBL. Both are part of the node on which the degree windows are met.
 
 Floor at 1.32 V after the clamp's charge
    With sixteen 1.8 um ballast units the idle step at code 2 was 22.0 to 22.3 % at ss and 1.32 V,
@@ -244,8 +350,14 @@ Floor at 1.32 V after the clamp's charge
 
 Slow wordline at high supply
    With the clamp off, NBL floats, and a cell that has not flipped feeds its pull-up current into
-   it. At 1.32 V with a 0.2 V/ns ramp, NBL rose to +0.7 V and the write failed. The wordline must be
-   fully up before CLAMP falls, which the control's replica timing gives in every access.
+   it. At 1.32 V with a 0.2 V/ns ramp, NBL rose to +0.7 V and the write failed. The write rows now
+   open only after the control's replica plate line has fallen, so the wordline rises after the
+   kick with the decoder's own edge, as in the write margin bench. At ff, 1.32 V and code 2 the
+   wordline crosses 50 % 0.21 ns after the first plate line, and the real write's step is 99.5 % of
+   the idle step (depth_ratio_pct), so a cell that has not flipped yet does not charge NBL before the
+   bitline's lowest point. The flipped cell then brings NBL back to VSS through its pull-down within
+   about 3 ns. The write margin bench ramps the wordline after the kick in the same order, so its
+   margin is the macro's; it is no longer an optimistic stand-in for a kick that lands late.
 
 High bitline sag in a real write
    The high write bitline was held only by 0.3 um cross-coupled keepers, which turn on after the
