@@ -221,8 +221,9 @@ periphery layout were read again by hand calculation.
      - A replica at the column's node ratios trips on the pull-down edge and releases the clamp
        with 20 to 30 mV still on the bitline.
      - serious
-     - The replica's bitline is most of its node and its clamp is narrower, with NMOS-only slow
-       edges.
+     - The replica drains its bitline through a minimum pull-down into a replica NBL that its own
+       clamp holds near VSS, and trips a detector just above Vth, so its delay follows the clamp's
+       on resistance as the column's tail does.
      - ``bitline_at_kick`` (at most 20 mV) at every corner, 0.8 V, code 3
    * - R16
      - With an early kick, NBL floats from the clamp's release while a cell flips or fights, which
@@ -235,7 +236,9 @@ periphery layout were read again by hand calculation.
      - A ballast cut alone widens the degree spread as much as it saves, which breaks code 3's
        lower limit and the idle floor at ss, 1.32 V, code 2.
      - serious
-     - The non-MIM load of NBL comes off first, then the MIM shrinks in finer units.
+     - The non-MIM load of NBL comes off first (29.9 fF), the NBL clamp is halved, which cuts its
+       leakage into the negative NBL at ff, and then the MIM shrinks in finer units (1.305 um,
+       groups of 4, 5 and 3, 19 ballast units).
      - ``degree_code1_high`` to ``degree_code3_low``, ``idle_floor_code2`` and
        ``idle_floor_code3`` at every corner and supply; the non-MIM load recorded from the
        extraction in the design notes
