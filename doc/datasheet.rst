@@ -94,10 +94,11 @@ rising and reopen only after every wordline is off. In every testbench the input
 middle of the low phase, 7.5 ns before CLK rises, and setup and hold times have not been
 characterized.
 
-In a write, the decoded write wordline rises after CLK rising, and the write driver pulls the low
-bitline to the column's NBL node. A replica of the write path then releases the NBL clamp and drops
-the selected kick lines, which push NBL and the low bitline below ground. The kick ends with the
-write phase. In a read, the read port discharges RBL when the stored bit is 0, and the Q latch
+In a write, the write driver pulls the low bitline to the column's NBL node and holds the high
+bitline at VDDP through a PMOS selected by the data. A replica of the write path releases the NBL
+clamp once the low bitline has drained and then drops the selected kick lines, which push NBL and
+the low bitline below ground. The decoded write wordline rises only after the kick lines have
+fallen, so the cell is written with the assist in place. The kick ends with the write phase. In a read, the read port discharges RBL when the stored bit is 0, and the Q latch
 opens a sense delay after the read enable, so each Q bit changes at most once per read and never
 shows the precharged value. Read access is measured from CLK rising to the last Q bit settled, and
 Q holds its value until the next read.
@@ -137,8 +138,8 @@ works, but the macro may ignore the next rising edge.
 Write assist
 ------------
 
-Every capacitor on a column's NBL node is the same 1.9 um MIM unit. KICKA drives three units,
-KICKB four and KICKC two, and seventeen ballast units tie NBL to VSS. The ASSIST code selects the
+Every capacitor on a column's NBL node is the same 1.305 um MIM unit. KICKA drives four units,
+KICKB five and KICKC three, and nineteen ballast units tie NBL to VSS. The ASSIST code selects the
 kick lines by thermometer decode. The degree of each code is the idle step of the written bitline
 as a share of VDD, taken with the wordline masked so that no cell draws current. The ranges below
 cover every corner and allowed supply on the extracted column.
