@@ -195,10 +195,13 @@ def write_waveform(top, output):
     if len(flips) != 1:
         raise InputError(f"cell {row} crosses over {len(flips)} times in the write at {access.edge * 1e9:.0f} ns")
     flip = (flips[0] - access.edge) * 1e9
+    wordline_on = crossings(wave.time, wave[f"wwl{row}"], 0.5 * schedule.vdd, 1)
+    wordline_on = [when for when in wordline_on if access.edge < when < stop]
     wordline_off = crossings(wave.time, wave[f"wwl{row}"], 0.5 * schedule.vdd, -1)
     wordline_off = [when for when in wordline_off if access.edge < when < stop]
-    if not wordline_off:
-        raise InputError(f"the wordline of row {row} stays up past the zoomed write")
+    if not wordline_on or not wordline_off:
+        raise InputError(f"the wordline of row {row} does not rise and fall within the zoomed write")
+    wordline_lag = (wordline_on[0] - kick) * 1e9
     overlap = (wordline_off[0] - kick) * 1e9
     high = "xdut.wbl" if bitline == "xdut.wblb" else "xdut.wblb"
     dip = float(wave[high][wave.window(access.edge, flips[0] + 1e-9)].min())
@@ -237,13 +240,15 @@ def write_waveform(top, output):
     save(figure, os.path.join(output, "write_waveform.png"))
 
     caption = (f"A write of {access.data & 1} into row {row} of the column at ss, {volts(schedule.vdd)} V, -40 C "
-               f"and code {code}, from CLK rising at {access.edge * 1e9:.0f} ns. The cell flips {flip:.1f} ns after "
-               f"CLK. The kick lands {(kick - access.edge) * 1e9:.1f} ns after CLK rising and "
+               f"and code {code}, from CLK rising at {access.edge * 1e9:.0f} ns. The kick lands "
+               f"{(kick - access.edge) * 1e9:.1f} ns after CLK rising and "
                f"{(access.edge + 0.5 * schedule.period - kick) * 1e9:.1f} ns before it falls, and takes "
-               f"NBL and {bitline.split('.')[-1].upper()} to {lowest * 1e3:.0f} mV while the wordline is up for "
-               f"another {overlap:.1f} ns, which also pulls the cell's low node below ground. "
-               f"{high.split('.')[-1].upper()}, which carries the 1, dips to {dip:.2f} V while the cell still "
-               "holds 0, because only its keeper holds it up, and recovers after the flip. This is the "
+               f"NBL and {bitline.split('.')[-1].upper()} to {lowest * 1e3:.0f} mV. The wordline rises "
+               f"{wordline_lag:.1f} ns after the kick and stays up for another {overlap - wordline_lag:.1f} ns, "
+               f"and the cell flips {flip:.1f} ns after CLK, pulling its low node briefly below ground. "
+               f"{high.split('.')[-1].upper()}, which carries the 1, stays at {dip:.2f} V or above, because its "
+               "hold, selected by the data, keeps it at VDDP through the write phase. The flipped cell brings "
+               "NBL back to VSS through its pull-down while the kick lines are still low. This is the "
                "column_write bench, in which the input latches, control and kick drivers of the macro drive "
                "one column.")
     return caption + " " + provenance([run], "column_write")
