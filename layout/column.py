@@ -85,12 +85,16 @@ def label(cell, metal, text, x, y):
 pcells = {}
 
 
-def device(cell, kind, x, y, **params):
+def kit_cell(kind, **params):
     key = (kind, tuple(sorted(params.items())))
     if key not in pcells:
         pcells[key] = layout.create_cell(kind, "SG13_dev", {name: f"{value:g}u" if name in ("w", "l") else value
                                                             for name, value in params.items()})
-    cell.insert(pya.DCellInstArray(pcells[key].cell_index(), pya.DTrans(x, y)))
+    return pcells[key]
+
+
+def device(cell, kind, x, y, **params):
+    cell.insert(pya.DCellInstArray(kit_cell(kind, **params).cell_index(), pya.DTrans(x, y)))
 
 
 def nmos(cell, x, y, w, l=0.13, ng=1):
@@ -232,6 +236,24 @@ def gate_offset(width):
     return 0.37 if width < 0.3 else 0.34
 
 
+# A finger narrower than the pad that it shares is drawn here and not as a PCell, whose
+# contacts would overlap the pad's own. Its gate stands Gat.d (0.07 um) clear of the taller
+# diffusion, as the kit's PCell places the gate of a device narrower than its contact pads.
+def stepped_device(cell, x, bottom, width, length):
+    offset = 0.37
+    contact = snap(x + offset + length + 0.11)
+    rect(cell, "activ", x, bottom, contact + 0.23, bottom + width)
+    rect(cell, "poly", x + offset, bottom - 0.18, x + offset + length, bottom + width + 0.18)
+
+    # Contact the far pad
+    count = int((width + 0.04) / 0.34 + 1e-6)
+    first = snap(bottom + (width - count * 0.34 + 0.18) / 2)
+    for index in range(count):
+        rect(cell, "cont", contact, first + index * 0.34, contact + 0.16, first + index * 0.34 + 0.16)
+    rect(cell, "m1", contact, min(first - 0.05, bottom), contact + 0.16, max(first + count * 0.34 - 0.13, bottom + width))
+    return offset, offset + length + 0.04
+
+
 class Block:
     def __init__(self, cell):
         self.cell = cell
@@ -248,23 +270,34 @@ class Block:
     def strip(self, kind, x, y, devices, nets, gates_down, joined=None):
         """Devices sharing diffusion, as (finger width, length, fingers). nets alternates pads
         and gates, None for an inner pad. y is the diffusion bottom for gates down, else its top.
-        The row lies between the last channel and the next one. With joined, every gate of the
-        strip is one net, on a poly bar with a single contact at that x."""
+        The row lies between the last channel and the next one. A single finger narrower than the
+        device before it shares that device's pad through a diffusion step. With joined, every gate
+        of the strip is one net, on a poly bar with a single contact at that x."""
         above, below = len(self.channels) - 1, len(self.channels)
-        pads, gates, at, tallest = [], [], x, 0.3
+        pads, gates, at, tallest, last = [], [], x, 0.3, None
         for width, length, fingers in devices:
             height = max(width, 0.3)
             tallest = max(tallest, height)
             bottom = y if gates_down else y - height
-            device(self.cell, kind, at, bottom, w=width * fingers, l=length, ng=fingers)
-            for _ in range(fingers):
+            offset, pitch = gate_offset(width), finger_pitch(width, length)
+            if last is not None and last[1] != height:
+                if last[1] < height or fingers > 1 or width < 0.3:
+                    fail("a strip steps down only to a single finger of at least 0.3 um")
+                offset, pitch = stepped_device(self.cell, at, bottom, width, length)
+                pads.append((at + 0.15, *last))
+            else:
+                device(self.cell, kind, at, bottom, w=width * fingers, l=length, ng=fingers)
                 pads.append((at + 0.15, bottom, height))
-                gate = at + gate_offset(width) + length / 2
+            for finger in range(fingers):
+                if finger:
+                    pads.append((at + 0.15, bottom, height))
+                gate = at + offset + length / 2
                 contact = bottom - 0.4 if gates_down else bottom + height + 0.4
                 end = bottom if gates_down else bottom + height
                 rect(self.cell, "poly", gate - length / 2, contact, gate + length / 2, end)
                 gates.append((gate, length, contact, nets[2 * len(pads) - 1]))
-                at += finger_pitch(width, length)
+                at += pitch
+            last = (bottom, height)
         pads.append((at + 0.15, bottom, height))
         if joined is None:
             for gate, length, contact, net in gates:
@@ -524,8 +557,6 @@ NBL_LANE, VSS_LANE, VDDP_LANE = 2.35, 2.8, 3.3
 DRIVER_VSS_LANE = 4.3
 PLATE_LANES = {"VSS": VSS_LANE}
 SHARED_PITCH = MIM_SIDE + 0.6
-PLATE = MIM_SIDE / 2 + 0.6
-TOP_PAD = MIM_SIDE / 2 - 0.285
 
 # Landing and dummy spacing
 # The landing's Metal5 pad keeps the wide-line space (0.24 um) from the first kick plate. The
@@ -533,8 +564,6 @@ TOP_PAD = MIM_SIDE / 2 - 0.285
 # (1.64 um) from it.
 LANDING = 0.31
 STRIP_START = LANDING + 0.32
-FIRST_UNIT = LANDING + 0.24 + PLATE
-LOWER_DUMMY = STRIP_START + 1.64 + TOP_PAD
 
 
 def mim_order():
@@ -546,20 +575,35 @@ def mim_order():
 
 def draw_mims(cell, landing, array_top, column_top):
     order = mim_order()
-    centres = [landing + FIRST_UNIT]
-    for below, unit in zip(order, order[1:]):
-        centres.append(centres[-1] + (SHARED_PITCH if unit == below else MIM_PITCH))
-    lower = landing - LOWER_DUMMY
-    if centres[-1] + PLATE + 1.25 > column_top:
-        fail(f"the MIM file ends at {centres[-1] + PLATE + 1.25:.2f} um, above the column's top")
+    landing = snap(landing)
+
+    # Measure the unit
+    # The PCell sizes its TopMetal1 pad from the Vmim array, not from the unit, so the pad is
+    # 1.26 um square for every unit with one Vmim. Every edge here is taken from the PCell's own
+    # pad and plate, and each unit starts on the 5 nm grid.
+    unit = kit_cell("cmim", w=MIM_SIDE, l=MIM_SIDE)
+    pad, plate = unit.dbbox(layer("tm1")), unit.dbbox(layer("m5"))
+    left = snap(FILE_CENTRE - pad.center().x)
+    plate_left, plate_right = left + plate.left, left + plate.right
+
+    # Stack the units
+    bottoms = [landing + LANDING + 0.24 - plate.bottom]
+    for below, net in zip(order, order[1:]):
+        bottoms.append(bottoms[-1] + (SHARED_PITCH if net == below else MIM_PITCH))
+    lower = snap(landing - STRIP_START - 1.64 - pad.top)
+    bottoms = [snap(y) for y in [lower] + bottoms]
+    centres = [snap(y + pad.center().y) for y in bottoms]
+    file_top = bottoms[-1] + plate.top + 1.25
+    if file_top > column_top:
+        fail(f"the MIM file ends at {file_top:.2f} um, above the column's top")
 
     # Place the units
-    for y in [lower] + centres:
-        device(cell, "cmim", FILE_CENTRE - MIM_SIDE / 2, y - MIM_SIDE / 2, w=MIM_SIDE, l=MIM_SIDE)
+    for y in bottoms:
+        device(cell, "cmim", left, y, w=MIM_SIDE, l=MIM_SIDE)
 
     # Join the ballast plate to the VSS lane
     # The upper dummy gets no via, because the read end's own lanes run under it.
-    for net, y in zip(order[:-1], centres[:-1]):
+    for net, y in zip(order[:-1], centres[1:-1]):
         if net in PLATE_LANES and y < array_top:
             via(cell, "via4", PLATE_LANES[net], y, lower=VERTICAL)
 
@@ -568,19 +612,20 @@ def draw_mims(cell, landing, array_top, column_top):
     rect(cell, "m5", FILE_CENTRE - LANDING, landing - LANDING, FILE_CENTRE + LANDING, landing + LANDING)
     via(cell, "via4", NBL_LANE, landing, lower=VERTICAL)
     rect(cell, "topvia1", FILE_CENTRE - 0.21, landing - 0.21, FILE_CENTRE + 0.21, landing + 0.21)
-    last = centres[-2]
-    rect(cell, "tm1", FILE_CENTRE - 0.82, landing - STRIP_START, FILE_CENTRE + 0.82, last + TOP_PAD)
+    last = bottoms[-2]
+    rect(cell, "tm1", FILE_CENTRE - 0.82, landing - STRIP_START, FILE_CENTRE + 0.82, last + pad.top)
 
     # Tie the dummies to VSS
-    rect(cell, "m5", FILE_CENTRE - PLATE, last, FILE_CENTRE + PLATE, centres[-1])
-    rect(cell, "m5", FILE_CENTRE + PLATE - 0.1, lower - 0.145, DRIVER_VSS_LANE + 0.145, lower + 0.145)
-    via(cell, "via4", DRIVER_VSS_LANE, lower, lower=VERTICAL)
-    for y, outward in ((lower, -1), (centres[-1], 1)):
-        rect(cell, "m5", FILE_CENTRE - PLATE, y, FILE_CENTRE + PLATE, y + outward * (PLATE + 1.2))
-        edge = y + outward * (PLATE + 0.6)
-        rect(cell, "topvia1", FILE_CENTRE - 0.21, edge - 0.21, FILE_CENTRE + 0.21, edge + 0.21)
-        rect(cell, "tm1", FILE_CENTRE - 0.82, y - outward * TOP_PAD, FILE_CENTRE + 0.82, y + outward * (PLATE + 1.25))
-    return {net: next(y for unit, y in zip(order, centres) if unit == net) for net in KICK_GROUPS}
+    rect(cell, "m5", plate_left, centres[-2], plate_right, centres[-1])
+    rect(cell, "m5", plate_right - 0.1, centres[0] - 0.145, DRIVER_VSS_LANE + 0.145, centres[0] + 0.145)
+    via(cell, "via4", DRIVER_VSS_LANE, centres[0], lower=VERTICAL)
+    for edge, outward, inner in ((bottoms[0] + plate.bottom, -1, bottoms[0] + pad.top),
+                                 (bottoms[-1] + plate.top, 1, bottoms[-1] + pad.bottom)):
+        rect(cell, "m5", plate_left, edge - outward * 0.6, plate_right, edge + outward * 1.2)
+        tie = edge + outward * 0.6
+        rect(cell, "topvia1", FILE_CENTRE - 0.21, tie - 0.21, FILE_CENTRE + 0.21, tie + 0.21)
+        rect(cell, "tm1", FILE_CENTRE - 0.82, inner, FILE_CENTRE + 0.82, edge + outward * 1.25)
+    return {net: (plate_left + 0.3, next(y for unit, y in zip(order, centres[1:]) if unit == net)) for net in KICK_GROUPS}
 
 
 # Column
@@ -627,8 +672,8 @@ def draw_column():
         label(column, "m3", net, 0.1, driver.channels[channel][net])
     for net, channel in READ_PORTS:
         label(column, "m3", net, 0.1, top - reader.channels[channel][net])
-    for net, y in kicks.items():
-        label(column, "m5", net, FILE_CENTRE - MIM_SIDE / 2 - 0.3, y)
+    for net, (x, y) in kicks.items():
+        label(column, "m5", net, x, y)
     label(column, "m4", "VSS", VSS_LANE, top / 2)
     label(column, "m4", "VDDP", VDDP_LANE, top / 2)
     label(column, "m4", "VDD", VDD_LANE, top / 2)
