@@ -183,6 +183,32 @@ Two-finger clamp in the driver strip
    A two-finger 1.2 um clamp broke M2.b (0.21 um Metal2 space) against the VSS pin of the write
    driver. The clamp is drawn as one 1.2 um finger, which fits the 1.2 um row of the pull-downs.
 
+Narrow clamp beside the pull-downs
+   Once the clamp was halved to 0.6 um, its PCell overlapped the 1.2 um nbl pad that it shares
+   with the last pull-down finger. Its contact merged with the pad's own contacts into a short bar
+   (CntB.a1, CntB.b2, CntB.h1), and its gate stood 0.04 um from the taller diffusion, where Gat.d
+   asks for 0.07 um. As a strip of its own, the clamp would have pushed the row to 5.05 um, past
+   the column's width. The layout script now draws a finger that is narrower than the pad it
+   shares as a diffusion step, with its gate 0.07 um clear of the taller diffusion, as the kit's
+   PCell places the gate of a device narrower than its contact pads. The row ends at 4.57 um, and
+   the clamp adds only 0.04 um2 of diffusion to nbl. The kit's DRC passes with clamps of 0.3 to
+   1.2 um.
+
+MIM pad taken from the unit's side
+   The layout script placed the end of the TopMetal1 strip and the lower dummy from a unit pad of
+   the MIM side less 0.57 um, which is right only for 1.83 um units. The kit's PCell draws a
+   1.26 um square pad for every unit with one Vmim, so with 1.305 um units the pads stood 0.26 um
+   past the strip's end and the lower dummy's TopMetal1 came 1.38 um from the strip (TM1.a, TM1.b).
+   Half of 1.305 um also put the MIM, Vmim, Metal5, TopMetal1 and Via4 shapes off the 5 nm grid.
+   The file now takes every edge from the PCell's own pad and plate, and each unit starts on the
+   grid. The kit's DRC passes with units of 1.2 to 1.6 um and the present groups and ballast, and
+   with units of 1.65 to 1.9 um and the earlier groups of 3, 4 and 2 units with 16 ballast units,
+   because the present file no longer fits the column above 1.6 um.
+
+   With both fixes ``make nbl_load`` gives 29.62 fF, against 29.76 fF on the layout with the
+   errors, and every column_write figure at ss and ff (1.32 V and code 2, 1.0 V and code 3) moved
+   by less than 0.04 % of VDD.
+
 Slow QEN across the drawn columns
    On the extracted column, read access at ss and 0.8 V was 14.5 ns. QEN carries about 120 fF
    across 16 drawn columns, and driven by the NOR2 alone it rose over 5 ns, so the Q latches opened
