@@ -183,6 +183,32 @@ Two-finger clamp in the driver strip
    A two-finger 1.2 um clamp broke M2.b (0.21 um Metal2 space) against the VSS pin of the write
    driver. The clamp is drawn as one 1.2 um finger, which fits the 1.2 um row of the pull-downs.
 
+Narrow clamp beside the pull-downs
+   Once the clamp was halved to 0.6 um, its PCell overlapped the 1.2 um nbl pad that it shares
+   with the last pull-down finger. Its contact merged with the pad's own contacts into a short bar
+   (CntB.a1, CntB.b2, CntB.h1), and its gate stood 0.04 um from the taller diffusion, where Gat.d
+   asks for 0.07 um. As a strip of its own, the clamp would have pushed the row to 5.05 um, past
+   the column's width. The layout script now draws a finger that is narrower than the pad it
+   shares as a diffusion step, with its gate 0.07 um clear of the taller diffusion, as the kit's
+   PCell places the gate of a device narrower than its contact pads. The row ends at 4.57 um, and
+   the clamp adds only 0.04 um2 of diffusion to nbl. The kit's DRC passes with clamps of 0.3 to
+   1.2 um.
+
+MIM pad taken from the unit's side
+   The layout script placed the end of the TopMetal1 strip and the lower dummy from a unit pad of
+   the MIM side less 0.57 um, which is right only for 1.83 um units. The kit's PCell draws a
+   1.26 um square pad for every unit with one Vmim, so with 1.305 um units the pads stood 0.26 um
+   past the strip's end and the lower dummy's TopMetal1 came 1.38 um from the strip (TM1.a, TM1.b).
+   Half of 1.305 um also put the MIM, Vmim, Metal5, TopMetal1 and Via4 shapes off the 5 nm grid.
+   The file now takes every edge from the PCell's own pad and plate, and each unit starts on the
+   grid. The kit's DRC passes with units of 1.2 to 1.6 um and the present groups and ballast, and
+   with units of 1.65 to 1.9 um and the earlier groups of 3, 4 and 2 units with 16 ballast units,
+   because the present file no longer fits the column above 1.6 um.
+
+   With both fixes ``make nbl_load`` gives 29.62 fF, against 29.76 fF on the layout with the
+   errors, and every column_write figure at ss and ff (1.32 V and code 2, 1.0 V and code 3) moved
+   by less than 0.04 % of VDD.
+
 Slow QEN across the drawn columns
    On the extracted column, read access at ss and 0.8 V was 14.5 ns. QEN carries about 120 fF
    across 16 drawn columns, and driven by the NOR2 alone it rose over 5 ns, so the Q latches opened
@@ -222,13 +248,119 @@ Write energy of the drawn column
         - 1.7425
       * - read port and WBLB track apart, MIM not yet re-sized
         - 1.7247
+      * - kick timed by the new replica, wordline after the plates (next notes)
+        - 1.6535
+      * - final plate stages half as wide (not kept, see "Lighter plate drivers at ff")
+        - 1.6257
+      * - 1.43 um units in groups of 4, 5 and 3, 20 ballast units
+        - 1.5526
+      * - select stages fast only toward the kick, first cut
+        - 1.5568
+      * - select stages with return devices sized against the drivers' crowbar
+        - 1.5483
+      * - kick stack halved
+        - 1.5404
+      * - non-MIM load cut to 29.9 fF, 1.34 um units
+        - 1.4366
+      * - clamp 0.6 um, 1.31 um units, 19 ballast units
+        - 1.4054
+      * - 1.305 um units (present design)
+        - FINAL_ENERGY
 
-   Code 0 took 1.044 pJ on the last layout, which leaves 0.46 pJ for the kick at code 3. The
-   plates alone need 16 columns times nine units of about 5 fF at 0.8 V squared, about 0.47 pJ,
-   before any driver or lane charge, and the unit count is set by the degree windows across the cap
-   corners. The row cannot be met with this assist on this column, so it stays pending with its best
-   figure (1.7085 pJ). The 1.9 um units that now hold the floor (next note) add about a tenth to
-   the plate charge, so the floor is held at the cost of 0.06 pJ.
+   The row is met. Code 0 takes 0.955 pJ with the new control (``signoff sim
+   signoff/oraassistram.toml write_energy --corner tt --at vdd=0.8 --at assist=0 --samples 0``
+   at commit dca6036), so the kick's share fell from about 0.70 to about 0.45 pJ. The plan's
+   1.33 pJ was not reached. The rest of the kick's charge is set by the degree windows, as the
+   notes below show.
+
+Plates recharged in full
+   Splitting the supply of the write_energy deck by block (at tt, 0.8 V and code 3, commit
+   dca6036) put 0.737 pJ in the assist select, 0.289 pJ in the control, 0.449 pJ in the columns,
+   0.070 pJ in the latches and 0.029 pJ in the decoder for the costliest word. Of the 922 fC that
+   the assist select drew in one write, 83 fC went into the select stages as the kick fell and the
+   rest recharged the plates, 162 fC of it after the clamp had pulled NBL back from +0.24 V. The
+   plates rise with NBL floating, but by then the flipped cell's pull-down has already brought NBL
+   back to VSS through its pass gate and the bitline (in about 3 ns at tt), so the plates draw
+   their whole charge, about the MIM times VDD, and not the three quarters expected. Only the units
+   and their plate wiring are left to cut, so the MIM was re-centred on the lightest node that the
+   windows allow.
+
+Select stages that wasted their saving
+   The select NAND2s and buffers of the plate drivers took 88 fJ of a write. They were redrawn with
+   only the edges toward the kick strong (NAND stack, buffer PMOS) and 0.3 um return devices, to
+   take gate load off KICK. Write energy rose from 1.5526 to 1.5568 pJ: the weak buffer NMOS let
+   each select fall slowly at the end of the write, and the large plate drivers conducted from
+   VDDP to VSS while their gates passed mid-rail. The return devices are now 0.6 um in the NAND2s
+   and 0.9 to 1.5 um in the buffers, and the energy is 1.5483 pJ. The kick stack in the control,
+   which now drives three NAND2 stacks, is half as wide (1.5404 pJ).
+
+Clamp leaking into the negative NBL
+   With 1.43 um units and 20 ballast units (about 140 fF on NBL), code 2 at 1.32 V reached only
+   20.09 % at ff and the floor at ss was -0.2987 V, so no unit size left room at either end. The
+   1.2 um clamp was the cause at both ends. With its gate at VSS and its source at the negative
+   NBL it leaks into NBL at ff and 85 C while the plates fall, and at every corner it leaves more
+   turn-off charge on NBL before the kick. Halving it (with 1.34 um units and 20 ballast units)
+   raised the idle step at ff, 1.32 V and code 2 from 19.86 to 20.06 % and moved the floor at ss
+   from -0.2973 to -0.2910 V (column_write, extracted). The replica's own clamp is already
+   0.6 um. The low bitline at the kick is now within 9.5 mV of VSS at sf and 0.8 V, and within
+   5.2 mV elsewhere (limit 20 mV).
+
+MIM re-centred on the lighter node
+   The spread of each code has two parts: the share of NBL that is not MIM (the cap corners move
+   the MIM by 10 %), and leakage into the negative NBL at ff and 85 C, whose loss grows as the node
+   gets lighter. A lighter node saves plate charge in proportion. Each step below is the idle step
+   over tt, ss, ff, sf and fs (``signoff sim signoff/oraassistram.toml column_write --corner
+   tt,ss,ff,sf,fs --at vdd=0.8,1.0,1.32 --at assist=1,2,3 --samples 0``, extracted).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 34 22 22 22
+
+      * - Units
+        - code 2 at ff, 1.32 V
+        - floor at ss, 1.32 V, code 2
+        - code 3 at ff, 1.0 V
+      * - 1.83 um, 3/4/2, 17 ballast, 1.2 um clamp
+        - 20.52 %
+        - -0.2996 V
+        - 26.38 %
+      * - 1.43 um, 4/5/3, 20 ballast
+        - 20.09 %
+        - -0.2987 V
+        - 26.63 %
+      * - 1.34 um, 4/5/3, 20 ballast, lighter node
+        - 19.86 %
+        - -0.2973 V
+        - 26.28 %
+      * - as above, 0.6 um clamp
+        - 20.03 %
+        - -0.2910 V
+        - 26.51 %
+      * - 1.26 um, 18 ballast
+        - 20.25 %
+        - -0.2996 V
+        - 26.77 %
+      * - 1.31 um, 19 ballast
+        - 20.23 %
+        - -0.2962 V
+        - 26.75 %
+      * - 1.305 um, 19 ballast (present)
+        - FINAL_C2FF
+        - FINAL_FLOOR
+        - FINAL_C3FF
+
+   Eighteen ballast units left too little room at both ends of code 2. With 1.31 um units the idle
+   floor of the write_margin bench, whose clamp edge is faster, was -0.2991 V at ss, 1.32 V and
+   code 2 and at ss, 1.0 V and code 3, so the unit was trimmed to 1.305 um.
+
+Holds and off pull-down against the kick
+   Taking both 0.6 um holds out of the extracted column raised the idle step at ff, 1.32 V and
+   code 2 from 20.23 to 20.36 %, and at ss, 1.0 V and code 3 from 28.95 to 29.16 %, and moved the
+   floor by 2.7 and 2.8 mV (1.31 um units). The change is no larger at ff and 85 C than at ss and
+   -40 C, so it is the holds' drain and overlap capacitance on the bitline, which the MIM was
+   centred with, and not the off hold's leakage. Taking the pull-down of the high bitline out
+   deepened the written bitline at ff, 1.32 V and code 2 by 4.3 mV, which includes its source
+   junction on NBL. Both are part of the node on which the degree windows are met.
 
 Floor at 1.32 V after the clamp's charge
    With sixteen 1.8 um ballast units the idle step at code 2 was 22.0 to 22.3 % at ss and 1.32 V,
@@ -244,8 +376,14 @@ Floor at 1.32 V after the clamp's charge
 
 Slow wordline at high supply
    With the clamp off, NBL floats, and a cell that has not flipped feeds its pull-up current into
-   it. At 1.32 V with a 0.2 V/ns ramp, NBL rose to +0.7 V and the write failed. The wordline must be
-   fully up before CLAMP falls, which the control's replica timing gives in every access.
+   it. At 1.32 V with a 0.2 V/ns ramp, NBL rose to +0.7 V and the write failed. The write rows now
+   open only after the control's replica plate line has fallen, so the wordline rises after the
+   kick with the decoder's own edge, as in the write margin bench. At ff, 1.32 V and code 2 the
+   wordline crosses 50 % 0.21 ns after the first plate line, and the real write's step is 99.5 % of
+   the idle step (depth_ratio_pct), so a cell that has not flipped yet does not charge NBL before the
+   bitline's lowest point. The flipped cell then brings NBL back to VSS through its pull-down within
+   about 3 ns. The write margin bench ramps the wordline after the kick in the same order, so its
+   margin is the macro's; it is no longer an optimistic stand-in for a kick that lands late.
 
 High bitline sag in a real write
    The high write bitline was held only by 0.3 um cross-coupled keepers, which turn on after the
@@ -397,6 +535,222 @@ WBLB beside the read port
    change to the MIM. ``signoff run signoff/column.toml`` passes DRC, LVS, the planted fault and
    its rows (write_margin 211.9 mV, idle floor -0.2889 V at 1.0 V and code 3, worst of tt, ss
    and ff).
+
+Lower dummy on NBL
+   The lower MIM dummy had its Metal5 plate tied to the strip, because that plate was where the
+   driver's nbl stack landed. The 3.0 by 4.2 um plate lay over the driver's lanes, and with the
+   strip over the dummy it carried about 1.3 fF of nbl wiring to the select, gate and supply lanes
+   and to VSS. Both plates of the lower dummy now go to the driver's VSS lane, as the upper dummy's
+   go to the ballast plate, and the nbl stack lands on a 0.62 um Metal5 pad with one TopVia1 at the
+   start of the strip, 0.24 um from the first kick plate. The strip stops on the last ballast unit's
+   own TopMetal1. The via pads of the three bitline contacts in the cell were 0.29 um squares,
+   wider than the contact pads and the tracks. They are now 0.26 by 0.36 um on Metal1 and 0.2 by
+   0.29 um on Metal2, which puts the WBLB pad 0.51 um from the RBL pad. Every unit count and size
+   is unchanged, and LVS still drops both dummies as shorted devices.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15 15
+
+      * - Part (fF)
+        - before
+        - landing
+        - via pads
+      * - nbl wiring
+        - 14.44
+        - 13.10
+        - 13.05
+      * - nbl to VSS
+        - 8.65
+        - 8.28
+        - 8.23
+      * - nbl to the kick plates
+        - 1.82
+        - 1.90
+        - 1.90
+      * - junctions on nbl
+        - 1.70
+        - 1.70
+        - 1.70
+      * - wblb wiring
+        - 14.99
+        - 15.01
+        - 14.78
+      * - wblb to rbl
+        - 2.76
+        - 2.76
+        - 2.66
+      * - junctions on wblb
+        - 3.09
+        - 3.09
+        - 3.09
+      * - wbl with junctions
+        - 14.89
+        - 14.92
+        - 14.77
+      * - non-MIM load
+        - 34.23
+        - 32.91
+        - 32.63
+
+   RBL with junctions fell from 19.10 to 18.71 fF. In column_write at ss, 0.8 V and code 3,
+   degree_pct rose from 28.47 to 28.72 %, degree_min_pct from 28.23 to 28.50 % and bitline_min_v
+   went from -0.2305 to -0.2324 V. At ff, 1.32 V and code 2 they moved from 20.72 to 20.92 %,
+   20.52 to 20.72 % and -0.2822 to -0.2848 V (``signoff sim signoff/oraassistram.toml
+   column_write --corner ss --at vdd=0.8 --at assist=3 --samples 0``, the same at ff with
+   ``vdd=1.32`` and ``assist=2``, extracted, MIM not re-sized). ``signoff run
+   signoff/column.toml`` passes, with write_margin at 213.5 mV and the idle floor at -0.2913 V at
+   1.0 V and code 3, worst of tt, ss and ff.
+
+Write bitlines through lanes
+   In the write driver, WBL and WBLB reached their holds through Metal3 tracks in the channel next
+   to the array and Metal4 lanes down to the pull-down channel. The WBLB lane ran 0.3 um beside the
+   gate_wblb lane for 3.9 um and under the KICKA plate, and carried 1.6 fF (Magic on a copy with
+   WBLB cut into pieces). Each hold now shares diffusion and gate with the gate-driver pull-up of
+   the same select, and the two gates of each strip meet on one contact under the middle pad, so the
+   bitline passes over its hold's outer pad on Metal2 straight down to the pull-down row. WBLB jogs
+   to its pull-down pad on a Metal3 track of the pull-down channel. The hold row's well tie is 0.52
+   um wide, the least whose nBuLay meets NBL.a. At the read end WBL and WBLB end on their precharge
+   drains straight below the array, and the WBLB precharge shares its VDDP pad with RBL's. The well
+   tie there first stood at the column edge, where its nBuLay met the nBuLay that the deck grows
+   inside the wide well over only 0.55 um, which broke NBL.a. It now starts where that grown nBuLay
+   starts.
+
+   With the holds out of the way, the WBLB track moved from 2.4 to 2.8 um, clear of the qb strap.
+   RBL leaves its contact for a track 0.2 um further right, beside the read wordline's strap, which
+   is now 0.2 um wide and 0.1 um further right. In the write driver WBLB jogs back to 2.4 um in the
+   channel next to the array, because its hold must fit beside the well tie, and the driver takes
+   VSS from the array's edge at 3.35 um, between WBLB and RBL. The nbl stack rises under the strip
+   at 2.35 um, so the landing's Metal5 pad is a 0.62 um square instead of a 1.56 um bar over the
+   driver's lanes. Each step below is ``make nbl_load``.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 70 15
+
+      * - Change
+        - non-MIM load (fF)
+      * - lower dummy on VSS, narrow bitline via pads (previous note)
+        - 32.63
+      * - bitlines straight through the write driver
+        - 31.05
+      * - bitlines straight at the read end
+        - 30.75
+      * - VDDP on the driver channel's lowest track, next to the holds
+        - 30.62
+      * - RBL track 0.2 um right of its contact
+        - 30.44
+      * - WBLB track at 2.8 um, with a jog to 2.4 um in the driver
+        - 30.21
+      * - nbl stack under the strip, landing pad 0.62 um
+        - 29.95
+      * - gate_wbl above VSS in the pull-down channel
+        - 29.92
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 15 15
+
+      * - Part (fF)
+        - before
+        - after
+      * - nbl wiring
+        - 13.05
+        - 12.80
+      * - nbl to VSS
+        - 8.23
+        - 8.19
+      * - nbl to the kick plates
+        - 1.90
+        - 1.72
+      * - junctions on nbl
+        - 1.70
+        - 1.70
+      * - wblb wiring
+        - 14.78
+        - 12.32
+      * - wblb to rbl
+        - 2.66
+        - 3.10
+      * - wblb to VSS
+        - 3.29
+        - 2.53
+      * - junctions on wblb
+        - 3.09
+        - 3.09
+      * - wbl with junctions
+        - 14.77
+        - 12.51
+      * - non-MIM load
+        - 32.63
+        - 29.92
+
+   The column is 89.96 um tall (1.64 um less) and its drawn box 461 um2. RBL with junctions rose
+   from 18.71 to 20.18 fF, because the read wordline straps now stand 0.21 um beside it, and read
+   access at ss, 0.8 V and code 3 is 9.131 ns against 9.132 ns on the layout before both notes
+   (``signoff sim signoff/oraassistram.toml read_access --corner ss --at vdd=0.8 --at assist=3``,
+   extracted). RBL is now 1.41 um from the next column's WBL instead of 1.61 um, which the
+   extraction of one column does not see. By the extraction's sidewall rule that puts about 0.2 fF
+   more on WBL in the macro, which stays 2.9 fF lighter than WBLB. In column_write at ss, 0.8 V and
+   code 3, degree_pct is 28.92 %, degree_min_pct 28.70 % and bitline_min_v -0.2342 V. At ff, 1.32 V
+   and code 2 they are 20.99 %, 20.83 % and -0.2860 V (``signoff sim signoff/oraassistram.toml
+   column_write --corner ss --at vdd=0.8 --at assist=3 --samples 0``, the same at ff with
+   ``vdd=1.32`` and ``assist=2``, extracted, MIM not re-sized). Against the layout before both notes
+   every step rose by 1.3 to 1.7 % of its value. ``signoff run signoff/column.toml`` passes, with
+   write_margin at 218.2 mV and the idle floor at -0.2932 V at 1.0 V and code 3, worst of tt, ss and
+   ff. The lighter node takes the floor at ss, 1.32 V and code 2 past the specification's -0.30 V.
+   write_margin reads bitline_min_v -0.3033 V there against -0.2992 V on the layout before both
+   notes, and the masked writes of column_write -0.3036 V against -0.2996 V (``signoff sim
+   signoff/oraassistram.toml write_margin --corner ss --at vdd=1.32 --at assist=2 --samples 0`` and
+   the same for column_write, extracted). The rows bitline_floor and idle_floor_code2 miss there
+   until the MIM units are scaled down with the node, as after the earlier cut (MIM scaled with the
+   non-MIM load).
+
+Moves that did not cut the non-MIM load
+   The moves below were measured with ``make nbl_load`` on the layout of their time, and those that
+   break a rule with Magic on an edited copy of the layout. Magic charges every TopMetal1 edge about
+   37 aF per um to the substrate, and Metal5 beneath shields only about 5 % of it, so the strip's
+   two 68 um edges cost about 5 fF to VSS whatever the strip's width, and only a shorter strip would
+   cut it. The units of each group already stand at the least MIM space (MIM.b). The nbl junctions
+   (1.70 fF) come from one outer and two inner pull-down pads, the clamp's share and the gate
+   drivers' pull-downs, and no other order of the pull-down strip puts less diffusion on nbl without
+   putting more on a bitline.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 15 35
+
+      * - Move
+        - change (fF)
+        - why not kept
+      * - TopMetal1 strip 1.26 um wide, as the units' own pads
+        - -0.47
+        - TM1.a needs 1.64 um
+      * - Metal5 plate margins 0.3 um
+        - -1.2
+        - MIM.c needs 0.6 um
+      * - plates of neighbouring groups 0.24 um apart instead of 0.6 um
+        - -0.18
+        - adds 0.36 fF from KICKC to the ballast plate and between the kick plates, which the plate
+          drivers would have to carry
+      * - VSS stack pad 0.3 by 0.48 um instead of 0.52 by 0.29 um
+        - +0.02
+        -
+      * - bitline contact pads 0.21 by 0.43 um on Metal1
+        - +0.03
+        - no gain over 0.26 by 0.36 um
+      * - array's VDDP lane at 3.8 um, or none
+        - -0.07 on WBLB
+        - too small for the rerouting it needs
+      * - array's VSS lane at 2.3 um
+        - +0.09
+        -
+      * - WBLB lane 0.45 um from the gate_wblb lane in the old driver
+        - -0.15
+        - the straight bitlines removed both lanes
+      * - other orders of the driver's channel tracks
+        - -0.03 to +0.05
+        -
 
 Leakage from a negative source
    An off NMOS whose source sits at -0.28 V leaks about 1 uA per 0.15 um at ff and 85 C, about 1,900
