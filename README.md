@@ -205,19 +205,22 @@ One access takes one clock period, 50 % duty. The benches use a 30 ns period at 
 Inputs are held by latches that close at CLK rising and reopen only after every wordline is off
 (CLK ORed with a delayed copy of itself). While CLK is low, the bitlines are precharged to VDDP.
 
-At CLK rising, precharge turns off and the decoded wordline rises. In a write, one NMOS per
-bitline, gated locally by data and write enable, pulls the low bitline to the column's NBL node.
-A replica write path times the kick: the NBL clamp releases on a slow edge, then the selected kick
-lines fall and push NBL and the low bitline below ground. The kick ends with the write phase, so
-the plates rise with NBL still floating, and the clamp returns after them. In a read, the read
+At CLK rising, precharge turns off. In a write, one NMOS per bitline, gated locally by data and
+write enable, pulls the low bitline to the column's NBL node, and a PMOS selected by the data holds
+the high bitline at VDDP. A replica write path times the kick: it drains a replica bitline through
+a minimum pull-down and releases the NBL clamp once that bitline passes about Vth, then the selected
+kick lines fall and push NBL and the low bitline below ground. The decoded write wordline rises only
+after a replica plate line in the control has fallen, so the cell is written with the kick in place.
+The kick ends with the write phase, so the plates rise with NBL still floating, and the clamp
+returns after them. In a read, the decoded read wordline rises at CLK rising. The read
 port discharges RBL when the stored bit is 0, a skewed inverter trips, and the Q latch opens a
 sense delay after the read enable, so Q changes at most once per read. At CLK falling the wordline
 turns off, the kick lines return high and the bitlines precharge.
 
 ### Assist degree
 
-Every capacitor on a column's NBL node is the same 1.9 um MIM unit. KICKA drives three units,
-KICKB four and KICKC two, and seventeen ballast units tie NBL to VSS. The gate drivers of the
+Every capacitor on a column's NBL node is the same 1.305 um MIM unit. KICKA drives four units,
+KICKB five and KICKC three, and nineteen ballast units tie NBL to VSS. The gate drivers of the
 pull-downs return to NBL, so the off pull-down on the high bitline keeps its gate at its source.
 
 | ASSIST[1:0] | Kick lines | Idle step of the written bitline, % of VDD | Allowed supply |
