@@ -171,7 +171,11 @@ cover every corner and allowed supply on the extracted column.
 
 Use code 3 only at or below 1.0 V. Above that its step would take the bitline below -0.30 V, the
 floor that the specification sets to limit junction forward bias and stress on the access-device
-oxide.
+oxide. The floor is deepest where the MIM is heaviest and no leakage drains the kick: at ss,
+-40 C and wcs MIM the written bitline stays at or above -0.2944 V at 1.0 V with code 3 and
+-0.2960 V at 1.32 V with code 2 in a real write, and at or above -0.2988 V at both with the
+wordline low (``make crossings``, rows ``floor_low``, ``floor_high``, ``idle_floor_low`` and
+``idle_floor_high`` at ``ss_1v0`` and ``ss_1v32``, extracted column).
 In a real write the flipped cell drains part of the kick, so the bitline reaches 86 to 91 % of
 the idle step.
 

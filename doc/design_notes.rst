@@ -948,6 +948,34 @@ Corner crossings
    run before the read end was redrawn (Slow output latch at ss), so their access, wake and standby
    figures belong to the earlier latch and have not been run again.
 
+Floor at wcs MIM and -40 C
+   The floor rows of ``make crossings`` were run again on the present column (1.305 um units,
+   groups of 4, 5 and 3, nineteen ballast units, 0.6 um clamp) at the two crossings where the MIM
+   is heaviest against the bitline and NBL wiring and no leakage drains the kick: ss, -40 C, wcs
+   MIM at 1.0 V with code 3 and at 1.32 V with code 2 (``signoff sim benches/crossings.toml
+   column_write write_margin --corner ss_1v0,ss_1v32 --samples 0``, extracted). The extraction has
+   no corner of its own, so the bitline and NBL wiring are as drawn in every run.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 30 20 25 25
+
+      * - Crossing
+        - Code
+        - Floor, real write (V)
+        - Floor, wordline low (V)
+      * - ss, 1.0 V, -40 C, wcs
+        - 3
+        - -0.2944
+        - -0.2988
+      * - ss, 1.32 V, -40 C, wcs
+        - 2
+        - -0.2960
+        - -0.2988
+
+   Both stay above the -0.30 V floor, by 1.2 mV with the wordline low, where the write_margin
+   bench's faster clamp edge leaves NBL a few millivolts below VSS before the kick.
+
 Read access under mismatch
    ``make read_mismatch`` runs read_access at ss, 0.8 V and code 3 over 8 fixed-seed samples. On the
    extracted column with 1.9 um units, access_ns spans 11.995 to 13.275 ns (sigma 0.42 ns) against
