@@ -265,13 +265,215 @@ Write energy of the drawn column
       * - clamp 0.6 um, 1.31 um units, 19 ballast units
         - 1.4054
       * - 1.305 um units (present design)
-        - FINAL_ENERGY
+        - 1.4017
 
    The row is met. Code 0 takes 0.955 pJ with the new control (``signoff sim
    signoff/oraassistram.toml write_energy --corner tt --at vdd=0.8 --at assist=0 --samples 0``
    at commit dca6036), so the kick's share fell from about 0.70 to about 0.45 pJ. The plan's
    1.33 pJ was not reached. The rest of the kick's charge is set by the degree windows, as the
    notes below show.
+
+Write energy budget
+   The word write's energy by block at tt and 0.8 V, from the model bench's tables
+   (``python3 -m oraassistram.budget TABLES``). The slice behind the tables puts the other 15
+   columns on each plate line as grounded capacitors, so its plate figure is the full charge of the
+   plates, which the notes above show the real write draws as well. Each table is one state of the
+   design.
+
+   Before (``make model_tables`` at commit 5ddd67f, the tables committed then): the 1.83 um units with 17 ballast units, the keepers and the late kick.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 18 18 18 18
+
+      * - Block (pJ)
+        - code 0
+        - code 1
+        - code 2
+        - code 3
+      * - columns
+        - 0.6045
+        - 0.5933
+        - 0.5792
+        - 0.5710
+      * - plates
+        - 0.0004
+        - 0.2513
+        - 0.5635
+        - 0.7382
+      * - control
+        - 0.2500
+        - 0.2519
+        - 0.2540
+        - 0.2560
+      * - decoder
+        - 0.0350
+        - 0.0350
+        - 0.0351
+        - 0.0351
+      * - latches
+        - 0.0742
+        - 0.0743
+        - 0.0744
+        - 0.0744
+      * - power
+        - 0.0064
+        - 0.0064
+        - 0.0064
+        - 0.0064
+      * - total
+        - 0.9705
+        - 1.2123
+        - 1.5126
+        - 1.6811
+
+   New control (the replica that drains through a minimum pull-down, the wordline after the replica plate line, the data-selected holds), ``signoff sim signoff/oraassistram.toml model --corner tt --at vdd=0.8 --at assist=3`` at commit dca6036. The model's transistor run on the write_energy schedule took 1.6535 pJ.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 18 18 18 18
+
+      * - Block (pJ)
+        - code 0
+        - code 1
+        - code 2
+        - code 3
+      * - columns
+        - 0.5033
+        - 0.4933
+        - 0.4831
+        - 0.4775
+      * - plates
+        - 0.0006
+        - 0.2515
+        - 0.5625
+        - 0.7369
+      * - control
+        - 0.3014
+        - 0.3034
+        - 0.3055
+        - 0.3076
+      * - decoder
+        - 0.0350
+        - 0.0349
+        - 0.0350
+        - 0.0350
+      * - latches
+        - 0.0742
+        - 0.0743
+        - 0.0743
+        - 0.0743
+      * - power
+        - 0.0064
+        - 0.0064
+        - 0.0064
+        - 0.0065
+      * - total
+        - 0.9210
+        - 1.1639
+        - 1.4669
+        - 1.6377
+
+   1.43 um units in groups of 4, 5 and 3 with 20 ballast units, the select stages and the halved kick stack, the same command at commit e1906c3 (1.5404 pJ on the transistors).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 18 18 18 18
+
+      * - Block (pJ)
+        - code 0
+        - code 1
+        - code 2
+        - code 3
+      * - columns
+        - 0.5013
+        - 0.4944
+        - 0.4902
+        - 0.4884
+      * - plates
+        - 0.0006
+        - 0.2053
+        - 0.4554
+        - 0.6158
+      * - control
+        - 0.2907
+        - 0.2917
+        - 0.2927
+        - 0.2937
+      * - decoder
+        - 0.0350
+        - 0.0349
+        - 0.0349
+        - 0.0349
+      * - latches
+        - 0.0742
+        - 0.0741
+        - 0.0743
+        - 0.0742
+      * - power
+        - 0.0065
+        - 0.0064
+        - 0.0064
+        - 0.0064
+      * - total
+        - 0.9082
+        - 1.1068
+        - 1.3540
+        - 1.5134
+
+   Present design: non-MIM load 29.6 fF, 0.6 um clamp, 1.305 um units and 19 ballast units, ``make model_tables`` (1.4017 pJ on the transistors).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 28 18 18 18 18
+
+      * - Block (pJ)
+        - code 0
+        - code 1
+        - code 2
+        - code 3
+      * - columns
+        - 0.4630
+        - 0.4590
+        - 0.4553
+        - 0.4541
+      * - plates
+        - 0.0006
+        - 0.1829
+        - 0.4048
+        - 0.5479
+      * - control
+        - 0.2902
+        - 0.2911
+        - 0.2921
+        - 0.2932
+      * - decoder
+        - 0.0350
+        - 0.0349
+        - 0.0349
+        - 0.0349
+      * - latches
+        - 0.0742
+        - 0.0743
+        - 0.0743
+        - 0.0744
+      * - power
+        - 0.0064
+        - 0.0064
+        - 0.0064
+        - 0.0064
+      * - total
+        - 0.8695
+        - 1.0487
+        - 1.2679
+        - 1.4108
+
+   From the first state to the last, the columns fell by 0.12 pJ (no sag of the high bitline, a
+   lighter WBLB), the plates by 0.19 pJ and the control rose by 0.04 pJ (the replica and the
+   replica plate line). The plan's 1.33 pJ at code 3 was not reached. The plates are set by the
+   degree windows, as "MIM re-centred on the lighter node" shows, and the control's own share
+   (0.29 pJ, of which 0.10 pJ is spent in every cycle on the clock, latch and precharge lines) is
+   the next place to look.
 
 Plates recharged in full
    Splitting the supply of the write_energy deck by block (at tt, 0.8 V and code 3, commit
@@ -345,9 +547,9 @@ MIM re-centred on the lighter node
         - -0.2962 V
         - 26.75 %
       * - 1.305 um, 19 ballast (present)
-        - FINAL_C2FF
-        - FINAL_FLOOR
-        - FINAL_C3FF
+        - 20.22 %
+        - -0.2960 V
+        - 26.73 %
 
    Eighteen ballast units left too little room at both ends of code 2. With 1.31 um units the idle
    floor of the write_margin bench, whose clamp edge is faster, was -0.2991 V at ss, 1.32 V and
