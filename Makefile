@@ -24,13 +24,17 @@ generate:
 	python3 spice/generate_top.py
 	python3 benches/generate.py
 
-# draw the column into build/layout/column.gds
-layout:
-	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/column.py
+# Drawn blocks: one script in layout/ and one analog configuration in signoff/ each, column first
+DRAWN := column $(sort $(filter-out column draw rules,$(basename $(notdir $(wildcard layout/*.py)))))
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz
 
-# extract the drawn column into build/extracted/column.spice
+# draw every block into build/layout/BLOCK.gds
+layout:
+	set -e; for block in $(DRAWN); do $(KLAYOUT) -r layout/$$block.py; done
+
+# extract every drawn block into build/extracted/BLOCK.spice
 extract: layout
-	signoff extract signoff/column.toml column
+	set -e; for block in $(DRAWN); do signoff extract signoff/$$block.toml $$block; done
 
 # main job: the 64-access pattern at the typical corner, 0.8 V, code 3, without the mismatch samples.
 # signoff extracts the drawn column into the run folder.
@@ -54,13 +58,13 @@ unit: setup extract
 nbl_load: setup extract
 	python3 -m oraassistram.extraction build/extracted/column.spice
 
-# own check of LU.b and the wide-line space rules on the drawn column
+# own check of LU.b and the wide-line space rules on every drawn block
 rules: setup layout
-	python3 layout/rules.py build/layout/column.gds --cell column
+	set -e; for block in $(DRAWN); do python3 layout/rules.py build/layout/$$block.gds --cell $$block; done
 
 signoff: setup layout
 	signoff run $(CONFIG)
-	signoff run signoff/column.toml
+	set -e; for block in $(DRAWN); do signoff run signoff/$$block.toml; done
 
 # outside CI: the shortest bench of each block at the corner crossings of benches/crossings.toml;
 # every figure lands in build/crossings.log and build/crossings/spec/table.md
