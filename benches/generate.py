@@ -52,9 +52,9 @@ class Bench:
         self.measure_supply = False
         self.clock_stopped = False
         self.tmax = "0.3n"
-        # KLU and a looser reltol, after the configuration's options so that they win. At reltol=5e-4
-        # the step grew to the cap across the read sense and QEN edge, and that Newton solve diverged.
-        self.solver = "klu reltol=2e-4"
+        # KLU with the configuration's tolerances. Any looser reltol, even with trtol keeping the step
+        # control as tight, let a mismatch sample step 0.3 ns across a read's sense flip and diverge.
+        self.solver = "klu"
         self.sample_cells = False
         self.stop = None
         self.assist_code = None

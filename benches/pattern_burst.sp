@@ -103,7 +103,7 @@ cq15 q15 0 10f
 .ic v(xdut.xpower.delay)={vdd}
 
 * sparse solver and tolerance of the whole macro
-.option klu reltol=2e-4
+.option klu
 
 .csparam vdd_value={vdd}
 

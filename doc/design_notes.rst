@@ -34,6 +34,13 @@ Rail collapsing during an admitted access
    A PD caught late in the low phase could collapse VDDP during an access that READY had already
    admitted. PDL is now gated with READYB, so the header opens only once READY is low.
 
+Clock buffer on its own input
+   The power control's buffered clock was named clk, which SPICE reads as the CLK port, so the
+   second inverter of the clock buffer drove the pin it was buffering. The two inverters formed a
+   latch on CLK that the clock source had to overdrive, and the PD and READY latches were clocked
+   by the pin itself. The layout of the power control showed it, because LVS merged the two nets.
+   The internal nodes are now clock and clock_b.
+
 Row path and control
 --------------------
 
@@ -1266,7 +1273,11 @@ Main job without a drawn column
    On a fresh clone ``make pattern`` stopped at once, because nothing had drawn
    build/layout/column.gds yet, and with the layout in place it also ran the two mismatch samples of
    pattern_mismatch at tt. The target now draws the column first, signoff extracts it into the run
-   folder, and ``--samples 0`` leaves the samples to ``make pattern_seeds``.
+   folder, and ``--samples 0`` leaves the samples to ``make pattern_seeds``. On a fresh clone of
+   commit 20d0e06 with an empty HOME, ``make pattern`` set up its environment, drew the column and
+   ran the pattern with no wrong bit (slowest_read_ns 5.3519, extracted column) in 31.3 minutes of
+   wall time and 31.2 CPU-minutes, beside seven other pattern runs on the same 8-core machine. It
+   ended with exit 0.
 
 Timestep too small in a read of a mismatch sample
    Mismatch sample 2 of the pattern at tt, 0.8 V and code 3 stopped at 1.50298 us with a timestep
@@ -1282,10 +1293,30 @@ Timestep too small in a read of a mismatch sample
    settings the same sample takes 35 to 100 ps steps from 2.61 ns on and passes, so the cause is the
    solver setting and not the circuit.
 
-   The pattern and pattern_burst decks now run at reltol=2e-4 with KLU. Sample 2 then completes
-   with no wrong bit, and its read of word 1 in cycle 50 takes 5.3180 ns against 5.3188 ns with the
-   configuration's settings. At reltol=2e-4 the step across that event is still 0.27 ns, so the
-   margin is small, and ``make pattern_seeds`` checks it over more seeds and the sf corner.
+   At reltol=2e-4 with KLU, sample 2 completed with no wrong bit, and its read of word 1 in cycle 50
+   took 5.3180 ns against 5.3188 ns with the configuration's settings. The step across that event
+   was still 0.27 ns, and ``make pattern_seeds PATTERN_JOBS=7`` (commit 20d0e06, the pattern at tt
+   and sf, 0.8 V, code 3, nominal and samples 1 to 6) showed how small that margin was. Four of the
+   14 runs stopped with a timestep too small at the CLK node, each 2.8 to 3.7 ns after CLK rose in
+   a read: sf sample 1 at 0.54366 us, tt sample 1 at 0.96310 us, tt sample 2 at 1.83279 us and sf
+   sample 6 at 1.92337 us. The ten others read no wrong bit, with slowest_read_ns of 5.2769 to
+   5.7014 at tt and 5.8444 to 6.4102 at sf.
+
+   The four runs were made again with KLU, reltol=5e-4 and trtol=1.4, whose truncation error check
+   is as tight as the configuration's (``python3 benches/solver_check.py RUN --option "klu
+   reltol=5e-4 trtol=1.4"``). Three completed with no wrong bit at about 2,140 to 2,190 CPU-s, but
+   sf sample 6 stopped at 0.75348 us, 3.48 ns into the read of word 8. The same deck, with every
+   node saved from 748 ns, shows the cause: the read bitlines of the columns that read a 0 were
+   falling about 0.1 V a step on steps at the 0.3 ns cap, and the last accepted step took the sense
+   node of column 13 from 0.07 to 0.25 V. The next one, also 0.29 ns, diverged. So the step control
+   alone does not decide it, and a Newton solve stopped at reltol=5e-4 is left far enough off
+   across the sense flip to diverge on a full step. The same sf samples 1 and 6, run to just past
+   their stops, completed both with the configuration's settings and with KLU alone, on the same
+   time points (7,197 and about 9,490), KLU taking 17 % less CPU time (699 against 847 s and 916
+   against 1,093 s).
+
+   The pattern and pattern_burst decks now run on KLU with the configuration's tolerances, which
+   changes only the linear solver. A pattern run costs about 38 CPU-minutes that way.
 
 Solver check on wake_up
    The wake_up deck's KLU with reltol=5e-4 read max_wordline_v 8.1 % low at ff (0.0443 against
@@ -1314,8 +1345,10 @@ Timestep too small after a diverged Newton solve
    every step within reach of those events, so it stays, and every setting must be run at ss.
 
 Solver settings of the macro benches
-   The pattern and pattern_burst decks add ``.option klu reltol=2e-4`` after the configuration's
-   own options, and wake_up adds ``.option klu reltol=5e-4 trtol=1.4``. read_access, write_energy,
+   The pattern and pattern_burst decks add ``.option klu`` after the configuration's own options,
+   and wake_up adds ``.option klu reltol=5e-4 trtol=1.4``. The wake_up setting is the one that
+   stopped pattern sample 6 at sf; its five runs have completed in every whole run so far, but it
+   carries the same risk and goes back to KLU alone if one of them stops. read_access, write_energy,
    standby and the column benches keep the configuration's settings, because the supply charge and
    the floor are small differences, and trtol=1.4 saves read_access almost nothing. The write_margin
    deck caps its step at 50 ps, where ngspice would otherwise step at most 20 ps. Each change was run
@@ -1412,7 +1445,7 @@ Solver settings of the macro benches
         - 5.3180 (-0.02 %), 5.3531
       * - read_access, configuration's settings
         - ss, 0.8 V, code 3
-        - CONFIG_RA
+        - not kept
         - access_ns
         - 9.1287
       * - read_access, KLU and reltol=5e-4
@@ -1425,6 +1458,16 @@ Solver settings of the macro benches
         - 240
         - access_ns
         - 9.1277 (-0.01 %)
+      * - read_access, configuration's settings (present column)
+        - ss, 0.8 V, code 3
+        - 259
+        - access_ns
+        - 9.09123
+      * - read_access, KLU, reltol=5e-4 and trtol=1.4 (present column)
+        - ss, 0.8 V, code 3
+        - 196
+        - access_ns
+        - 9.0909 (-0.00 %)
       * - wake_up, configuration's settings
         - ff, 1.32 V
         - 345
@@ -1447,6 +1490,14 @@ Solver settings of the macro benches
    put access_ns over its limit. On the present one it moves access_ns by 1.7 %, but it is the
    setting that stopped the pattern in a read, so read_access keeps the configuration's settings. KLU alone left the column_write and write_margin figures unchanged and
    saved no time on the column.
+
+   On the present column the two read_access runs at ss took the same 2,746 to 2,748 time points
+   (651 and 652 rejected) and 9,771 against 10,129 Newton iterations, so most of the 24 % saved
+   is KLU's factoring rather than fewer steps (``python3 benches/solver_check.py
+   build/ra_ss/spec/read_access/RUN --option "" --option "klu reltol=5e-4 trtol=1.4" -j 2``, on a
+   loaded machine). Over the three read_access runs of the whole run that would save about 3
+   CPU-minutes of the 60 or more that the budget lacks, so read_access keeps the configuration's
+   settings for now.
 
    The pattern run at tt with KLU and reltol=5e-4 (1.9 um units) solved 12,737 equations over
    10,912 accepted and 2,042 rejected time points, 168 a cycle, with 48,383 Newton iterations (4.4 a

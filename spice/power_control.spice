@@ -2,21 +2,21 @@
 .subckt power_control PD CLK PDL READY READYB VDD VSS
 
 * Buffer the clock
-xclkbp clkb CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ own clock buffer, 2:1 for equal edges
-xclkbn clkb CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ 2:1 with the PMOS
-xclkp clk clkb VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives the clocked gates of both latches
-xclkn clk clkb VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ 2:1 with the PMOS
+xclkbp clock_b CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ own clock buffer, 2:1 for equal edges
+xclkbn clock_b CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ 2:1 with the PMOS
+xclkp clock clock_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives the clocked gates of both latches
+xclkn clock clock_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ 2:1 with the PMOS
 
 * Latch PD while CLK is low
 xpdinp1 pdinp PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.054p ps=1.88u pd=0.78u $ input stage wide so the latch node moves fast at ss
-xpdinp2 pdn clk pdinp VDD sg13_lv_pmos w=0.6u l=0.13u as=0.054p ad=0.204p ps=0.78u pd=1.88u $ in series, as xpdinp1
-xpdinn2 pdn clkb pdinn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.027p ad=0.102p ps=0.48u pd=1.28u $ half the PMOS width
+xpdinp2 pdn clock pdinp VDD sg13_lv_pmos w=0.6u l=0.13u as=0.054p ad=0.204p ps=0.78u pd=1.88u $ in series, as xpdinp1
+xpdinn2 pdn clock_b pdinn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.027p ad=0.102p ps=0.48u pd=1.28u $ half the PMOS width
 xpdinn1 pdinn PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.027p ps=1.28u pd=0.48u $ half the PMOS width
 xpdqp pdq pdn VDD VDD sg13_lv_pmos w=1u l=0.13u $ latch output, drives the PDL NAND and the delay driver
 xpdqn pdq pdn VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ 2:1 with the PMOS
 xpdfbp1 pdfbp pdq VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0135p ps=0.98u pd=0.33u $ minimum keeper, only holds the node
-xpdfbp2 pdn clkb pdfbp VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.33u pd=0.98u $ minimum keeper
-xpdfbn2 pdn clk pdfbn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.33u pd=0.98u $ minimum keeper
+xpdfbp2 pdn clock_b pdfbp VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.33u pd=0.98u $ minimum keeper
+xpdfbn2 pdn clock pdfbn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.33u pd=0.98u $ minimum keeper
 xpdfbn1 pdfbn pdq VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0135p ps=0.98u pd=0.33u $ minimum keeper
 
 * Drive the header gate
@@ -51,14 +51,14 @@ xgatereadyn2 readym pdn VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.054p 
 
 * Latch READY while CLK is low
 xrdinp1 rdinp nready VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.054p ps=1.88u pd=0.78u $ READY latch input, sized as the PD latch
-xrdinp2 rdy clk rdinp VDD sg13_lv_pmos w=0.6u l=0.13u as=0.054p ad=0.204p ps=0.78u pd=1.88u $ in series, as xrdinp1
-xrdinn2 rdy clkb rdinn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.027p ad=0.102p ps=0.48u pd=1.28u $ half the PMOS width
+xrdinp2 rdy clock rdinp VDD sg13_lv_pmos w=0.6u l=0.13u as=0.054p ad=0.204p ps=0.78u pd=1.88u $ in series, as xrdinp1
+xrdinn2 rdy clock_b rdinn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.027p ad=0.102p ps=0.48u pd=1.28u $ half the PMOS width
 xrdinn1 rdinn nready VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.027p ps=1.28u pd=0.48u $ half the PMOS width
 xrdqp rdyn rdy VDD VDD sg13_lv_pmos w=1u l=0.13u $ latch output, drives the READY buffer
 xrdqn rdyn rdy VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ 2:1 with the PMOS
 xrdfbp1 rdfbp rdyn VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0135p ps=0.98u pd=0.33u $ minimum keeper
-xrdfbp2 rdy clkb rdfbp VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.33u pd=0.98u $ minimum keeper
-xrdfbn2 rdy clk rdfbn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.33u pd=0.98u $ minimum keeper
+xrdfbp2 rdy clock_b rdfbp VDD sg13_lv_pmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.33u pd=0.98u $ minimum keeper
+xrdfbn2 rdy clock rdfbn VSS sg13_lv_nmos w=0.15u l=0.13u as=0.0135p ad=0.051p ps=0.33u pd=0.98u $ minimum keeper
 xrdfbn1 rdfbn rdyn VSS VSS sg13_lv_nmos w=0.15u l=0.13u as=0.051p ad=0.0135p ps=0.98u pd=0.33u $ minimum keeper
 
 * Drive READY and READYB

@@ -158,13 +158,13 @@ Set-up is done by the make targets themselves, from the repository's root:
 
 | Command | What it does |
 |---|---|
-| `make pattern` | Main job: draws the column, then runs the 64-access pattern on it at the typical corner, 0.8 V, 30 % code (one run, about 20 CPU-minutes, into `build/pattern`) |
+| `make pattern` | Main job: draws the column, then runs the 64-access pattern on it at the typical corner, 0.8 V, 30 % code (one run, about 30 CPU-minutes, into `build/pattern`) |
 | `make test` | Unit tests, the own layout rules, then `signoff run` on both configurations in `signoff/` |
 | `make layout` | Draws the column into `build/layout/column.gds` |
 | `make extract` | Extracts the drawn column into `build/extracted/column.spice` (the unit tests need it) |
 | `make rules` | Own check of LU.b and the wide-line space rules on the column's GDS |
 | `make crossings` | Outside CI: the shortest bench of each block at the corner crossings of `benches/crossings.toml` |
-| `make pattern_seeds` | Outside CI: the pattern at tt and sf, 0.8 V, 30 % code, nominal and over fixed-seed mismatch samples 1 to 6 (14 runs, three at a time) |
+| `make pattern_seeds` | Outside CI: the pattern at tt and sf, 0.8 V, 30 % code, nominal and over fixed-seed mismatch samples 1 to 6 (14 runs, `PATTERN_JOBS` at a time, three by default) |
 | `make read_mismatch` | Outside CI: read_access at ss, 0.8 V, 30 % code over 8 fixed-seed mismatch samples |
 | `make generate` | Types out the top level and the macro benches again after you edit their generators |
 | `make model_tables` | The model bench at tt, 0.8 V, code 3, then copies its tables to `model/tables_tt_0v8.txt` |
