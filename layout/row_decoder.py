@@ -22,42 +22,50 @@ WWL_AT, RWL_AT = 0.7, 1.3
 # stand as vertical Metal3 tracks and its lanes lie as horizontal Metal4. Tracks marked as spans
 # cross every row, so the strip's global lines join by abutment. Odd rows are mirrored, and their
 # neighbours share the ties that sit on the row boundary.
+# Both inverters of each wordline driver keep their NMOS and PMOS side by side in one band, so
+# that the stage's output and the next stage's gates share one channel. The select NOR3s take an
+# NMOS band and a PMOS band each, and their outputs cross only the NMOS band to the first inverter.
+# The predecoded lines run at the far side and reach each row's NOR3 gates on two lanes.
 LOWER = [f"lower{index}_b" for index in range(4)]
 UPPER = [f"upper{index}_b" for index in range(4)]
 LOWER_INPUTS = ["A0", "A0B", "A1", "A1B"]
 UPPER_INPUTS = ["A2", "A2B", "A3", "A3B"]
 
 CHANNELS = [
-    [None, None, "WWL", "RWL", "VDDP", "VDD"],
-    ["wmid", None, "rmid", None, "READYB"],
-    ["RWL", "VSS", "WWL", "rmid", "wmid"],
-    ["wsel", "rsel", "READYB"],
-    ["wmid", "rmid", "wsel", "VDDP", "VDD"],
-    ["WEN_B"] + LOWER + UPPER + LOWER_INPUTS,
-    ["wsel", "VSS", "rsel"],
-    ["REN_B"] + LOWER + UPPER + UPPER_INPUTS,
-    ["rsel", "VDDP", "VDD"],
+    [None, None, "WWL", "VSS", "VDDP"],
+    [None, "wmid", "VDD", "VSS", "VDDP"],
+    ["wsel", None, "WEN_B", "lower", "upper", "READYB"],
+    ["WWL", "VSS", "wsel", "VDDP"],
+    ["WEN_B", "lower", "REN_B", "upper"],
+    ["VDD", "VDDP", "rsel", "VSS", "RWL"],
+    ["READYB", "REN_B", "lower", "rsel", "upper", None],
+    ["VSS", "VDDP", "VDD", "rmid"],
+    ["RWL", "VSS", "VDDP", "VDD"] + LOWER + UPPER,
 ]
 SPANS = {
-    0: ["VDDP", "VDD"], 1: ["READYB"], 2: ["VSS"], 3: ["READYB"], 4: ["VDDP", "VDD"], 5: ["WEN_B"] + LOWER + UPPER,
-    6: ["VSS"], 7: ["REN_B"] + LOWER + UPPER, 8: ["VDDP", "VDD"],
+    0: ["VSS", "VDDP"], 1: ["VSS", "VDDP", "VDD"], 2: ["WEN_B", "READYB"], 3: ["VSS", "VDDP"],
+    4: ["WEN_B", "REN_B"], 5: ["VDD", "VDDP", "VSS"], 6: ["READYB", "REN_B"], 7: ["VSS", "VDDP", "VDD"],
+    8: ["VSS", "VDDP", "VDD"] + LOWER + UPPER,
 }
 
-# Bands between the channels: kind, gates toward the next channel, tallest device
+# Bands between the channels: gates toward the next channel, tallest device
 BANDS = [
-    ("pmos", True, 1.0),   # output pull-ups
-    ("nmos", False, 1.0),  # output pull-downs and READY clamps
-    ("nmos", True, 0.3),   # first stage pull-downs
-    ("pmos", False, 0.6),  # first stage pull-ups
-    ("pmos", True, 0.9),   # write NOR3 stack, lower predecode pull-ups
-    ("nmos", False, 0.6),  # write NOR3 pull-downs, lower predecode stacks
-    ("nmos", True, 0.6),   # read NOR3 pull-downs, upper predecode stacks
-    ("pmos", False, 0.9),  # read NOR3 stack, upper predecode pull-ups
+    (True, 1.0),   # write output stage
+    (True, 0.6),   # write first stage
+    (False, 0.3),  # write select NMOS
+    (True, 0.9),   # write select PMOS stack
+    (False, 0.9),  # read select PMOS stack
+    (True, 0.3),   # read select NMOS
+    (False, 0.6),  # read first stage
+    (False, 1.0),  # read output stage
 ]
-WELL_BANDS = [(0, 0), (3, 4), (7, 7)]
 
-# Devices start just clear of the row edge, so that the pSD of mirrored rows abuts.
+# Devices start just clear of the row edge, so that the pSD of mirrored rows abuts. In the
+# inverter bands the PMOS sits in an n-well stripe along the row boundary, which the mirrored
+# row shares.
 START = 0.18
+PMOS_START = 1.61
+STRIPE = 1.3
 TIE_AT = ROW_PITCH
 
 
@@ -69,7 +77,7 @@ def frame(block, fill):
         bottom = block.channel(top, nets)
         if index == len(BANDS):
             break
-        kind, down, width = BANDS[index]
+        down, width = BANDS[index]
         diffusion_top = bottom - 0.1 if down else bottom - 0.6
         tops.append(diffusion_top)
         fill(index, diffusion_top)
@@ -77,32 +85,23 @@ def frame(block, fill):
     return tops
 
 
-def strip(block, band, top, x, devices, nets):
-    kind, down, _ = BANDS[band]
+def strip(block, band, top, kind, x, devices, nets):
+    down = BANDS[band][0]
     width = max(finger for finger, _, _ in devices)
     return block.strip(kind, x, top - width if down else top, devices, nets, down)
 
 
-def tie(block, band, top, kind, width, length):
-    """A tie centred on the row boundary, where the mirrored row places the same one."""
-    device(block.cell, kind, TIE_AT - width / 2, top - length, w=width, l=length)
-    channel = band if BANDS[band][1] else band + 1
-    block.pin("VSS" if kind == "ptap1" else "VDD", TIE_AT, top - length / 2, channel)
+def tie(block, band, top, kind, x, width, length):
+    device(block.cell, kind, x - width / 2, top - length, w=width, l=length)
+    if width < 1.0:
+        # Widen the narrow tie's Metal1 to the minimum area, as in the column
+        rect(block.cell, "m1", x - 0.13, top - length + 0.12, x + 0.13, top - length + 0.48)
+    channel = band if BANDS[band][0] else band + 1
+    block.pin("VSS" if kind == "ptap1" else "VDD", x, top - length / 2, channel)
 
 
-def wells(block, tops, width):
-    for first, last in WELL_BANDS:
-        low = tops[last] - BANDS[last][2] - 0.31
-        if last == 0:
-            low = tops[0] - 1.31
-        rect(block.cell, "nwell", 0, low, width, tops[first] + 0.31)
-
-
-def spans(block, width, extra=()):
-    for channel, nets in list(SPANS.items()) + list(extra):
-        for net in nets:
-            y = block.channels[channel][net]
-            rect(block.cell, "m3", 0, y - 0.1, width, y + 0.1)
+def band_span(tops, band):
+    return tops[band] - BANDS[band][1], tops[band]
 
 
 # Decoder row
@@ -111,69 +110,88 @@ def draw_row(index):
     lower, upper = LOWER[index % 4], UPPER[index // 4]
 
     def fill(band, top):
-        if band == 0:
-            # Place the output pull-ups, two fingers for each wordline, and their well tie
-            strip(block, 0, top, START, [(1.0, 0.13, 4)],
-                  ["VDDP", "wmid", "WWL", "wmid", "VDDP", "rmid", "RWL", "rmid", "VDDP"])
-            tie(block, 0, top, "ntap1", 0.52, 1.0)
-        elif band == 1:
-            # Place the output pull-downs, the read wordline's READY clamp and a substrate tie
-            end = strip(block, 1, top, START, [(1.0, 0.13, 2)], ["WWL", "wmid", "VSS", "rmid", "RWL"])
-            strip(block, 1, top, end + 0.21, [(0.15, 0.13, 1)], ["RWL", "READYB", "VSS"])
-            tie(block, 1, top, "ptap1", 0.78, 0.78)
-        elif band == 2:
-            # Place the first stage pull-downs, the write wordline's READY clamp and a substrate tie
-            end = strip(block, 2, top, START, [(0.3, 0.13, 2)], ["wmid", "wsel", "VSS", "rsel", "rmid"])
-            strip(block, 2, top, end + 0.21, [(0.15, 0.13, 1)], ["WWL", "READYB", "VSS"])
-            tie(block, 2, top, "ptap1", 0.78, 0.78)
-        elif band == 3:
-            # Place the first stage pull-ups and a well tie
-            strip(block, 3, top, START, [(0.6, 0.13, 2)], ["wmid", "wsel", "VDDP", "rsel", "rmid"])
-            tie(block, 3, top, "ntap1", 1.0, 1.0)
-        elif band == 4:
-            # Place the write select stack, enable at the output
-            strip(block, 4, top, START, [(0.9, 0.13, 3)], ["wsel", "WEN_B", None, lower, None, upper, "VDDP"])
-        elif band == 5:
-            # Place the write select pull-downs and a substrate tie
-            strip(block, 5, top, START, [(0.3, 0.13, 3)], ["VSS", "WEN_B", "wsel", lower, "VSS", upper, "wsel"])
-            tie(block, 5, top, "ptap1", 0.78, 0.78)
-        elif band == 6:
-            # Place the read select pull-downs
-            strip(block, 6, top, START, [(0.3, 0.13, 3)], ["VSS", "REN_B", "rsel", lower, "VSS", upper, "rsel"])
-        elif band == 7:
-            # Place the read select stack and a well tie
-            strip(block, 7, top, START, [(0.9, 0.13, 3)], ["rsel", "REN_B", None, lower, None, upper, "VDDP"])
-            tie(block, 7, top, "ntap1", 1.0, 1.0)
+        if band in (0, 7):
+            # Place an output stage: 1 um NMOS, two 1 um PMOS fingers
+            output, middle = ("WWL", "wmid") if band == 0 else ("RWL", "rmid")
+            strip(block, band, top, "nmos", START, [(1.0, 0.13, 1)], ["VSS", middle, output])
+            end = strip(block, band, top, "pmos", PMOS_START, [(1.0, 0.13, 2)],
+                        ["VDDP", middle, output, middle, "VDDP"])
+            rect(block.cell, "psd", end, top - 1.0 - 0.3, ROW_PITCH, top + 0.3)
+        elif band in (1, 6):
+            # Place a first stage and the n-well stripe's tie
+            middle, select = ("wmid", "wsel") if band == 1 else ("rmid", "rsel")
+            strip(block, band, top, "nmos", START, [(0.3, 0.13, 1)], ["VSS", select, middle])
+            strip(block, band, top, "pmos", PMOS_START, [(0.6, 0.13, 1)], ["VDDP", select, middle])
+            tie(block, band, top, "ntap1", TIE_AT, 0.52, 0.6)
+        elif band in (2, 5):
+            # Place a select's pull-downs, enable at the output, and the wordline's READY clamp
+            select, enable, output = ("wsel", "WEN_B", "WWL") if band == 2 else ("rsel", "REN_B", "RWL")
+            end = strip(block, band, top, "nmos", START, [(0.3, 0.13, 3)],
+                        [select, enable, "VSS", lower, select, upper, "VSS"])
+            strip(block, band, top, "nmos", end + 0.21, [(0.15, 0.13, 1)], ["VSS", "READYB", output])
+        elif band in (3, 4):
+            # Place a select's PMOS stack, enable at the output
+            select, enable = ("wsel", "WEN_B") if band == 3 else ("rsel", "REN_B")
+            strip(block, band, top, "pmos", START, [(0.9, 0.13, 3)], [select, enable, None, lower, None, upper, "VDDP"])
+            if band == 4:
+                tie(block, band, top, "ntap1", TIE_AT, 1.0, 1.0)
 
     tops = frame(block, fill)
-    wells(block, tops, ROW_PITCH)
+
+    # Draw the n-wells: a stripe under each driver's PMOS, and one well for both select stacks
+    for first, last, left in ((0, 1, STRIPE), (3, 4, 0), (6, 7, STRIPE)):
+        low = min(band_span(tops, first)[0], band_span(tops, last)[0]) - 0.31
+        high = max(tops[first], tops[last]) + 0.31
+        rect(block.cell, "nwell", left, low, ROW_PITCH, high)
+
+    # Draw a substrate tie at each end of the row
+    for channel, level in ((0, -0.81), (8, block.channels[8][UPPER[-1]] - 0.6)):
+        device(block.cell, "ptap1", TIE_AT - 0.39, level - 0.39, w=0.78, l=0.78)
+        block.pin("VSS", TIE_AT, level, channel)
 
     # Join the channels
-    block.lane("WWL", WWL_AT, 0, 2)
-    block.lane("RWL", RWL_AT, 0, 2)
-    block.lane("wmid", 2.12, 1, 2, 4)
-    block.lane("rmid", 2.53, 1, 2, 4)
-    block.lane("wsel", 1.71, 3, 4, 6)
-    block.lane("rsel", 1.3, 3, 6, 8)
+    block.lane("WWL", WWL_AT, 0, 3)
+    block.lane("RWL", RWL_AT, 5, 8)
+    block.lane("wsel", 0.29, 2, 3)
+    block.lane("rsel", 0.29, 5, 6)
+    block.lane(lower, 1.71, 2, 4, 6, 8)
+    block.lane(upper, 2.12, 2, 4, 6, 8)
+    for net, channels in (("lower", (2, 4, 6)), ("upper", (2, 4, 6))):
+        for channel in channels:
+            block.channels[channel][lower if net == "lower" else upper] = block.channels[channel].pop(net)
     block.wire()
     spans(block, ROW_PITCH)
 
     # Bring both wordlines out on Metal3 at the array's edge
     # The stub is as long as the two free tracks allow, to meet the Metal3 minimum area.
-    for net, x in (("WWL", WWL_AT), ("RWL", RWL_AT)):
-        track = block.channels[0][net]
-        rect(block.cell, "m4", x - 0.1, track, x + 0.1, -0.2)
+    for net, x, first in (("WWL", WWL_AT, 0), ("RWL", RWL_AT, 5)):
+        rect(block.cell, "m4", x - 0.1, block.channels[first][net], x + 0.1, -0.2)
         via(block.cell, "via3", x, -0.2, lower=HORIZONTAL, upper=VERTICAL)
         rect(block.cell, "m3", x - 0.1, block.channels[0]["WWL"] + 0.31, x + 0.1, 0)
     return block.cell
 
 
+def spans(block, width, inputs=()):
+    """Draw the spanning tracks; the address inputs stop short of the first row's own tracks."""
+    for channel, nets in list(SPANS.items()) + list(inputs):
+        for net in nets:
+            y = block.channels[channel][net]
+            end = width - 0.2 if (channel, nets) in inputs else width
+            rect(block.cell, "m3", 0, y - 0.1, end, y + 0.1)
+
+
 # Predecoders
-# Two 2-to-4 NAND2 predecoders sit below the first row in the bands of the select gates, so each
-# output lane meets its predecoded lines in both select channels.
-PREDECODER_WIDTH = 9.0
-NAND_START, NAND_PITCH = 2.0, 1.8
-SUPPLY_LANES = [("VDDP", 0.3, (0, 4, 8)), ("VDD", 0.71, (0, 4, 8)), ("VSS", 1.12, (2, 6)), ("READYB", 1.53, (1, 3))]
+# Two 2-to-4 NAND2 predecoders sit below the first row. The lower one's PMOS take the write first
+# stage band and its NMOS the write select band, around the channel that carries the address
+# inputs; the upper one uses the read side in the same way.
+PREDECODER_WIDTH = 10.0
+NAND_START, NAND_PITCH = 2.8, 1.8
+SUPPLY_LANES = [
+    ("VDDP", 0.3, (0, 1, 3, 5, 7, 8)), ("VDD", 0.71, (1, 5, 7, 8)), ("VSS", 1.12, (0, 1, 3, 5, 7, 8)),
+    ("READYB", 1.53, (2, 6)), ("WEN_B", 1.94, (2, 4)), ("REN_B", 2.35, (4, 6)),
+]
+INPUT_SLOTS = {2: (LOWER_INPUTS, (0, 1, 3, 4)), 6: (UPPER_INPUTS, (2, 3, 4, 5))}
+OUTPUT_SLOTS = {1: (LOWER, 0), 3: (LOWER, 0), 5: (UPPER, 2), 7: (UPPER, 3)}
 
 
 def nand_inputs(index, inputs):
@@ -186,50 +204,55 @@ def nand_inputs(index, inputs):
 def draw_predecoder():
     block = Block(layout.create_cell("predecoder"), PREDECODER_WIDTH)
     starts = [NAND_START + index * NAND_PITCH for index in range(4)]
+    parts = {1: ("pmos", LOWER, LOWER_INPUTS), 2: ("nmos", LOWER, LOWER_INPUTS),
+             5: ("nmos", UPPER, UPPER_INPUTS), 6: ("pmos", UPPER, UPPER_INPUTS)}
 
     def fill(band, top):
+        if band not in parts:
+            return
+        kind, outputs, inputs = parts[band]
         for index, x in enumerate(starts):
-            if band in (4, 5):
-                output, (first, second) = LOWER[index], nand_inputs(index, LOWER_INPUTS)
-            elif band in (6, 7):
-                output, (first, second) = UPPER[index], nand_inputs(index, UPPER_INPUTS)
+            first, second = nand_inputs(index, inputs)
+            if kind == "pmos":
+                nets = [outputs[index], first, "VDDP", second, outputs[index]]
             else:
-                continue
-            if BANDS[band][0] == "pmos":
-                strip(block, band, top, x, [(0.6, 0.13, 2)], [output, first, "VDDP", second, output])
-            else:
-                strip(block, band, top, x, [(0.6, 0.13, 2)], [output, first, None, second, "VSS"])
+                nets = [outputs[index], first, None, second, "VSS"]
+            strip(block, band, top, kind, x, [(0.6, 0.13, 2)], nets)
+        tie(block, band, top, "ntap1" if kind == "pmos" else "ptap1", 2.0, 1.0 if kind == "pmos" else 0.78,
+            1.0 if kind == "pmos" else 0.78)
+        if kind == "pmos":
+            # One well and one pSD for all pull-ups, clear of the first row's NMOS at the block's edge
+            low, high = top - 0.6, top
+            rect(block.cell, "nwell", 1.26, low - 0.31 - 0.4, PREDECODER_WIDTH - 0.15, high + 0.31)
+            rect(block.cell, "psd", NAND_START - 0.18, low - 0.3, PREDECODER_WIDTH - 0.15, high + 0.3)
 
-    # The outputs take the row's local tracks in the channels beside the predecoders.
+    # The address inputs and the outputs take the rows' local tracks.
     original = block.channel
 
     def channel(top, nets):
         bottom = original(top, nets)
         index = len(block.channels) - 1
-        slots = {4: [(LOWER, 0)], 6: [(LOWER, 0), (UPPER, 2)], 8: [(UPPER, 0)]}.get(index, [])
-        for names, slot in slots:
-            level = top - 0.1 - slot * 0.41
+        if index in INPUT_SLOTS:
+            names, slots = INPUT_SLOTS[index]
+            for name, slot in zip(names, slots):
+                block.channels[index][name] = top - 0.1 - slot * 0.41
+        if index in OUTPUT_SLOTS:
+            names, slot = OUTPUT_SLOTS[index]
             for name in names:
-                block.channels[index][name] = level
+                block.channels[index][name] = top - 0.1 - slot * 0.41
         return bottom
 
     block.channel = channel
-    tops = frame(block, fill)
-    wells(block, tops, PREDECODER_WIDTH)
+    frame(block, fill)
 
-    # Merge the pSD of neighbouring pull-ups, and with the first row's, which gaps under pSD.b would break
-    for band in (4, 7):
-        low = tops[band] - BANDS[band][2]
-        rect(block.cell, "psd", NAND_START - 0.18, low - 0.3, PREDECODER_WIDTH, tops[band] + 0.3)
-
-    # Join each output to both select channels, and the supplies' tracks to one another
+    # Join each output to the predecoded lines, and the supplies' tracks to one another
     for index, x in enumerate(starts):
-        block.lane(LOWER[index], x + 0.66, 4, 5, 6, 7)
-        block.lane(UPPER[index], x + 1.07, 5, 6, 7, 8)
+        block.lane(LOWER[index], x + 0.66, 1, 3, 8)
+        block.lane(UPPER[index], x + 1.07, 5, 7, 8)
     for net, x, channels in SUPPLY_LANES:
         block.lane(net, x, *channels)
     block.wire()
-    spans(block, PREDECODER_WIDTH, [(5, LOWER_INPUTS), (7, UPPER_INPUTS)])
+    spans(block, PREDECODER_WIDTH, [(2, LOWER_INPUTS), (6, UPPER_INPUTS)])
     return block
 
 
@@ -258,8 +281,8 @@ def draw_strip():
         sign, edge = (-1, base + ROW_PITCH) if index % 2 else (1, base)
         label(top, "m3", f"WWL{index}", -0.1, edge + sign * WWL_AT)
         label(top, "m3", f"RWL{index}", -0.1, edge + sign * RWL_AT)
-    ports = [(net, 5) for net in LOWER_INPUTS] + [(net, 7) for net in UPPER_INPUTS]
-    ports += [("WEN_B", 5), ("REN_B", 7), ("READYB", 1), ("VDDP", 4), ("VDD", 4), ("VSS", 2)]
+    ports = [(net, 2) for net in LOWER_INPUTS] + [(net, 6) for net in UPPER_INPUTS]
+    ports += [("WEN_B", 2), ("REN_B", 6), ("READYB", 2), ("VDDP", 8), ("VDD", 8), ("VSS", 8)]
     for net, channel in ports:
         label(top, "m3", net, predecoder.channels[channel][net], bottom + 0.1)
     return top
