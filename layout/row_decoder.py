@@ -25,7 +25,7 @@ WWL_AT, RWL_AT = 0.7, 1.3
 # Both inverters of each wordline driver keep their NMOS and PMOS side by side in one band, so
 # that the stage's output and the next stage's gates share one channel. The select NOR3s take an
 # NMOS band and a PMOS band each, and their outputs cross only the NMOS band to the first inverter.
-# The predecoded lines run at the far side and reach each row's NOR3 gates on two lanes.
+# The predecoded lines run between the two select PMOS stacks and reach the NMOS on two lanes.
 LOWER = [f"lower{index}_b" for index in range(4)]
 UPPER = [f"upper{index}_b" for index in range(4)]
 LOWER_INPUTS = ["A0", "A0B", "A1", "A1B"]
@@ -36,16 +36,16 @@ CHANNELS = [
     [None, "wmid", "VDD", "VSS", "VDDP"],
     ["wsel", None, "WEN_B", "lower", "upper", "READYB"],
     ["WWL", "VSS", "wsel", "VDDP"],
-    ["WEN_B", "lower", "REN_B", "upper"],
+    ["WEN_B"] + LOWER + UPPER + ["REN_B"],
     ["VDD", "VDDP", "rsel", "VSS", "RWL"],
     ["READYB", "REN_B", "lower", "rsel", "upper", None],
     ["VSS", "VDDP", "VDD", "rmid"],
-    ["RWL", "VSS", "VDDP", "VDD"] + LOWER + UPPER,
+    ["RWL", "VSS", "VDDP", "VDD"],
 ]
 SPANS = {
     0: ["VSS", "VDDP"], 1: ["VSS", "VDDP", "VDD"], 2: ["WEN_B", "READYB"], 3: ["VSS", "VDDP"],
-    4: ["WEN_B", "REN_B"], 5: ["VDD", "VDDP", "VSS"], 6: ["READYB", "REN_B"], 7: ["VSS", "VDDP", "VDD"],
-    8: ["VSS", "VDDP", "VDD"] + LOWER + UPPER,
+    4: ["WEN_B", "REN_B"] + LOWER + UPPER, 5: ["VDD", "VDDP", "VSS"], 6: ["READYB", "REN_B"], 7: ["VSS", "VDDP", "VDD"],
+    8: ["VSS", "VDDP", "VDD"],
 }
 
 # Bands between the channels: gates toward the next channel, tallest device
@@ -145,7 +145,7 @@ def draw_row(index):
         rect(block.cell, "nwell", left, low, ROW_PITCH, high)
 
     # Draw a substrate tie at each end of the row
-    for channel, level in ((0, -0.81), (8, block.channels[8][UPPER[-1]] - 0.6)):
+    for channel, level in ((0, -0.81), (8, block.channels[8]["VDD"] - 0.6)):
         device(block.cell, "ptap1", TIE_AT - 0.39, level - 0.39, w=0.78, l=0.78)
         block.pin("VSS", TIE_AT, level, channel)
 
@@ -154,11 +154,11 @@ def draw_row(index):
     block.lane("RWL", RWL_AT, 5, 8)
     block.lane("wsel", 0.29, 2, 3)
     block.lane("rsel", 0.29, 5, 6)
-    block.lane(lower, 1.71, 2, 4, 6, 8)
-    block.lane(upper, 2.12, 2, 4, 6, 8)
-    for net, channels in (("lower", (2, 4, 6)), ("upper", (2, 4, 6))):
-        for channel in channels:
-            block.channels[channel][lower if net == "lower" else upper] = block.channels[channel].pop(net)
+    block.lane(lower, 1.71, 2, 4, 6)
+    block.lane(upper, 2.12, 2, 4, 6)
+    for channel in (2, 6):
+        block.channels[channel][lower] = block.channels[channel].pop("lower")
+        block.channels[channel][upper] = block.channels[channel].pop("upper")
     block.wire()
     spans(block, ROW_PITCH)
 
@@ -247,8 +247,8 @@ def draw_predecoder():
 
     # Join each output to the predecoded lines, and the supplies' tracks to one another
     for index, x in enumerate(starts):
-        block.lane(LOWER[index], x + 0.66, 1, 3, 8)
-        block.lane(UPPER[index], x + 1.07, 5, 7, 8)
+        block.lane(LOWER[index], x + 0.66, 1, 3, 4)
+        block.lane(UPPER[index], x + 1.07, 4, 5, 7)
     for net, x, channels in SUPPLY_LANES:
         block.lane(net, x, *channels)
     block.wire()
