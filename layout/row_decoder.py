@@ -1,0 +1,297 @@
+# Row decoder strip layout
+
+import os
+import sys
+
+import pya
+
+sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
+from draw import HORIZONTAL, VERTICAL, Block, device, label, layout, rect, start, via  # noqa: E402
+
+start("row_decoder")
+
+OUTPUT = "build/layout/row_decoder.gds"
+
+# Pitch and place of the column's rows
+ROW_PITCH = 3.2
+ROWS = 16
+FIRST_ROW = 18.515
+WWL_AT, RWL_AT = 0.7, 1.3
+
+# Each row is a draw.Block turned on its side: the block's width runs up the row, its channels
+# stand as vertical Metal3 tracks and its lanes lie as horizontal Metal4. Tracks marked as spans
+# cross every row, so the strip's global lines join by abutment. Odd rows are mirrored, and their
+# neighbours share the ties that sit on the row boundary.
+# Both inverters of each wordline driver keep their NMOS and PMOS side by side in one band, so
+# that the stage's output and the next stage's gates share one channel. The select NOR3s take an
+# NMOS band and a PMOS band each, and their outputs cross only the NMOS band to the first inverter.
+# The predecoded lines run between the two select PMOS stacks and reach the NMOS on two lanes.
+LOWER = [f"lower{index}_b" for index in range(4)]
+UPPER = [f"upper{index}_b" for index in range(4)]
+LOWER_INPUTS = ["A0", "A0B", "A1", "A1B"]
+UPPER_INPUTS = ["A2", "A2B", "A3", "A3B"]
+
+CHANNELS = [
+    [None, None, "WWL", "VSS", "VDDP"],
+    [None, "wmid", "VDD", "VSS", "VDDP"],
+    ["wsel", None, "WEN_B", "lower", "upper", "READYB"],
+    ["WWL", "VSS", "wsel", "VDDP"],
+    ["WEN_B"] + LOWER + UPPER + ["REN_B"],
+    ["VDD", "VDDP", "rsel", "VSS", "RWL"],
+    ["READYB", "REN_B", "lower", "rsel", "upper", None],
+    ["VSS", "VDDP", "VDD", "rmid"],
+    ["RWL", "VSS", "VDDP", "VDD"],
+]
+SPANS = {
+    0: ["VSS", "VDDP"], 1: ["VSS", "VDDP", "VDD"], 2: ["WEN_B", "READYB"], 3: ["VSS", "VDDP"],
+    4: ["WEN_B", "REN_B"] + LOWER + UPPER, 5: ["VDD", "VDDP", "VSS"], 6: ["READYB", "REN_B"], 7: ["VSS", "VDDP", "VDD"],
+    8: ["VSS", "VDDP", "VDD"],
+}
+
+# Bands between the channels: gates toward the next channel, tallest device
+BANDS = [
+    (True, 1.0),   # write output stage
+    (True, 0.6),   # write first stage
+    (False, 0.3),  # write select NMOS
+    (True, 0.9),   # write select PMOS stack
+    (False, 0.9),  # read select PMOS stack
+    (True, 0.3),   # read select NMOS
+    (False, 0.6),  # read first stage
+    (False, 1.0),  # read output stage
+]
+
+# Devices start just clear of the row edge, so that the pSD of mirrored rows abuts. In the
+# inverter bands the PMOS sits in an n-well stripe along the row boundary, which the mirrored
+# row shares.
+START = 0.18
+PMOS_START = 1.61
+STRIPE = 1.3
+TIE_AT = ROW_PITCH
+
+
+def frame(block, fill):
+    """Lay out the channels top down and call fill(band, diffusion top) between them. Returns the
+    diffusion tops."""
+    tops, top = [], -0.1
+    for index, nets in enumerate(CHANNELS):
+        bottom = block.channel(top, nets)
+        if index == len(BANDS):
+            break
+        down, width = BANDS[index]
+        diffusion_top = bottom - 0.1 if down else bottom - 0.6
+        tops.append(diffusion_top)
+        fill(index, diffusion_top)
+        top = diffusion_top - width - 0.62 if down else diffusion_top - width - 0.06
+    return tops
+
+
+def strip(block, band, top, kind, x, devices, nets):
+    down = BANDS[band][0]
+    width = max(finger for finger, _, _ in devices)
+    return block.strip(kind, x, top - width if down else top, devices, nets, down)
+
+
+def tie(block, band, top, kind, x, width, length):
+    device(block.cell, kind, x - width / 2, top - length, w=width, l=length)
+    if width < 1.0:
+        # Widen the narrow tie's Metal1 to the minimum area, as in the column
+        rect(block.cell, "m1", x - 0.13, top - length + 0.12, x + 0.13, top - length + 0.48)
+    channel = band if BANDS[band][0] else band + 1
+    block.pin("VSS" if kind == "ptap1" else "VDD", x, top - length / 2, channel)
+
+
+def band_span(tops, band):
+    return tops[band] - BANDS[band][1], tops[band]
+
+
+# Decoder row
+def draw_row(index):
+    block = Block(layout.create_cell(f"decoder_row{index}"), ROW_PITCH)
+    lower, upper = LOWER[index % 4], UPPER[index // 4]
+
+    def fill(band, top):
+        if band in (0, 7):
+            # Place an output stage: 1 um NMOS, two 1 um PMOS fingers
+            output, middle = ("WWL", "wmid") if band == 0 else ("RWL", "rmid")
+            strip(block, band, top, "nmos", START, [(1.0, 0.13, 1)], ["VSS", middle, output])
+            end = strip(block, band, top, "pmos", PMOS_START, [(1.0, 0.13, 2)],
+                        ["VDDP", middle, output, middle, "VDDP"])
+            rect(block.cell, "psd", end, top - 1.0 - 0.3, ROW_PITCH, top + 0.3)
+        elif band in (1, 6):
+            # Place a first stage and the n-well stripe's tie
+            middle, select = ("wmid", "wsel") if band == 1 else ("rmid", "rsel")
+            strip(block, band, top, "nmos", START, [(0.3, 0.13, 1)], ["VSS", select, middle])
+            strip(block, band, top, "pmos", PMOS_START, [(0.6, 0.13, 1)], ["VDDP", select, middle])
+            tie(block, band, top, "ntap1", TIE_AT, 0.52, 0.6)
+        elif band in (2, 5):
+            # Place a select's pull-downs, enable at the output, and the wordline's READY clamp
+            select, enable, output = ("wsel", "WEN_B", "WWL") if band == 2 else ("rsel", "REN_B", "RWL")
+            end = strip(block, band, top, "nmos", START, [(0.3, 0.13, 3)],
+                        [select, enable, "VSS", lower, select, upper, "VSS"])
+            strip(block, band, top, "nmos", end + 0.21, [(0.15, 0.13, 1)], ["VSS", "READYB", output])
+        elif band in (3, 4):
+            # Place a select's PMOS stack, enable at the output
+            select, enable = ("wsel", "WEN_B") if band == 3 else ("rsel", "REN_B")
+            strip(block, band, top, "pmos", START, [(0.9, 0.13, 3)], [select, enable, None, lower, None, upper, "VDDP"])
+            if band == 4:
+                tie(block, band, top, "ntap1", TIE_AT, 1.0, 1.0)
+
+    tops = frame(block, fill)
+
+    # Draw the n-wells: a stripe under each driver's PMOS, and one well for both select stacks
+    for first, last, left in ((0, 1, STRIPE), (3, 4, 0), (6, 7, STRIPE)):
+        low = min(band_span(tops, first)[0], band_span(tops, last)[0]) - 0.31
+        high = max(tops[first], tops[last]) + 0.31
+        rect(block.cell, "nwell", left, low, ROW_PITCH, high)
+
+    # Draw a substrate tie at each end of the row
+    for channel, level in ((0, -0.81), (8, block.channels[8]["VDD"] - 0.6)):
+        device(block.cell, "ptap1", TIE_AT - 0.39, level - 0.39, w=0.78, l=0.78)
+        block.pin("VSS", TIE_AT, level, channel)
+
+    # Join the channels
+    block.lane("WWL", WWL_AT, 0, 3)
+    block.lane("RWL", RWL_AT, 5, 8)
+    block.lane("wsel", 0.29, 2, 3)
+    block.lane("rsel", 0.29, 5, 6)
+    block.lane(lower, 1.71, 2, 4, 6)
+    block.lane(upper, 2.12, 2, 4, 6)
+    for channel in (2, 6):
+        block.channels[channel][lower] = block.channels[channel].pop("lower")
+        block.channels[channel][upper] = block.channels[channel].pop("upper")
+    block.wire()
+    spans(block, ROW_PITCH)
+
+    # Bring both wordlines out on Metal3 at the array's edge
+    # The stub is as long as the two free tracks allow, to meet the Metal3 minimum area.
+    for net, x, first in (("WWL", WWL_AT, 0), ("RWL", RWL_AT, 5)):
+        rect(block.cell, "m4", x - 0.1, block.channels[first][net], x + 0.1, -0.2)
+        via(block.cell, "via3", x, -0.2, lower=HORIZONTAL, upper=VERTICAL)
+        rect(block.cell, "m3", x - 0.1, block.channels[0]["WWL"] + 0.31, x + 0.1, 0)
+    return block.cell
+
+
+def spans(block, width, inputs=()):
+    """Draw the spanning tracks; the address inputs stop short of the first row's own tracks."""
+    for channel, nets in list(SPANS.items()) + list(inputs):
+        for net in nets:
+            y = block.channels[channel][net]
+            end = width - 0.2 if (channel, nets) in inputs else width
+            rect(block.cell, "m3", 0, y - 0.1, end, y + 0.1)
+
+
+# Predecoders
+# Two 2-to-4 NAND2 predecoders sit below the first row. The lower one's PMOS take the write first
+# stage band and its NMOS the write select band, around the channel that carries the address
+# inputs; the upper one uses the read side in the same way.
+PREDECODER_WIDTH = 10.0
+NAND_START, NAND_PITCH = 2.8, 1.8
+SUPPLY_LANES = [
+    ("VDDP", 0.3, (0, 1, 3, 5, 7, 8)), ("VDD", 0.71, (1, 5, 7, 8)), ("VSS", 1.12, (0, 1, 3, 5, 7, 8)),
+    ("READYB", 1.53, (2, 6)), ("WEN_B", 1.94, (2, 4)), ("REN_B", 2.35, (4, 6)),
+]
+INPUT_SLOTS = {2: (LOWER_INPUTS, (0, 1, 3, 4)), 6: (UPPER_INPUTS, (2, 3, 4, 5))}
+OUTPUT_SLOTS = {1: (LOWER, 0), 3: (LOWER, 0), 5: (UPPER, 2), 7: (UPPER, 3)}
+
+
+def nand_inputs(index, inputs):
+    true, complement = inputs[0::2], inputs[1::2]
+    first = true[0] if index % 2 else complement[0]
+    second = true[1] if index // 2 else complement[1]
+    return first, second
+
+
+def draw_predecoder():
+    block = Block(layout.create_cell("predecoder"), PREDECODER_WIDTH)
+    starts = [NAND_START + index * NAND_PITCH for index in range(4)]
+    parts = {1: ("pmos", LOWER, LOWER_INPUTS), 2: ("nmos", LOWER, LOWER_INPUTS),
+             5: ("nmos", UPPER, UPPER_INPUTS), 6: ("pmos", UPPER, UPPER_INPUTS)}
+
+    def fill(band, top):
+        if band not in parts:
+            return
+        kind, outputs, inputs = parts[band]
+        for index, x in enumerate(starts):
+            first, second = nand_inputs(index, inputs)
+            if kind == "pmos":
+                nets = [outputs[index], first, "VDDP", second, outputs[index]]
+            else:
+                nets = [outputs[index], first, None, second, "VSS"]
+            strip(block, band, top, kind, x, [(0.6, 0.13, 2)], nets)
+        tie(block, band, top, "ntap1" if kind == "pmos" else "ptap1", 2.0, 1.0 if kind == "pmos" else 0.78,
+            1.0 if kind == "pmos" else 0.78)
+        if kind == "pmos":
+            # One well and one pSD for all pull-ups, clear of the first row's NMOS at the block's edge
+            low, high = top - 0.6, top
+            rect(block.cell, "nwell", 1.26, low - 0.31 - 0.4, PREDECODER_WIDTH - 0.15, high + 0.31)
+            rect(block.cell, "psd", NAND_START - 0.18, low - 0.3, PREDECODER_WIDTH - 0.15, high + 0.3)
+
+    # The address inputs and the outputs take the rows' local tracks.
+    original = block.channel
+
+    def channel(top, nets):
+        bottom = original(top, nets)
+        index = len(block.channels) - 1
+        if index in INPUT_SLOTS:
+            names, slots = INPUT_SLOTS[index]
+            for name, slot in zip(names, slots):
+                block.channels[index][name] = top - 0.1 - slot * 0.41
+        if index in OUTPUT_SLOTS:
+            names, slot = OUTPUT_SLOTS[index]
+            for name in names:
+                block.channels[index][name] = top - 0.1 - slot * 0.41
+        return bottom
+
+    block.channel = channel
+    frame(block, fill)
+
+    # Join each output to the predecoded lines, and the supplies' tracks to one another
+    for index, x in enumerate(starts):
+        block.lane(LOWER[index], x + 0.66, 1, 3, 4)
+        block.lane(UPPER[index], x + 1.07, 4, 5, 7)
+    for net, x, channels in SUPPLY_LANES:
+        block.lane(net, x, *channels)
+    block.wire()
+    spans(block, PREDECODER_WIDTH, [(2, LOWER_INPUTS), (6, UPPER_INPUTS)])
+    return block
+
+
+# Strip
+def draw_strip():
+    top = layout.create_cell("row_decoder")
+    print("row_decoder: drawing the predecoders")
+    predecoder = draw_predecoder()
+    bottom = FIRST_ROW - PREDECODER_WIDTH
+
+    # Turn the blocks so that their width runs up the strip
+    top.insert(pya.DCellInstArray(predecoder.cell.cell_index(), pya.DTrans(pya.DTrans.M45, 0, bottom)))
+    for index in range(ROWS):
+        print(f"row_decoder: drawing row {index}")
+        row = draw_row(index)
+        base = FIRST_ROW + index * ROW_PITCH
+        if index % 2:
+            place = pya.DTrans(pya.DTrans.R270, 0, base + ROW_PITCH)
+        else:
+            place = pya.DTrans(pya.DTrans.M45, 0, base)
+        top.insert(pya.DCellInstArray(row.cell_index(), place))
+
+    # Label the wordlines where they meet the column, and the inputs and supplies at the lower edge
+    for index in range(ROWS):
+        base = FIRST_ROW + index * ROW_PITCH
+        sign, edge = (-1, base + ROW_PITCH) if index % 2 else (1, base)
+        label(top, "m3", f"WWL{index}", -0.1, edge + sign * WWL_AT)
+        label(top, "m3", f"RWL{index}", -0.1, edge + sign * RWL_AT)
+    ports = [(net, 2) for net in LOWER_INPUTS] + [(net, 6) for net in UPPER_INPUTS]
+    ports += [("WEN_B", 2), ("REN_B", 6), ("READYB", 2), ("VDDP", 8), ("VDD", 8), ("VSS", 8)]
+    for net, channel in ports:
+        label(top, "m3", net, predecoder.channels[channel][net], bottom + 0.1)
+    return top
+
+
+if __name__ == "__main__":
+    strip_cell = draw_strip()
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    layout.write(OUTPUT)
+    box = strip_cell.dbbox()
+    print(f"row_decoder: {box.width():.2f} by {box.height():.2f} um, from x = {box.left:.2f} to {box.right:.2f}, "
+          f"y = {box.bottom:.2f} to {box.top:.2f}, written to {OUTPUT}")
