@@ -15,38 +15,35 @@ start("power_control")
 RESISTOR_WIDTH = 0.5
 RESISTOR_LEG = 49.635
 
-# SPICE ignores the case of node names, so the schematic's clk is its CLK port and the clock
-# buffer's output is drawn onto the port, as the schematic has it.
-
 # Gates of the PMOS row and the NMOS row never face each other across the gate channel: each
 # group's NMOS strip stands to the right of its PMOS strip, so no stub of one row meets a stub
 # of the other. Each group is (PMOS devices, PMOS nets, NMOS devices, NMOS nets).
-P6, P15, N3, N15 = (0.6, 0.13, 1), (0.15, 0.13, 1), (0.3, 0.13, 1), (0.15, 0.13, 1)
+P12, P15, N6, N15 = (1.2, 0.13, 1), (0.15, 0.13, 1), (0.6, 0.13, 1), (0.15, 0.13, 1)
 
 # The delay stage stands at the left end, over the resistor's ends and under the capacitor,
 # because every femtofarad on the delay node adds to the depleted gate capacitor and slows READY
 # at ss. The PD latch and the READY latch flank the not-ready NAND, which joins them.
 GROUPS = [
     # PD latch keeper
-    ([P15] * 2, ["VDD", "pdq", None, "clkb", "pdn"], [N15] * 2, ["VSS", "pdq", None, "CLK", "pdn"]),
+    ([P15] * 2, ["VDD", "pdq", None, "clock_b", "pdn"], [N15] * 2, ["VSS", "pdq", None, "clock", "pdn"]),
     # PD latch input
-    ([P6] * 2, ["VDD", "PD", None, "CLK", "pdn"], [N3] * 2, ["VSS", "PD", None, "clkb", "pdn"]),
+    ([P12] * 2, ["VDD", "PD", None, "clock", "pdn"], [N6] * 2, ["VSS", "PD", None, "clock_b", "pdn"]),
     # PD latch output and the delay node reset
     ([(1.0, 0.13, 1)] * 2, ["pdq", "pdn", "VDD", "pdn", "delay"],
      [(2.0, 0.13, 1), (0.5, 0.13, 1)], ["delaybottom", "pdn", "VSS", "pdn", "pdq"]),
     # delay receiver and the not-ready NAND, drawn on their own
     ("receiver", ["VDD", "ready_pre", "nready", "pdn", "VDD"], "receiver", ["nready", "ready_pre", None, "pdn", "VSS"]),
     # READY latch input
-    ([P6] * 2, ["VDD", "nready", None, "CLK", "rdy"], [N3] * 2, ["VSS", "nready", None, "clkb", "rdy"]),
+    ([P12] * 2, ["VDD", "nready", None, "clock", "rdy"], [N6] * 2, ["VSS", "nready", None, "clock_b", "rdy"]),
     # READY latch keeper
-    ([P15] * 2, ["VDD", "rdyn", None, "clkb", "rdy"], [N15] * 2, ["VSS", "rdyn", None, "CLK", "rdy"]),
+    ([P15] * 2, ["VDD", "rdyn", None, "clock_b", "rdy"], [N15] * 2, ["VSS", "rdyn", None, "clock", "rdy"]),
     # READY latch output and READY
     ([(2.0, 0.13, 1), (1.0, 0.13, 1)], ["READY", "rdyn", "VDD", "rdy", "rdyn"],
      [(1.0, 0.13, 1), (0.5, 0.13, 1)], ["READY", "rdyn", "VSS", "rdy", "rdyn"]),
     # READYB
     ([(2.0, 0.13, 2)], ["READYB", "READY", "VDD", "READY", "READYB"], [(2.0, 0.13, 1)], ["READYB", "READY", "VSS"]),
     # clock buffer
-    ([P6] * 2, ["clkb", "CLK", "VDD", "clkb", "CLK"], [N3] * 2, ["clkb", "CLK", "VSS", "clkb", "CLK"]),
+    ([P12] * 2, ["clock_b", "CLK", "VDD", "clock_b", "clock"], [N6] * 2, ["clock_b", "CLK", "VSS", "clock_b", "clock"]),
     # header gate NAND
     ([(2.0, 0.13, 1)] * 2, ["gaten", "pdq", "VDD", "READYB", "gaten"],
      [(1.0, 0.13, 1)] * 2, ["gaten", "pdq", None, "READYB", "VSS"]),
@@ -79,6 +76,12 @@ GATES = ["CLK", "PD"] + [net for net in nets_of([group[1] for group in GROUPS] +
 BOTTOM = CRITICAL + ["VSS"] + [net for net in nets_of([group[3] for group in GROUPS], False)
                                if net not in CRITICAL + ["delaybottom"]]
 BOTTOM += ["delay", None, "delaybottom"]
+# Keep the buffered clock off the track beside its complement, whose opposite edge the coupling
+# would double.
+for tracks, after in ((TOP, "PDL"), (GATES, "gaten"), (BOTTOM, "PDL")):
+    tracks.remove("clock")
+    tracks.insert(tracks.index(after) + 1, "clock")
+
 # Inputs and supplies run along the strip. The outputs keep short tracks, because READY's
 # latch and buffer are slow at ss and a track along the strip costs about 10 fF.
 PORTS = (("VDD", 0), ("CLK", 1), ("PD", 1), ("VSS", 2))
@@ -127,14 +130,14 @@ RECEIVER_NMOS_EXTENT = 1.32 + 0.21 + 0.87
 
 
 def draw_receiver_pmos(block, x, low):
-    block.strip("pmos", x, low + 0.6, [(0.6, 0.13, 1)], ["ready_pre", "delay", None], False)
+    block.strip("pmos", x, low + 2.5, [(2.5, 0.13, 1)], ["ready_pre", "delay", None], False)
     block.strip("pmos", x + 1.02, low, [(0.6, 0.13, 1)] * 2, ["VDD", "ready_pre", "nready", "pdn", "VDD"], True)
     rect(block.cell, "m1", x + 0.58, low + 0.22, x + 1.25, low + 0.38)
 
 
 def draw_receiver_nmos(block, x, top):
     block.strip("nmos", x, top, [(0.6, 0.13, 1)] * 2, ["nready", "ready_pre", None, "pdn", "VSS"], False)
-    block.strip("nmos", x + 1.53, top - 0.6, [(0.15, 0.13, 1)], [None, "delay", "ready_pre"], True)
+    block.strip("nmos", x + 1.53, top - 1.45, [(1.0, 0.13, 1)], [None, "delay", "ready_pre"], True)
     rect(block.cell, "m1", x + 1.09, top - 0.53, x + 1.76, top - 0.37)
 
 

@@ -2,16 +2,16 @@
 .subckt power_control PD CLK PDL READY READYB VDD VSS
 
 * Buffer the clock
-xclkbp clock_b CLK VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ own clock buffer, 2:1 for equal edges
-xclkbn clock_b CLK VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ 2:1 with the PMOS
-xclkp clock clock_b VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ drives the clocked gates of both latches
-xclkn clock clock_b VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ 2:1 with the PMOS
+xclkbp clock_b CLK VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ own clock buffer, 2:1 for equal edges; doubled with the second stage
+xclkbn clock_b CLK VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ 2:1 with the PMOS
+xclkp clock clock_b VDD VDD sg13_lv_pmos w=1.2u l=0.13u $ drives both latches over the strip's length; at 0.6 um its falling edge lagged CLK by 3.5 ns at ss
+xclkn clock clock_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ 2:1 with the PMOS; opens the PD latch, so its delay adds to READY's
 
 * Latch PD while CLK is low
-xpdinp1 pdinp PD VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.054p ps=1.88u pd=0.78u $ input stage wide so the latch node moves fast at ss
-xpdinp2 pdn clock pdinp VDD sg13_lv_pmos w=0.6u l=0.13u as=0.054p ad=0.204p ps=0.78u pd=1.88u $ in series, as xpdinp1
-xpdinn2 pdn clock_b pdinn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.027p ad=0.102p ps=0.48u pd=1.28u $ half the PMOS width
-xpdinn1 pdinn PD VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.027p ps=1.28u pd=0.48u $ half the PMOS width
+xpdinp1 pdinp PD VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.108p ps=3.08u pd=1.38u $ input stage wide so the latch node moves fast at ss; pdn carries the delay switch and about 12 fF of wire
+xpdinp2 pdn clock pdinp VDD sg13_lv_pmos w=1.2u l=0.13u as=0.108p ad=0.408p ps=1.38u pd=3.08u $ in series, as xpdinp1
+xpdinn2 pdn clock_b pdinn VSS sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.204p ps=0.78u pd=1.88u $ half the PMOS width
+xpdinn1 pdinn PD VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.054p ps=1.88u pd=0.78u $ half the PMOS width
 xpdqp pdq pdn VDD VDD sg13_lv_pmos w=1u l=0.13u $ latch output, drives the PDL NAND and the delay driver
 xpdqn pdq pdn VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ 2:1 with the PMOS
 xpdfbp1 pdfbp pdq VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0135p ps=0.98u pd=0.33u $ minimum keeper, only holds the node
@@ -39,8 +39,8 @@ xdelayr delay delaybottom VSS rppd w=0.5u l=100u $ 51 kOhm
 xdelayc VDD delay VDD VDD sg13_lv_pmos w=10u l=2u $ 20 um2 gate
 
 * Sense the delay node
-xrecvp ready_pre delay VDD VDD sg13_lv_pmos w=0.6u l=0.13u $ PMOS-strong, so it trips early on the falling delay node
-xrecvn ready_pre delay VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, sets the high threshold
+xrecvp ready_pre delay VDD VDD sg13_lv_pmos w=2.5u l=0.13u $ PMOS-strong, so it trips early on the falling delay node; barely above threshold at ss, where 0.6 um took 6.5 ns
+xrecvn ready_pre delay VSS VSS sg13_lv_nmos w=1u l=0.13u $ lowers the threshold at ff, where it conducts, and is off at the ss trip point, so it narrows the spread
 
 * Force not ready in power-down
 * Take PD straight to the latch input, so READY does not wait for the delay node to recharge.
@@ -50,10 +50,10 @@ xgatereadyn1 nready ready_pre readym VSS sg13_lv_nmos w=0.6u l=0.13u as=0.054p a
 xgatereadyn2 readym pdn VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.054p ps=1.88u pd=0.78u $ as xgatereadyn1
 
 * Latch READY while CLK is low
-xrdinp1 rdinp nready VDD VDD sg13_lv_pmos w=0.6u l=0.13u as=0.204p ad=0.054p ps=1.88u pd=0.78u $ READY latch input, sized as the PD latch
-xrdinp2 rdy clock rdinp VDD sg13_lv_pmos w=0.6u l=0.13u as=0.054p ad=0.204p ps=0.78u pd=1.88u $ in series, as xrdinp1
-xrdinn2 rdy clock_b rdinn VSS sg13_lv_nmos w=0.3u l=0.13u as=0.027p ad=0.102p ps=0.48u pd=1.28u $ half the PMOS width
-xrdinn1 rdinn nready VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.102p ad=0.027p ps=1.28u pd=0.48u $ half the PMOS width
+xrdinp1 rdinp nready VDD VDD sg13_lv_pmos w=1.2u l=0.13u as=0.408p ad=0.108p ps=3.08u pd=1.38u $ READY latch input, sized as the PD latch
+xrdinp2 rdy clock rdinp VDD sg13_lv_pmos w=1.2u l=0.13u as=0.108p ad=0.408p ps=1.38u pd=3.08u $ in series, as xrdinp1
+xrdinn2 rdy clock_b rdinn VSS sg13_lv_nmos w=0.6u l=0.13u as=0.054p ad=0.204p ps=0.78u pd=1.88u $ half the PMOS width
+xrdinn1 rdinn nready VSS VSS sg13_lv_nmos w=0.6u l=0.13u as=0.204p ad=0.054p ps=1.88u pd=0.78u $ half the PMOS width
 xrdqp rdyn rdy VDD VDD sg13_lv_pmos w=1u l=0.13u $ latch output, drives the READY buffer
 xrdqn rdyn rdy VSS VSS sg13_lv_nmos w=0.5u l=0.13u $ 2:1 with the PMOS
 xrdfbp1 rdfbp rdyn VDD VDD sg13_lv_pmos w=0.15u l=0.13u as=0.051p ad=0.0135p ps=0.98u pd=0.33u $ minimum keeper
