@@ -87,7 +87,9 @@ for tracks, after in ((TOP, "PDL"), (GATES, "gaten"), (BOTTOM, "PDL")):
 PORTS = (("VDD", 0), ("CLK", 1), ("PD", 1), ("VSS", 2))
 OUTPUTS = (("PDL", 2), ("READY", 2), ("READYB", 2))
 
-LANE_GRID = 0.5
+# Space the lanes 1 um apart. They run the strip's whole height, and at 0.5 um the lanes of pdn
+# and the delay node coupled 2.5 fF, which slowed READY at ss by about 0.3 ns.
+LANE_GRID = 1.0
 
 OUTPUT = "build/layout/power_control.gds"
 
@@ -219,14 +221,17 @@ def draw_power_control():
 
     # Join the channels
     used = []
-    for net in set(TOP) | set(GATES) | set(BOTTOM):
+    for net in dict.fromkeys(TOP + GATES + BOTTOM):
         if net is None or net in ("VDD", "VSS", "PD"):
             continue
         channels = sorted({channel for name, _, _, channel in block.pins if name == net})
         if len(channels) < 2:
             continue
-        xs = sorted(px for name, px, _, _ in block.pins if name == net)
-        lane = round((xs[0] + xs[-1]) / 2 / LANE_GRID) * LANE_GRID + 0.25
+        # Place the lane where the tracks' spans overlap, so no track runs out to it
+        reaches = [[px for name, px, _, pin_channel in block.pins if name == net and pin_channel == channel]
+                   for channel in channels]
+        middle = (max(min(xs) for xs in reaches) + min(max(xs) for xs in reaches)) / 2
+        lane = round(middle / LANE_GRID) * LANE_GRID + 0.25
         step = 0
         while any(abs(lane - other) < LANE_GRID - 1e-6 for other in used):
             step += 1
