@@ -3,10 +3,8 @@
 import os
 import sys
 
-import pya
-
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (TRACK_PITCH, VERTICAL, Block, device, fail, kit_cell, label, layer, layout, rect, snap, start,  # noqa: E402
+from draw import (TRACK_PITCH, VERTICAL, Block, device, kit_cell, label, layer, layout, rect, snap, start,  # noqa: E402
                   via)
 
 start("control")
@@ -31,7 +29,7 @@ def inverter(a, y, pmos_width, nmos_width, fingers, supply="VDDP"):
             [(0, [(nmos_width, 0.13, fingers)], [net if net != supply else "VSS" for net in nets])])
 
 
-def nand2(a, b, y, mid, supply="VDDP"):
+def nand2(a, b, y, supply="VDDP"):
     return ([(0, [(0.6, 0.13, 1)] * 2, [supply, a, y, b, supply])],
             [(0, [(0.6, 0.13, 1)] * 2, [y, a, None, b, "VSS"])])
 
@@ -53,128 +51,144 @@ def nand2_x4(a, b, y, mid):
 
 TAP = "tap"
 
-# Capacitors, each over its own lane, by net: (side, lane x)
-# They stand in a row above the block, with their top plates on the net and their bottom plates
-# on one Metal5 bar to VSS.
+# Capacitors by net: (side, x, above or below the block)
+# The replica's units stand below the block, under the replica's own pair, and the two delay units
+# above it. Each unit is reached along the net's track in the nearest channel. Every bottom plate
+# joins a Metal5 bar to VSS.
 CAPACITORS = {
-    "sense_wait": (2.6, 2.5),
-    "clock_delayed": (2.6, 6.8),
-    "replica_sel": (2.2, 13.5),
-    "replica_gate": (2.5, 18.0),
-    "replica_bl": (4.0, 22.8),
-    "replica_nbl": (1.9, 27.3),
-    "replica_plate": (1.9, 33.0),
+    "clock_delayed": (2.6, 13.5, "above"),
+    "sense_wait": (2.6, 3.0, "above"),
+    "replica_sel": (2.2, 2.4, "below"),
+    "replica_gate": (2.5, 6.6, "below"),
+    "replica_bl": (4.0, 11.4, "below"),
+    "replica_nbl": (1.9, 15.9, "below"),
+    "replica_plate": (1.9, 19.3, "below"),
 }
 
-# Upper pair: clock, latch gate, access decode and the write and read enables
-UPPER = [
-    TAP,
-    inverter("CLK", "clock_b", 1.2, 0.6, 2),
-    nor2("CLK", "clock_delayed", "latch_b"),
-    inverter("latch_b", "LATCH", 1.2, 0.6, 2),
-    inverter("latch_b", "PREB", 1.2, 0.6, 2),
-    ([(0, [(0.3, 0.13, 1)], ["VDDP", "clock_b", "clock_delayed"])],
-     [(0, [(0.3, 0.13, 1)], ["clock_delayed", "clock_b", "reopen_tail"]),
-      ("next", [(0.15, 2.0, 1)], ["reopen_tail", "VDDP", "VSS"])]),
-    TAP,
-    inverter("WEL", "read_mode", 0.6, 0.3, 1),
-    nand2("CEL", "WEL", "write_access_b", "write_access_mid"),
-    nand2("CEL", "read_mode", "read_access_b", "read_access_mid"),
-    nor2_x2("clock_b", "write_access_b", "write_phase", "write_phase_mid"),
-    nor2("clock_b", "read_access_b", "read_phase"),
-    TAP,
-    nand2_x4("write_phase", "READY", "write_enable_b", "write_enable_mid"),
-    nand2_x4("read_phase", "READY", "REN_B", "read_enable_mid"),
-    inverter("write_enable_b", "WEN", 1.2, 0.6, 2),
-    ([(1, [(1.0, 0.13, 2)] * 3, ["VDD", "kicked", "WEN_B", "kicked", "VDD", "write_phase", "WEN_B", "write_phase",
-                                 "VDD", "READY", "WEN_B", "READY", "VDD"])],
-     [(0, [(1.2, 0.13, 3)] * 3, ["WEN_B", "kicked", "wen_b_upper", "kicked", "WEN_B", "kicked", "wen_b_upper",
-                                 "write_phase", "wen_b_lower", "write_phase", "wen_b_upper", "write_phase",
-                                 "wen_b_lower", "READY", "VSS", "READY", "wen_b_lower", "READY", "VSS"])]),
-    TAP,
-]
 
-# Lower pair: sense delay, QEN buffer, replica write path, clamp and kick
-LOWER = [
-    TAP,
-    ([(0, [(0.3, 0.13, 1)], ["VDDP", "read_phase", "sense_wait"])],
-     [(0, [(0.3, 0.13, 1)], ["sense_wait", "read_phase", "sense_tail"]),
-      ("next", [(0.15, 2.0, 1)], ["sense_tail", "VDDP", "VSS"])]),
-    nor2_x2("REN_B", "sense_wait", "qen_pre", "qen_mid"),
-    inverter("qen_pre", "qen_b", 1.2, 0.6, 2),
-    inverter("qen_b", "QEN", 1.2, 1.2, 8)[0:1] + ([(2, [(1.2, 0.13, 4)], ["VSS", "qen_b", "QEN", "qen_b", "VSS",
-                                                                            "qen_b", "QEN", "qen_b", "VSS"])],),
-    TAP,
-    ([(1, [(0.3, 0.13, 1)], ["VDDP", "WEN", "replica_sel"])],
-     [(0, [(0.3, 0.13, 1)] * 2, ["replica_sel", "VDDP", None, "WEN", "VSS"])]),
-    ([(0, [(0.6, 0.13, 1)] * 2, ["VDDP", "replica_sel", "VDDP", "replica_sel", "replica_gate"])],
-     [(1, [(0.15, 0.13, 1)], ["VSS", "replica_sel", "replica_gate"])]),
-    ([(1, [(0.3, 0.13, 1)], ["VDDP", "WEN", "replica_bl"])],
-     [(0, [(0.15, 0.13, 1)], ["replica_bl", "replica_gate", "replica_nbl"]),
-      ("next", [(0.6, 0.13, 1)], ["replica_nbl", "VDDP", "VSS"])]),
-    ([(0, [(0.15, 0.4, 1)], ["VDDP", "write_enable_b", "replica_low"])],
-     [(2, [(0.6, 0.13, 1)], ["VSS", "replica_bl", "replica_low"])]),
-    ([(0, [(1.2, 0.13, 1), (0.6, 0.13, 1)], ["clamp_drive", "replica_high", "VDDP", "replica_low", "replica_high"])],
-     [(0, [(0.3, 0.13, 1)], ["clamp_drive", "replica_high", "VSS"]),
-      ("next", [(0.6, 0.13, 1)], ["VSS", "replica_low", "replica_high"])]),
-    TAP,
-    inverter("clamp_drive", "CLAMP", 1.0, 0.9, 2),
-    ([(0, [(1.2, 0.13, 2)] * 2, ["kick_top", "write_enable_b", "VDDP", "write_enable_b", "kick_top", "CLAMP", "KICK",
-                                 "CLAMP", "kick_top"])],
-     [(1, [(0.6, 0.13, 1)] * 2, ["VSS", "write_enable_b", "KICK", "CLAMP", "VSS"])]),
-    ([(0, [(0.6, 0.13, 1)] * 2, ["VDDP", "KICK", "plate_select_b", "VDDP", "VDDP"])],
-     [(0, [(0.6, 0.13, 1)] * 2, ["plate_select_b", "KICK", None, "VDDP", "VSS"])]),
-    inverter("plate_select_b", "plate_select", 0.6, 0.3, 1),
-    inverter("plate_select", "replica_plate", 0.3, 0.3, 1),
-    inverter("replica_plate", "kicked", 0.6, 0.3, 1),
-    TAP,
+# Pairs, top to bottom
+# The clock and access decode come first, then the enables, the QEN buffer with the clamp and
+# kick drivers, and at the foot the replica write path beside its capacitors.
+REOPEN = ([(0, [(0.3, 0.13, 1)], ["VDDP", "clock_b", "clock_delayed"])],
+          [(0, [(0.3, 0.13, 1)], ["clock_delayed", "clock_b", "reopen_tail"]),
+           ("next", [(0.15, 2.0, 1)], ["reopen_tail", "VDDP", "VSS"])])
+SENSE = ([(0, [(0.3, 0.13, 1)], ["VDDP", "read_phase", "sense_wait"])],
+         [(0, [(0.3, 0.13, 1)], ["sense_wait", "read_phase", "sense_tail"]),
+          ("next", [(0.15, 2.0, 1)], ["sense_tail", "VDDP", "VSS"])])
+WEN_B_GATE = ([(1, [(1.0, 0.13, 2)] * 3, ["VDD", "kicked", "WEN_B", "kicked", "VDD", "write_phase", "WEN_B",
+                                          "write_phase", "VDD", "READY", "WEN_B", "READY", "VDD"])],
+              [(0, [(1.2, 0.13, 3)] * 3, ["WEN_B", "kicked", "wen_b_upper", "kicked", "WEN_B", "kicked", "wen_b_upper",
+                                          "write_phase", "wen_b_lower", "write_phase", "wen_b_upper", "write_phase",
+                                          "wen_b_lower", "READY", "VSS", "READY", "wen_b_lower", "READY", "VSS"])])
+QEN_DRIVE = (inverter("qen_b", "QEN", 1.2, 1.2, 8)[0],
+             [(2, [(1.2, 0.13, 4)], ["VSS", "qen_b", "QEN", "qen_b", "VSS", "qen_b", "QEN", "qen_b", "VSS"])])
+KICK_GATE = ([(0, [(1.2, 0.13, 2)] * 2, ["kick_top", "write_enable_b", "VDDP", "write_enable_b", "kick_top", "CLAMP",
+                                         "KICK", "CLAMP", "kick_top"])],
+             [(1, [(0.6, 0.13, 1)] * 2, ["VSS", "write_enable_b", "KICK", "CLAMP", "VSS"])])
+
+PAIRS = [
+    [TAP,
+     inverter("WEL", "read_mode", 0.6, 0.3, 1),
+     nand2("CEL", "WEL", "write_access_b"),
+     nand2("CEL", "read_mode", "read_access_b"),
+     nor2_x2("clock_b", "write_access_b", "write_phase", "write_phase_mid"),
+     nor2("clock_b", "read_access_b", "read_phase"),
+     REOPEN,
+     inverter("CLK", "clock_b", 1.2, 0.6, 2),
+     nor2("CLK", "clock_delayed", "latch_b"),
+     inverter("latch_b", "LATCH", 1.2, 0.6, 2),
+     inverter("latch_b", "PREB", 1.2, 0.6, 2),
+     TAP],
+    [TAP,
+     SENSE,
+     WEN_B_GATE,
+     nand2_x4("read_phase", "READY", "REN_B", "read_enable_mid"),
+     nand2_x4("write_phase", "READY", "write_enable_b", "write_enable_mid"),
+     inverter("write_enable_b", "WEN", 1.2, 0.6, 2),
+     TAP],
+    [TAP,
+     nor2_x2("REN_B", "sense_wait", "qen_pre", "qen_mid"),
+     inverter("qen_pre", "qen_b", 1.2, 0.6, 2),
+     QEN_DRIVE,
+     inverter("clamp_drive", "CLAMP", 1.0, 0.9, 2),
+     KICK_GATE,
+     TAP],
+    [TAP,
+     ([(1, [(0.3, 0.13, 1)], ["VDDP", "WEN", "replica_sel"])],
+      [(0, [(0.3, 0.13, 1)] * 2, ["replica_sel", "VDDP", None, "WEN", "VSS"])]),
+     ([(0, [(0.6, 0.13, 1)] * 2, ["VDDP", "replica_sel", "VDDP", "replica_sel", "replica_gate"])],
+      [(1, [(0.15, 0.13, 1)], ["VSS", "replica_sel", "replica_gate"])]),
+     ([(1, [(0.3, 0.13, 1)], ["VDDP", "WEN", "replica_bl"])],
+      [(0, [(0.15, 0.13, 1)], ["replica_bl", "replica_gate", "replica_nbl"]),
+       ("next", [(0.6, 0.13, 1)], ["replica_nbl", "VDDP", "VSS"])]),
+     ([(0, [(0.15, 0.4, 1)], ["VDDP", "write_enable_b", "replica_low"])],
+      [(2, [(0.6, 0.13, 1)], ["VSS", "replica_bl", "replica_low"])]),
+     ([(0, [(1.2, 0.13, 1), (0.6, 0.13, 1)], ["clamp_drive", "replica_high", "VDDP", "replica_low", "replica_high"])],
+      [(0, [(0.3, 0.13, 1)], ["clamp_drive", "replica_high", "VSS"]),
+       ("next", [(0.6, 0.13, 1)], ["VSS", "replica_low", "replica_high"])]),
+     ([(0, [(0.6, 0.13, 1)] * 2, ["VDDP", "KICK", "plate_select_b", "VDDP", "VDDP"])],
+      [(0, [(0.6, 0.13, 1)] * 2, ["plate_select_b", "KICK", None, "VDDP", "VSS"])]),
+     inverter("plate_select_b", "plate_select", 0.6, 0.3, 1),
+     inverter("plate_select", "replica_plate", 0.3, 0.3, 1),
+     inverter("replica_plate", "kicked", 0.6, 0.3, 1),
+     TAP],
 ]
 
 
 # Tracks of each channel, top to bottom
 TRACKS = [
-    ['VDD', 'VDDP', ('clock_b', 'read_mode', 'read_access_b', 'WEN'), ('latch_b', 'clock_delayed', 'write_access_b', 'write_phase_mid', 'write_enable_b', 'WEN_B'), 'LATCH', 'PREB', 'write_phase', ('read_phase', 'REN_B')],
-    ['CLK', ('clock_delayed', 'clock_b', 'READY'), ('latch_b', 'WEL'), 'CEL', ('read_mode', 'read_phase', 'kicked'), ('write_access_b', 'write_phase'), ('read_access_b', 'write_enable_b'), 'VDDP'],
-    [('clock_b', 'read_mode', 'read_access_b', 'WEN'), ('latch_b', 'clock_delayed', 'write_access_b', 'write_phase', 'read_enable_mid', 'WEN_B'), 'LATCH', 'PREB', ('reopen_tail', 'read_phase', 'write_enable_mid', 'wen_b_upper', 'replica_sel'), ('write_enable_b', 'wen_b_lower', 'replica_gate'), ('REN_B', 'qen_b', 'replica_low'), 'VSS', ('clamp_drive', 'plate_select_b'), ('sense_wait', 'qen_pre', 'QEN'), ('sense_tail', 'replica_bl', 'replica_high', 'CLAMP'), ('replica_nbl', 'KICK'), 'replica_plate', 'plate_select', 'kicked'],
-    [('replica_gate', 'replica_bl', 'sense_wait', 'qen_b', 'replica_low', 'clamp_drive', 'CLAMP'), ('read_phase', 'write_enable_b', 'KICK'), 'VDDP', 'REN_B', ('qen_pre', 'replica_sel', 'replica_high', 'plate_select_b', 'plate_select'), 'WEN', 'replica_plate'],
-    ['VDD', 'VDDP', ('sense_wait', 'qen_mid', 'qen_b', 'replica_sel', 'replica_bl', 'clamp_drive', 'CLAMP'), ('qen_pre', 'QEN'), ('replica_gate', 'replica_low', 'kick_top', 'plate_select_b', 'plate_select'), ('replica_high', 'KICK'), 'replica_plate', 'kicked'],
+    ['VDD', 'VDDP', ('read_mode', 'read_access_b', 'clock_b', 'latch_b', 'PREB'), ('write_access_b', 'write_phase_mid', 'clock_delayed', 'LATCH'), 'write_phase', 'read_phase'],
+    ['WEL', 'CEL', ('read_mode', 'clock_b', 'clock_delayed', 'latch_b'), ('write_access_b', 'CLK'), ('read_access_b', 'VDDP')],
+    [('read_mode', 'read_access_b', 'clock_b', 'latch_b', 'PREB'), ('write_access_b', 'write_phase', 'LATCH'), ('read_phase', 'clock_delayed'), ('reopen_tail', 'sense_tail'), None, 'VSS', 'REN_B', ('sense_wait', 'WEN_B'), ('wen_b_upper', 'WEN'), ('wen_b_lower', 'read_enable_mid'), 'write_enable_b', 'write_enable_mid'],
+    ['VDDP', 'read_phase', ('kicked', 'write_enable_b'), 'write_phase', None, 'READY'],
+    [('sense_wait', 'WEN_B'), 'REN_B', ('WEN', 'qen_pre', 'qen_b'), 'write_enable_b', None, 'VDD', None, 'VDDP', 'QEN', ('qen_mid', 'CLAMP'), 'kick_top', 'KICK'],
+    ['REN_B', ('sense_wait', 'qen_b', 'write_enable_b'), ('qen_pre', 'clamp_drive', 'CLAMP')],
+    [('qen_pre', 'qen_b', 'CLAMP'), ('QEN', 'replica_sel'), ('KICK', 'replica_bl'), 'replica_plate', 'VSS', None, ('replica_gate', 'replica_nbl'), ('replica_low', 'kicked'), ('clamp_drive', 'plate_select_b'), ('replica_high', 'plate_select')],
+    [('replica_gate', 'replica_bl', 'replica_sel', 'replica_high', 'plate_select_b', 'replica_plate'), 'VDDP', 'WEN', ('replica_low', 'KICK'), ('plate_select', 'write_enable_b')],
+    ['VDD', ('replica_sel', 'replica_gate', 'replica_low', 'kicked'), 'VDDP', ('replica_bl', 'plate_select_b', 'replica_plate'), ('clamp_drive', 'plate_select'), 'replica_high'],
 ]
 
 # Lanes joining the channels
 LANES = [
-    ('sense_wait', 2.5, 2, 3, 4),
-    ('clock_delayed', 6.8, 0, 1, 2),
-    ('replica_sel', 13.5, 2, 3, 4),
-    ('replica_gate', 18.0, 2, 3, 4),
-    ('replica_bl', 22.8, 2, 3, 4),
-    ('replica_nbl', 27.3, 2),
-    ('replica_plate', 33.0, 2, 3, 4),
-    ('VDDP', 18.64, 0, 1, 3, 4),
-    ('read_phase', 19.09, 0, 1, 2, 3),
-    ('write_enable_b', 25.86, 0, 1, 2, 3),
-    ('clock_b', 10.535, 0, 1, 2),
-    ('latch_b', 5.69, 0, 1, 2),
-    ('read_mode', 15.775, 0, 1, 2),
-    ('write_access_b', 17.49, 0, 1, 2),
-    ('read_access_b', 19.855, 0, 1, 2),
-    ('write_phase', 25.345, 0, 1, 2),
-    ('REN_B', 24.89, 0, 2, 3),
-    ('WEN', 21.895, 0, 2, 3),
-    ('kicked', 33.68, 1, 2, 4),
-    ('qen_pre', 8.14, 2, 3, 4),
-    ('qen_b', 11.525, 2, 3, 4),
-    ('replica_low', 23.815, 2, 3, 4),
-    ('clamp_drive', 26.285, 2, 3, 4),
-    ('replica_high', 24.32, 2, 3, 4),
-    ('CLAMP', 29.335, 2, 3, 4),
-    ('KICK', 30.855, 2, 3, 4),
-    ('plate_select_b', 32.385, 2, 3, 4),
-    ('plate_select', 34.14, 2, 3, 4),
-    ('VDD', 20.67, 0, 4),
-    ('LATCH', 6.23, 0, 2),
-    ('PREB', 7.26, 0, 2),
-    ('WEN_B', 31.96, 0, 2),
-    ('QEN', 12.24, 2, 4),
+    ('clock_delayed', 13.5, 0),
+    ('sense_wait', 3.0, 2),
+    ('replica_sel', 2.4, 8),
+    ('replica_gate', 6.6, 8),
+    ('replica_bl', 11.4, 8),
+    ('replica_nbl', 15.9, 6),
+    ('replica_plate', 19.3, 8),
+    ('VDD', 21.37, 0, 4, 8),
+    ('VDDP', 20.92, 0, 1, 3, 4, 7, 8),
+    ('write_enable_b', 12.375, 2, 3, 4, 5, 7),
+    ('read_mode', 3.975, 0, 1, 2),
+    ('write_access_b', 5.68, 0, 1, 2),
+    ('read_access_b', 7.21, 0, 1, 2),
+    ('write_phase', 10.665, 0, 2, 3),
+    ('read_phase', 7.665, 0, 2, 3),
+    ('clock_delayed', 13.07, 0, 1, 2),
+    ('clock_b', 10.075, 0, 1, 2),
+    ('latch_b', 17.82, 0, 1, 2),
+    ('sense_wait', 3.435, 2, 4, 5),
+    ('REN_B', 8.165, 2, 4, 5),
+    ('WEN', 9.545, 2, 4, 7),
+    ('kicked', 10.155, 3, 6, 8),
+    ('qen_pre', 3.975, 4, 5, 6),
+    ('qen_b', 7.72, 4, 5, 6),
+    ('CLAMP', 12.84, 4, 5, 6),
+    ('KICK', 13.38, 4, 6, 7),
+    ('clamp_drive', 10.585, 5, 6, 8),
+    ('replica_sel', 3.41, 6, 7, 8),
+    ('replica_gate', 5.21, 6, 7, 8),
+    ('replica_bl', 7.03, 6, 7, 8),
+    ('replica_low', 8.97, 6, 7, 8),
+    ('replica_high', 11.925, 6, 7, 8),
+    ('plate_select_b', 13.96, 6, 7, 8),
+    ('plate_select', 14.5, 6, 7, 8),
+    ('replica_plate', 15.02, 6, 7, 8),
+    ('LATCH', 18.36, 0, 2),
+    ('PREB', 19.39, 0, 2),
+    ('WEN_B', 6.69, 2, 4),
+    ('QEN', 6.27, 4, 6),
 ]
 
 
@@ -227,17 +241,6 @@ def place_row(block, groups, kind, x0, y, gates_down):
     return x
 
 
-def draw_pair(block, groups, top, upper):
-    """Place one pair under the channel that ends at top and return the next channel's top."""
-    first, second = ("pmos", "nmos") if upper else ("nmos", "pmos")
-    bottom = top - 0.1 - ROW_HEIGHT
-    end = place_row(block, groups, first, 0.3, bottom, True)
-    if first == "pmos":
-        rect(block.cell, "nwell", 0, bottom - 0.31, end + 0.3, bottom + ROW_HEIGHT + 0.31)
-    channel_top = bottom - 0.62
-    return end, channel_top, second
-
-
 # Nets whose stretches of one channel lie apart share a track, given as a tuple.
 class SharedBlock(Block):
     def channel(self, top, nets):
@@ -253,75 +256,95 @@ class SharedBlock(Block):
 def draw_control():
     block = SharedBlock(layout.create_cell("control"), 0)
     tracks = iter(TRACKS)
-
-    # Place the upper pair
     top = block.channel(0, next(tracks))
-    end, top, second = draw_pair(block, UPPER, top, True)
-    top = block.channel(top, next(tracks)) - 0.6
-    place_row(block, UPPER, "nmos", 0.3, top, False)
-    width = end
+    width = 0
+    for index, groups in enumerate(PAIRS):
+        print(f"control: placing pair {index + 1}")
+        first, second = ("pmos", "nmos") if index % 2 == 0 else ("nmos", "pmos")
 
-    # Place the lower pair
-    top = block.channel(top - ROW_HEIGHT - 0.06, next(tracks))
-    end, top, second = draw_pair(block, LOWER, top, False)
-    top = block.channel(top, next(tracks)) - 0.6
-    end = place_row(block, LOWER, "pmos", 0.3, top, False)
-    rect(block.cell, "nwell", 0, top - ROW_HEIGHT - 0.31, end + 0.3, top + 0.31)
-    block.channel(top - ROW_HEIGHT - 0.06, next(tracks))
-    block.width = max(width, end) + 0.3
+        # Place the row under the channel, gates down
+        bottom = top - 0.1 - ROW_HEIGHT
+        width = max(width, place_row(block, groups, first, 0.3, bottom, True))
+        if first == "pmos":
+            rect(block.cell, "nwell", 0, bottom - 0.31, width + 0.3, bottom + ROW_HEIGHT + 0.31)
+
+        # Place the row over the next channel, gates up
+        top = block.channel(bottom - 0.62, next(tracks)) - 0.6
+        width = max(width, place_row(block, groups, second, 0.3, top, False))
+        if second == "pmos":
+            rect(block.cell, "nwell", 0, top - ROW_HEIGHT - 0.31, width + 0.3, top + 0.31)
+        top = block.channel(top - ROW_HEIGHT - 0.06, next(tracks))
+    block.width = width + 0.3
 
     # Join the channels
     for net, x, *channels in LANES:
         block.lane(net, x, *channels)
-    block.lane("VSS", block.width - 0.45, 2)
+    block.lane("VSS", block.width - 0.45, *(channel for channel, nets in enumerate(block.channels) if "VSS" in nets))
     block.wire()
     return block
 
 
 # Capacitors
-# Each top plate reaches a landing below its unit through a TopMetal1 strip, and the landing
-# drops to the net's lane, which runs up past the channels above it. The landing's Metal5 pad
-# keeps the wide-line space from the bottom plate.
+# Each top plate reaches a landing beside its unit, on the block's side, through a TopMetal1
+# strip, and the landing drops to the net's lane. The landing's Metal5 pad keeps the wide-line
+# space from the bottom plate.
 def draw_capacitors(block):
     cell = block.cell
-    bottom = 2.05
-    landing = bottom - 1.15
-    top = max(side for side, x in CAPACITORS.values()) + bottom + 0.6
-    lanes = {net: channels[0] for net, x, *channels in LANES}
-    lanes["VSS"] = 2
-    for net, (side, x) in CAPACITORS.items():
+    box = block.cell.dbbox()
+    reach = {net: [channel for channel, nets in enumerate(block.channels) if net in nets] for net in CAPACITORS}
+    largest = max(side for side, x, place in CAPACITORS.values())
+    bars = {}
+    for net, (side, x, place) in CAPACITORS.items():
         unit = kit_cell("cmim", w=side, l=side)
         pad = unit.dbbox(layer("tm1"))
         left = snap(x - side / 2)
+        if place == "above":
+            landing = snap(box.top + 0.9)
+            bottom = landing + 1.15
+            track = block.channels[reach[net][0]][net]
+            strip = (landing - 0.63, bottom + pad.top)
+            bar = (landing + 1.15 + largest + 0.6, landing + 1.15 + largest + 1.6)
+            plate = (bottom + side, bar[1])
+        else:
+            landing = snap(box.bottom - 0.9)
+            bottom = landing - 1.15 - side
+            track = block.channels[reach[net][-1]][net]
+            strip = (bottom + pad.bottom, landing + 0.63)
+            bar = (landing - 1.15 - largest - 1.6, landing - 1.15 - largest - 0.6)
+            plate = (bar[0], bottom)
         device(cell, "cmim", left, bottom, w=side, l=side)
 
         # Land the top plate on the lane
         rect(cell, "m5", x - 0.31, landing - 0.31, x + 0.31, landing + 0.31)
         rect(cell, "topvia1", x - 0.21, landing - 0.21, x + 0.21, landing + 0.21)
-        rect(cell, "tm1", x - 0.82, landing - 0.63, x + 0.82, bottom + pad.top)
+        rect(cell, "tm1", x - 0.82, strip[0], x + 0.82, strip[1])
         via(cell, "via4", x, landing, lower=VERTICAL)
-        rect(cell, "m4", x - 0.1, block.channels[lanes[net]][net], x + 0.1, landing)
+        rect(cell, "m4", x - 0.1, track, x + 0.1, landing)
 
-        # Run the bottom plate up to the VSS bar
-        rect(cell, "m5", left - 0.6, bottom + side, left + side + 0.6, top)
+        # Run the bottom plate out to its VSS bar
+        rect(cell, "m5", left - 0.6, plate[0], left + side + 0.6, plate[1])
+        low = min(bars.get(place, (left - 0.6, bar))[0], left - 0.6)
+        bars[place] = (low, bar)
 
-    # Join the VSS bar to the VSS lane
+    # Join the bars to the VSS lane at the right edge
     x = block.width - 0.45
-    rect(cell, "m5", min(x for side, x in CAPACITORS.values()) - 1.9, top, x + 0.31, top + 1.0)
-    via(cell, "via4", x, top + 0.5, lower=VERTICAL)
-    rect(cell, "m4", x - 0.1, block.channels[2]["VSS"], x + 0.1, top + 0.5)
+    ends = []
+    for low, (y1, y2) in bars.values():
+        rect(cell, "m5", low, y1, x + 0.31, y2)
+        via(cell, "via4", x, (y1 + y2) / 2, lower=VERTICAL)
+        ends.append((y1 + y2) / 2)
+    rect(cell, "m4", x - 0.1, min(ends), x + 0.1, max(ends))
 
 
 # Ports
-# Every port runs on its track to the right edge, where it is labelled.
-PORTS = {"CLK": 1, "CEL": 1, "WEL": 1, "READY": 1, "LATCH": 0, "PREB": 0, "WEN": 0, "WEN_B": 0, "REN_B": 0,
-         "QEN": 4, "CLAMP": 4, "KICK": 4, "VDDP": 0, "VDD": 0, "VSS": 2}
+# Every port runs to the right edge on the track of its rightmost pin, and is labelled there.
+PORTS = ("CLK", "CEL", "WEL", "READY", "LATCH", "PREB", "WEN", "WEN_B", "REN_B", "QEN", "CLAMP", "KICK", "VDDP", "VDD", "VSS")
 
 
 def draw_ports(block):
-    for net, channel in PORTS.items():
+    for net in PORTS:
+        start, channel = max((x, place) for pin, x, _, place in block.pins if pin == net)
         y = block.channels[channel][net]
-        start = min(x for pin, x, _, place in block.pins if pin == net and place == channel)
         rect(block.cell, "m3", start, y - 0.1, block.width, y + 0.1)
         label(block.cell, "m3", net, block.width - 0.1, y)
 
