@@ -4,52 +4,12 @@ import os
 import sys
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (TRACK_PITCH, VERTICAL, Block, device, kit_cell, label, layer, layout, rect, snap, start,  # noqa: E402
-                  via)
+from draw import (TAP, VERTICAL, SharedBlock, device, draw_pairs, inverter, kit_cell, label, layer, layout,  # noqa: E402
+                  nand2, nand2_x4, nor2, nor2_x2, rect, snap, start, via)
 
 start("control")
 
 OUTPUT = "build/layout/control.gds"
-PITCH = 0.51
-GAP = 0.21
-
-# Gates
-# Each group is one logic gate or a few single devices: its PMOS strips in the PMOS row and its
-# NMOS strips in the NMOS row, both starting at the group's x plus their own offset in fingers.
-# A strip is (offset, [(finger width, length, fingers)], nets), nets alternating pads and gates.
-# The offsets put the two halves' gates of one net above each other where the gate allows it.
-
-
-def inverter(a, y, pmos_width, nmos_width, fingers, supply="VDDP"):
-    pads = [supply if index % 2 == 0 else y for index in range(fingers + 1)]
-    nets = [pads[0]]
-    for pad in pads[1:]:
-        nets += [a, pad]
-    return ([(0, [(pmos_width, 0.13, fingers)], nets)],
-            [(0, [(nmos_width, 0.13, fingers)], [net if net != supply else "VSS" for net in nets])])
-
-
-def nand2(a, b, y, supply="VDDP"):
-    return ([(0, [(0.6, 0.13, 1)] * 2, [supply, a, y, b, supply])],
-            [(0, [(0.6, 0.13, 1)] * 2, [y, a, None, b, "VSS"])])
-
-
-def nor2(a, b, y):
-    return ([(0, [(1.2, 0.13, 1)] * 2, [y, a, None, b, "VDDP"])],
-            [(0, [(0.3, 0.13, 1)] * 2, ["VSS", a, y, b, "VSS"])])
-
-
-def nor2_x2(a, b, y, mid):
-    return ([(0, [(1.2, 0.13, 2)] * 2, [mid, a, y, a, mid, b, "VDDP", b, mid])],
-            [(1, [(0.6, 0.13, 1)] * 2, ["VSS", a, y, b, "VSS"])])
-
-
-def nand2_x4(a, b, y, mid):
-    return ([(0, [(1.0, 0.13, 2)] * 2, ["VDD", a, y, a, "VDD", b, y, b, "VDD"])],
-            [(0, [(1.2, 0.13, 2)] * 2, [mid, a, y, a, mid, b, "VSS", b, mid])])
-
-
-TAP = "tap"
 
 # Capacitors by net: (side, x, above or below the block)
 # The replica's units stand below the block, under the replica's own pair, and the two delay units
@@ -192,89 +152,9 @@ LANES = [
 ]
 
 
-def finger_pitch(width, length):
-    return length + (0.44 if width < 0.3 else 0.38)
-
-
-def strip_length(devices):
-    return sum(fingers * finger_pitch(width, length) for width, length, fingers in devices) + 0.3
-
-
-def strip_offsets(strips):
-    """The x of each strip within its group, and the group half's width."""
-    places, end = [], 0
-    for offset, devices, nets in strips:
-        x = end + GAP if offset == "next" else offset * PITCH
-        places.append(x)
-        end = x + strip_length(devices)
-    return places, end
-
-
-def group_width(group):
-    if group == TAP:
-        return 1.0 + 0.5
-    return max(strip_offsets(half)[1] for half in group)
-
-
-# Rows
-# A pair is a PMOS row and an NMOS row whose gates face one channel. The upper pair has its PMOS
-# on top, the lower pair is mirrored, and the two NMOS rows share the channel between the pairs.
-ROW_HEIGHT = 1.2
-
-
-def place_row(block, groups, kind, x0, y, gates_down):
-    x = x0
-    for group in groups:
-        if group == TAP:
-            tap = "ntap1" if kind == "pmos" else "ptap1"
-            side = 1.0 if tap == "ntap1" else 0.78
-            if gates_down:
-                block.tap(tap, x + 0.2, y, True)
-            else:
-                block.tap(tap, x + 0.2, y - side, False)
-        else:
-            half = group[0] if kind == "pmos" else group[1]
-            places, _ = strip_offsets(half)
-            for place, (offset, devices, nets) in zip(places, half):
-                block.strip(kind, x + place, y, devices, nets, gates_down)
-        x += group_width(group) + GAP
-    return x
-
-
-# Nets whose stretches of one channel lie apart share a track, given as a tuple.
-class SharedBlock(Block):
-    def channel(self, top, nets):
-        tracks = {}
-        for index, entry in enumerate(nets):
-            for net in (entry if isinstance(entry, tuple) else (entry,)):
-                if net:
-                    tracks[net] = top - 0.1 - index * TRACK_PITCH
-        self.channels.append(tracks)
-        return top - 0.2 - len(nets) * TRACK_PITCH
-
-
 def draw_control():
     block = SharedBlock(layout.create_cell("control"), 0)
-    tracks = iter(TRACKS)
-    top = block.channel(0, next(tracks))
-    width = 0
-    for index, groups in enumerate(PAIRS):
-        print(f"control: placing pair {index + 1}")
-        first, second = ("pmos", "nmos") if index % 2 == 0 else ("nmos", "pmos")
-
-        # Place the row under the channel, gates down
-        bottom = top - 0.1 - ROW_HEIGHT
-        width = max(width, place_row(block, groups, first, 0.3, bottom, True))
-        if first == "pmos":
-            rect(block.cell, "nwell", 0, bottom - 0.31, width + 0.3, bottom + ROW_HEIGHT + 0.31)
-
-        # Place the row over the next channel, gates up
-        top = block.channel(bottom - 0.62, next(tracks)) - 0.6
-        width = max(width, place_row(block, groups, second, 0.3, top, False))
-        if second == "pmos":
-            rect(block.cell, "nwell", 0, top - ROW_HEIGHT - 0.31, width + 0.3, top + 0.31)
-        top = block.channel(top - ROW_HEIGHT - 0.06, next(tracks))
-    block.width = width + 0.3
+    draw_pairs(block, PAIRS, TRACKS, 1.2, "control")
 
     # Join the channels
     for net, x, *channels in LANES:
