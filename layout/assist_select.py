@@ -3,6 +3,8 @@
 import os
 import sys
 
+import pya
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (TAP, HORIZONTAL, VERTICAL, SharedBlock, draw_pairs, inverter, label, layout, nand2, nor2,  # noqa: E402
                   rect, start, via)
@@ -50,6 +52,8 @@ PAIRS = [
 ]
 
 # Tracks of each channel, top to bottom
+# Nets in one tuple share a track. A net reached by a stub from above lies at least two tracks over
+# any net whose stub rises from below at the same place.
 TRACKS = [
     ['VDD', ('any_b', 'any', 'selecta_b', 'selecta', 'selectb_b', 'KICKB'), 'VDDP', ('both_b', 'both', 'selectb', 'selectc_b', 'selectc'), 'KICKA', 'KICKC'],
     ['ASSIST0', 'ASSIST1', ('any_b', 'both_b', 'KICK'), ('any', 'selecta_b', 'both', 'selectc'), ('selecta', 'selectb_b', 'selectb', 'selectc_b')],
@@ -110,6 +114,9 @@ if __name__ == "__main__":
     print("assist_select: placing the gates")
     block = draw_assist_select()
     draw_ports(block)
+
+    # Move the origin to the lower left corner
+    block.cell.transform(pya.DTrans(0, -block.cell.dbbox().bottom))
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
     box = block.cell.dbbox()

@@ -3,6 +3,8 @@
 import os
 import sys
 
+import pya
+
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (TAP, VERTICAL, SharedBlock, device, draw_pairs, inverter, kit_cell, label, layer, layout,  # noqa: E402
                   nand2, nand2_x4, nor2, nor2_x2, rect, snap, start, via)
@@ -96,6 +98,8 @@ PAIRS = [
 
 
 # Tracks of each channel, top to bottom
+# Nets in one tuple share a track. A net reached by a stub from above lies at least two tracks over
+# any net whose stub rises from below at the same place.
 TRACKS = [
     ['VDD', 'VDDP', ('read_mode', 'read_access_b', 'clock_b', 'latch_b', 'PREB'), ('write_access_b', 'write_phase_mid', 'clock_delayed', 'LATCH'), 'write_phase', 'read_phase'],
     ['WEL', 'CEL', ('read_mode', 'clock_b', 'clock_delayed', 'latch_b'), ('write_access_b', 'CLK'), ('read_access_b', 'VDDP')],
@@ -235,6 +239,9 @@ if __name__ == "__main__":
     print("control: drawing the capacitors and ports")
     draw_capacitors(block)
     draw_ports(block)
+
+    # Move the origin to the lower left corner
+    block.cell.transform(pya.DTrans(0, -block.cell.dbbox().bottom))
     os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
     layout.write(OUTPUT)
     box = block.cell.dbbox()

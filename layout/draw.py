@@ -260,29 +260,25 @@ class Block:
 # Rows of gates
 # A pair is a PMOS row and an NMOS row whose gates face one channel. Pairs alternate between the
 # PMOS row on top and the mirror image, so that two NMOS rows or two PMOS rows share the channel
-# between pairs.
+# between pairs. Each group in a row is one logic gate or a few single devices: its PMOS strips in
+# the PMOS row and its NMOS strips in the NMOS row, both starting at the group's x plus their own
+# offset in fingers ("next" for just after the strip before). A strip is (offset, [(finger width,
+# length, fingers)], nets), nets alternating pads and gates. The offsets put the two halves'
+# gates of one net above each other where the gate allows it.
 PITCH = 0.51
 GAP = 0.21
 
 
-# Gates
-# Each group is one logic gate or a few single devices: its PMOS strips in the PMOS row and its
-# NMOS strips in the NMOS row, both starting at the group's x plus their own offset in fingers.
-# A strip is (offset, [(finger width, length, fingers)], nets), nets alternating pads and gates.
-# The offsets put the two halves' gates of one net above each other where the gate allows it.
-
-
-def inverter(a, y, pmos_width, nmos_width, fingers, supply="VDDP"):
-    pads = [supply if index % 2 == 0 else y for index in range(fingers + 1)]
-    nets = [pads[0]]
-    for pad in pads[1:]:
-        nets += [a, pad]
+def inverter(a, y, pmos_width, nmos_width, fingers):
+    nets = ["VDDP"]
+    for index in range(1, fingers + 1):
+        nets += [a, y if index % 2 else "VDDP"]
     return ([(0, [(pmos_width, 0.13, fingers)], nets)],
-            [(0, [(nmos_width, 0.13, fingers)], [net if net != supply else "VSS" for net in nets])])
+            [(0, [(nmos_width, 0.13, fingers)], ["VSS" if net == "VDDP" else net for net in nets])])
 
 
-def nand2(a, b, y, supply="VDDP"):
-    return ([(0, [(0.6, 0.13, 1)] * 2, [supply, a, y, b, supply])],
+def nand2(a, b, y):
+    return ([(0, [(0.6, 0.13, 1)] * 2, ["VDDP", a, y, b, "VDDP"])],
             [(0, [(0.6, 0.13, 1)] * 2, [y, a, None, b, "VSS"])])
 
 
