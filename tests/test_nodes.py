@@ -4,10 +4,10 @@ import re
 import pytest
 
 ROOT = pathlib.Path(__file__).parent.parent
-EXTRACTED = ROOT / "build" / "extracted" / "column.spice"
+EXTRACTED = ROOT / "build" / "extracted"
 MACRO_BENCHES = ["pattern", "pattern_burst", "read_access", "write_energy", "wake_up", "standby"]
 COLUMN_BENCHES = ["column_write", "write_margin"]
-DRAWN = {"column": EXTRACTED}
+DRAWN = {cell: EXTRACTED / f"{cell}.spice" for cell in ("column", "control")}
 PROBE = re.compile(r"\bv\(([^)]+)\)", re.IGNORECASE)
 
 
@@ -47,8 +47,9 @@ def read_subcircuits(path):
 
 def library():
     """The subcircuits that a macro run simulates, with the drawn ones taken from their extraction."""
-    if not EXTRACTED.is_file():
-        pytest.fail(f"{EXTRACTED} is missing; run make extract first")
+    for path in DRAWN.values():
+        if not path.is_file():
+            pytest.fail(f"{path} is missing; run make extract first")
     circuits = {}
     for path in sorted((ROOT / "spice").glob("*.spice")):
         if path.stem not in DRAWN:
