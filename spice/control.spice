@@ -78,9 +78,9 @@ xprep replica_bl WEN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ recharges the replic
 * detect the replica below Vth
 xpdet replica_low write_enable_b VDDP VDD sg13_lv_pmos w=0.25u l=0.4u $ weak load, on only in the write phase, so that the trip sits just above Vth; 0.25 um for the 5 fF of drawn wire on replica_low
 xndet replica_low replica_bl VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ four times the load's width over length
-xpsharp replica_high replica_low VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ squares the detector's slow edge, tripping low on it with xnsharp
-xnsharp replica_high replica_low VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ four times xpsharp, so replica_high falls early on the slow rise of the drawn replica_low
-xpdrive clamp_drive replica_high VDDP VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ as xpsharp, twice as wide for the drawn clamp_drive's 7 fF of wire
+xpsharp replica_high replica_low VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ squares the detector's slow edge
+xnsharp replica_high replica_low VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ twice xpsharp, so replica_high falls early on the slow rise of the drawn replica_low
+xpdrive clamp_drive replica_high VDDP VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ as xpsharp, twice the first 1.2 um for the drawn clamp_drive's 7 fF of wire
 xndrive clamp_drive replica_high VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as xpsharp
 
 * release the clamps
