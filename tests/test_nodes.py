@@ -1,13 +1,14 @@
 import pathlib
 import re
+import tomllib
 
 import pytest
 
 ROOT = pathlib.Path(__file__).parent.parent
-EXTRACTED = ROOT / "build" / "extracted"
 MACRO_BENCHES = ["pattern", "pattern_burst", "read_access", "write_energy", "wake_up", "standby"]
 COLUMN_BENCHES = ["column_write", "write_margin"]
-DRAWN = {cell: EXTRACTED / f"{cell}.spice" for cell in ("column", "control")}
+CELLS = tomllib.loads((ROOT / "benches" / "benches.toml").read_text())["cell"]
+DRAWN = {cell["name"]: ROOT / "build" / "extracted" / f"{cell['name']}.spice" for cell in CELLS if cell.get("layout")}
 PROBE = re.compile(r"\bv\(([^)]+)\)", re.IGNORECASE)
 
 
