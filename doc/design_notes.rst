@@ -1028,6 +1028,73 @@ Stubs on adjacent tracks
    (``signoff run signoff/column.toml --only drc,lvs``). Wherever stubs of two nets meet in this
    way, the upper net now takes a track at least two above the lower one.
 
+Periphery layout
+----------------
+
+Each periphery leaf is drawn by its own script in layout/ and judged alone by its own
+configuration in signoff/ (``signoff run signoff/LEAF.toml``). Figures here are from the extracted
+leaf on its own bench unless a macro bench is named.
+
+Decoder rows with the devices of a kind in one band
+   With the predecode channel between each select NOR3's PMOS and NMOS bands, the select net had 8
+   fF of wire and the middle net of each wordline driver 6.5 fF, against about 1.5 fF of gate, and
+   the longest wordline delay at ss was 2.57 ns against 1.13 ns on the schematic. Each inverter's
+   NMOS and PMOS now share one band, which cut those nets to 3.9 and 2.3 fF and the delay to 1.85
+   ns, inside the 2 ns that the read budget gives the wordline.
+
+Heavy predecoded lines
+   The predecoded lines carry 60 to 80 fF of wire each against about 13 fF of gate, and settle 4.4
+   ns after the address at ss against 0.75 ns on the schematic. Moving them beside the select
+   stacks gained 0.2 ns. The address changes in the low phase, 7.5 ns or more ahead of CLK rising,
+   which covers it together with the latch delay, but a stronger predecode NAND2 is the next step
+   if the latch row is slower in the macro.
+
+Replica MIMs that counted their wire twice
+   The control's replica select and gate MIMs stood for the write driver's extracted wire. On the
+   drawn control the replica carries 5.5 and 5.7 fF of wire of its own, and the kick lead at ss fell
+   to 3.79 ns against the 7.5 ns row. Each replica MIM now makes up the column's figure together
+   with its net's own extracted wire (xcrep_sel 2 fF, xcrep_gate 3.9 fF, xcrep_bl 15.4 fF), which
+   gave 5.16 ns. The rest came from wire on the detector nodes behind the 0.15 um load and on the
+   clock-to-WEN and kick paths. The detector load is 0.25/0.4 um (at 0.3 um the detector crossed
+   only 1.35 column tail constants after the plateau at sf), and the PMOS-limited edges before WEN
+   and after the detector were widened, because they move the column and the replica together. The
+   kick lead is 7.59 ns at ss on the control's own bench and 7.88 ns in column_write.
+
+Coupled replica lanes
+   In the control's first floorplan, two long row pairs with the replica MIMs above them, the
+   replica_low and replica_high lanes ran side by side for about 25 um and coupled 2.5 fF, which
+   acts as Miller capacitance across the sharpening inverter. The kick lead at ss was 1.40 ns.
+   Four narrower row pairs with the replica at the foot beside its MIMs recovered 2.4 ns.
+
+Shared n-well across a channel
+   Merging the n-wells of two PMOS rows that face each other across a channel made one well wide
+   enough for the kit's deck to grow nBuLay inside it, and the step at the well tie broke NBL.a.
+   Each row now has its own well, and well ties stand 1.3 um or more inside a wide well.
+
+Slow latch row
+   The first latch row took 7.87 ns from LATCH falling to an output at ss against 2.67 ns on the
+   schematic, because LATCH ran on two full-length tracks (163 fF) and the latches' inner nodes XB
+   and GB crossed all five channels behind 0.3 um devices. The clocked stages now stand in the two
+   middle rows with every gate facing one channel, which cut LATCH to 62 fF and the inner nodes to
+   4 to 5 fF, and the clock-to-output to 5.38 ns at ss.
+
+Bent delay resistor
+   With one bend the rppd PCell's l is the length of each leg, and Magic reports 2 l + 1.18 um, so
+   l = 50 um gave 101.18 um and failed LVS. The kit's model takes 2 l + 0.73 um, so l = 49.635 um
+   simulates the schematic's 100 um and LVS reads 100.45 um.
+
+READY delay on the drawn power control
+   Once the clock buffer drove its own net (see "Clock buffer on its own input"), READY at ss came
+   36.6 ns after PD fell, a whole clock period late: the 0.6/0.3 um second stage took 2.8 ns to pull
+   25 fF of wire, 12 fF of it coupled to clock_b on the next track, so the PD latch opened late.
+   The clock buffer and both latch inputs are now 1.2/0.6 um, and the clock track lies away from
+   clock_b. The receiver was the other half: its 0.6 um PMOS took 6.5 ns at ss. A 2.5 um PMOS alone
+   brought ff under the 5 ns that VDDP needs, and a 1 um receiver NMOS, which conducts at ff and is
+   off near the ss trip point, brought ff back to 6.0 ns. READY now follows PD release by 12.24 ns
+   at ss, 5.87 ns at tt and 5.97 ns at ff, inside 5 to 13 ns, and VDDP reaches 95 % at 4.78 ns at ss.
+   The power control's lanes stand 1 um apart, because lanes at 0.5 um ran its whole height side by
+   side and coupled pdn to the delay node by 2.5 fF.
+
 Integration
 -----------
 

@@ -32,7 +32,7 @@ xpdln PDL gaten VSS VSS sg13_lv_nmos w=10u l=0.13u ng=4 $ 1.2 pF of header gate
 * Delay the release
 * The delay node is pulled up at once in power-down and falls through the resistor after release.
 * A PMOS gate is the capacitor because it stays depleted over most of the swing at 0.8 V and cold,
-* which makes up for the slow receiver there. Its gate is at VDD in power-down, so it does not leak.
+* which keeps the delay short where the devices are slow. Its gate is at VDD in power-down, so it does not leak.
 xdelayp delay pdn VDD VDD sg13_lv_pmos w=1u l=0.13u $ small, so it loads the PD latch little; resets the delay node in power-down
 xdelayn delaybottom pdn VSS VSS sg13_lv_nmos w=2u l=0.13u $ passes the discharge through the resistor
 xdelayr delay delaybottom VSS rppd w=0.5u l=100u $ 51 kOhm
