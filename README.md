@@ -8,9 +8,11 @@ header, so power-down removes its supply while the array keeps VDD and its data.
 calibration and monitor logs in an always-on management domain and works from 0.8 to 1.32 V
 (nominal 1.2 V) over -40 to 85 C.
 
-The bitline column (16 cells, precharge, write driver with its MIM units, read sense) is drawn by
-a KLayout script, passes DRC and LVS, and is extracted into every macro and column bench. The rest
-of the periphery is simulated from its hand-written SPICE netlists.
+The bitline column (16 cells, precharge, write driver with its MIM units, read sense), the row
+decoder strip and the control are drawn by KLayout scripts, pass DRC and LVS, and are extracted
+into every macro bench. The assist select, the latch row, the header and the power control are
+drawn and signed off alone, and the macro benches still simulate them from their hand-written
+SPICE netlists.
 
 ## Block diagram
 
@@ -146,10 +148,11 @@ The project needs `signoff`, which is installed on the build machine and judges 
 the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. While any row is
 pending, `signoff run` ends with `SIGNOFF OPEN`, and no release is cut.
 
-Two configurations are signed off. `signoff/oraassistram.toml` (kind models) holds the macro and
-column benches with the extracted column in each of them. `signoff/column.toml` (kind analog)
-holds the column's DRC and LVS, a planted layout fault, and two of the project's own rows on the
-column alone at tt, ss and ff. The cells and benches sit in `benches/benches.toml`, which the
+`signoff/oraassistram.toml` (kind models) holds the macro and column benches, with the extracted
+column, row decoder and control in each of them. Each drawn block has a configuration of kind
+analog of its own (`signoff/column.toml`, `signoff/row_decoder.toml` and so on) with its DRC and
+LVS and the project's own rows on that block alone. The column's and the row decoder's carry a
+planted layout fault each. The cells and benches sit in `benches/benches.toml`, which the
 macro configuration and the crossings configuration both include.
 
 ## Getting started
@@ -159,10 +162,10 @@ Set-up is done by the make targets themselves, from the repository's root:
 | Command | What it does |
 |---|---|
 | `make pattern` | Main job: draws the column, then runs the 64-access pattern on it at the typical corner, 0.8 V, 30 % code (one run, about 30 CPU-minutes, into `build/pattern`) |
-| `make test` | Unit tests, the own layout rules, then `signoff run` on both configurations in `signoff/` |
-| `make layout` | Draws the column into `build/layout/column.gds` |
-| `make extract` | Extracts the drawn column into `build/extracted/column.spice` (the unit tests need it) |
-| `make rules` | Own check of LU.b and the wide-line space rules on the column's GDS |
+| `make test` | Unit tests, the own layout rules, then `signoff run` on every configuration in `signoff/` |
+| `make layout` | Draws every block that has a script in `layout/` into `build/layout/BLOCK.gds` |
+| `make extract` | Extracts every drawn block into `build/extracted/BLOCK.spice` (the unit tests need them) |
+| `make rules` | Own check of LU.b and the wide-line space rules on every drawn block |
 | `make crossings` | Outside CI: the shortest bench of each block at the corner crossings of `benches/crossings.toml` |
 | `make pattern_seeds` | Outside CI: the pattern at tt and sf, 0.8 V, 30 % code, nominal and over fixed-seed mismatch samples 1 to 6 (14 runs, `PATTERN_JOBS` at a time, three by default) |
 | `make read_mismatch` | Outside CI: read_access at ss, 0.8 V, 30 % code over 8 fixed-seed mismatch samples |
@@ -266,13 +269,26 @@ committed. LVS compares it with `spice/column.spice` and its four block files.
 |---|---|
 | Column pitch | 4.8 um (5.12 um drawn box with the well overhang) |
 | Column height | 89.96 um |
-| Column area (drawn box, `column.area_um2` of `signoff run signoff/column.toml`) | 461 um2 |
 | Bitcell | 4.8 by 3.2 um |
-| Macro, estimated | about 107 by 112 um, 12,000 um2 |
 
-The macro estimate adds to 16 columns at the 4.8 um pitch (76.8 um) a 30 um strip for the row
-decoder and 32 wordline drivers beside the array, and a 22 um strip for the input latches,
-control, assist select, header and Q clamps below it. Only the column is drawn.
+The periphery is drawn in the same way, one leaf a script, each judged alone by its own
+configuration (DRC, LVS and one row on the leaf, at tt, ss, ff and, where it matters, sf):
+
+| Leaf | Script | Drawn box | Area (`LEAF.area_um2`) | Own rows |
+|---|---|---|---|---|
+| column | `layout/column.py` | 5.13 by 89.96 um | 461 um2 | write trip margin, idle floor |
+| row_decoder | `layout/row_decoder.py` | 33.62 by 61.43 um | 2,065 um2 | longest and shortest wordline delay |
+| control | `layout/control.py` | 24.82 by 57.36 um | 1,424 um2 | kick lead before CLK falls |
+| assist_select | `layout/assist_select.py` | 42.24 by 11.38 um | 481 um2 | plate fall time, skew between groups |
+| latch_row | `layout/latch_row.py` | 105.6 by 17.5 um | 1,858 um2 | latch clock-to-output |
+| header | `layout/header.py` | 39.06 by 14.73 um | 575 um2 | on resistance |
+| power_control | `layout/power_control.py` | 52.63 by 30.81 um | 1,622 um2 | READY delay, earliest and latest |
+
+The 16 columns and the six periphery leaves add up to 15,400 um2 of drawn boxes, the least that
+the assembled macro can take. The macro is not assembled yet; its straps and the space between
+the strips will add to that. The row decoder and the control are simulated from their extraction
+in every macro bench. The assist select, the latch row, the header and the power control are
+signed off alone, and the macro benches still simulate their schematics (signoff/pending).
 
 ## Benches
 
