@@ -62,9 +62,16 @@ nbl_load: setup extract
 rules: setup layout
 	set -e; for block in $(DRAWN); do python3 layout/rules.py build/layout/$$block.gds --cell $$block; done
 
+# the drawn blocks' own configurations run side by side after the macro's, each into its own log,
+# and the logs are printed in order
 signoff: setup layout
 	signoff run $(CONFIG)
-	set -e; for block in $(DRAWN); do signoff run signoff/$$block.toml; done
+	for block in $(DRAWN); do \
+		{ signoff run signoff/$$block.toml > build/signoff_$$block.log 2>&1; echo $$? > build/signoff_$$block.status; } & \
+	done; wait; status=0; \
+	for block in $(DRAWN); do \
+		cat build/signoff_$$block.log; [ "$$(cat build/signoff_$$block.status)" = 0 ] || status=1; \
+	done; exit $$status
 
 # outside CI: the shortest bench of each block at the corner crossings of benches/crossings.toml;
 # every figure lands in build/crossings.log and build/crossings/spec/table.md
