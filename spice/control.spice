@@ -2,26 +2,19 @@
 .subckt control CLK CEL WEL READY LATCH PREB WEN WEN_B REN_B QEN CLAMP KICK VDDP VDD VSS
 
 * clock and access decode
-xpclock_b clock_b CLK VDDP VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ as inv_x4
-xnclock_b clock_b CLK VSS VSS sg13_lv_nmos w=2.4u l=0.13u ng=2 $ twice inv_x4, because clock_b falling opens the doubled write phase stack
+xclock_b CLK clock_b VDDP VDD VSS inv_x4
 xread_mode WEL read_mode VDDP VDD VSS inv
 xwrite_access CEL WEL write_access_b VDDP VDD VSS nand2
 xread_access CEL read_mode read_access_b VDDP VDD VSS nand2
-xpwrite_phase_clock write_phase clock_b write_phase_mid VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 ad=0.912p pd=6.32u as=0.432p ps=0.72u $ twice nor2_x2, because the PMOS stack sets the write phase's rise at ss
-xpwrite_phase_access write_phase_mid write_access_b VDDP VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 ad=0.432p pd=0.72u as=0.912p ps=6.32u $ as xpwrite_phase_clock
-xnwrite_phase_clock write_phase clock_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.114p pd=0.38u as=0.204p ps=1.88u $ as nor2_x2
-xnwrite_phase_access write_phase write_access_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u ad=0.114p pd=0.38u as=0.204p ps=1.88u $ as nor2_x2
+xwrite_phase clock_b write_access_b write_phase VDDP VDD VSS nor2_x2
 xread_phase clock_b read_access_b read_phase VDDP VDD VSS nor2
 
 * Power the enable gates from VDD and gate them with READY, because a collapsed VDDP reads as every row selected.
-xpwrite_enable_phase write_enable_b write_phase VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ as nand2_x4
-xpwrite_enable_ready write_enable_b READY VDD VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ as nand2_x4
-xnwrite_enable_phase write_enable_b write_phase write_enable_mid VSS sg13_lv_nmos w=4.8u l=0.13u ng=4 ad=0.912p pd=6.32u as=0.432p ps=0.72u $ twice nand2_x4, because the drawn write_enable_b carries 13 fF of wire and the wider WEN inverter
-xnwrite_enable_ready write_enable_mid READY VSS VSS sg13_lv_nmos w=4.8u l=0.13u ng=4 ad=0.432p pd=0.72u as=0.912p ps=6.32u $ as xnwrite_enable_phase
+xwrite_enable_b write_phase READY write_enable_b VDD VDD VSS nand2_x4
 xren_b read_phase READY REN_B VDD VDD VSS nand2_x4
 
 * write enable to the columns
-xwen write_enable_b WEN VDDP VDD VSS inv_x16 $ WEN crosses 16 drawn columns and the replica, and at ss the select stacks wait on its edge
+xwen write_enable_b WEN VDDP VDD VSS inv_x4
 
 * Open the write rows only once the kick has fired, so that no cell draws current while NBL floats
 * or while the plates fall. The write phase stays on the gate so that the rows close as early as before.
@@ -64,23 +57,23 @@ xqen_drive qen_b QEN VDDP VDD VSS inv_x16
 xprep_sel replica_sel WEN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ as the write driver's select
 xnrep_sel_data replica_sel VDDP replica_sel_mid VSS sg13_lv_nmos w=0.3u l=0.13u as=0.027p ad=0.057p ps=0.18u pd=0.68u $ as the write driver's select, data input held on
 xnrep_sel_en replica_sel_mid WEN VSS VSS sg13_lv_nmos w=0.3u l=0.13u as=0.057p ad=0.027p ps=0.68u pd=0.18u $ as the write driver's select
-xcrep_sel replica_sel VSS cap_cmim w=1.15u l=1.15u $ 2 fF, which with the drawn select's own 5.5 fF of wire makes the write driver's 7.5 fF
+xcrep_sel replica_sel VSS cap_cmim w=2.2u l=2.2u $ 7.5 fF, the select's extracted wire
 xprep_hold VDDP replica_sel VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ gate load of the write driver's bitline hold
-xcrep_gate replica_gate VSS cap_cmim w=1.6u l=1.6u $ 3.9 fF, which with the drawn gate's own 5.7 fF of wire makes the 9.5 fF of the driver's wire and a 2.4 um gate
+xcrep_gate replica_gate VSS cap_cmim w=2.5u l=2.5u $ 9.5 fF, the gate's extracted wire and the rest of a 2.4 um gate
 xprep_gate replica_gate replica_sel VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ as the write driver's gate driver
 xnrep_gate replica_gate replica_sel VSS VSS sg13_lv_nmos w=0.15u l=0.13u $ as the write driver's gate driver
 xnrep_pull replica_bl replica_gate replica_nbl VSS sg13_lv_nmos w=0.15u l=0.13u $ minimum, the slow edge that sets the kick
 xnrep_clamp replica_nbl VDDP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as the NBL clamp, four times the pull-down, holds the replica NBL near VSS
-xcrep_bl replica_bl VSS cap_cmim w=3.2u l=3.2u $ 15.4 fF, 24 fF with its own 8.5 fF of wire, so the detector trips 1.5 to 2.4 column tail constants after its plateau
-xcrep_nbl replica_nbl VSS cap_cmim w=1.15u l=1.15u $ 2 fF, the smallest unit, 8 fF with its own wire against the 6 fF first set
+xcrep_bl replica_bl VSS cap_cmim w=4u l=4u $ 24 fF, detector trips 1.5 to 2.4 column tail constants after its plateau
+xcrep_nbl replica_nbl VSS cap_cmim w=1.9u l=1.9u $ 6 fF, the replica NBL
 xprep replica_bl WEN VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ recharges the replica slowly, so the clamp returns after the plates have risen
 
 * detect the replica below Vth
-xpdet replica_low write_enable_b VDDP VDD sg13_lv_pmos w=0.25u l=0.4u $ weak load, on only in the write phase, so that the trip sits just above Vth; 0.25 um for the 5 fF of drawn wire on replica_low
+xpdet replica_low write_enable_b VDDP VDD sg13_lv_pmos w=0.15u l=0.4u $ weak load, on only in the write phase, so that the trip sits just above Vth
 xndet replica_low replica_bl VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ four times the load's width over length
 xpsharp replica_high replica_low VDDP VDD sg13_lv_pmos w=0.6u l=0.13u $ squares the detector's slow edge
-xnsharp replica_high replica_low VSS VSS sg13_lv_nmos w=1.2u l=0.13u $ twice xpsharp, so replica_high falls early on the slow rise of the drawn replica_low
-xpdrive clamp_drive replica_high VDDP VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ as xpsharp, twice the first 1.2 um for the drawn clamp_drive's 7 fF of wire
+xnsharp replica_high replica_low VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ as xpsharp
+xpdrive clamp_drive replica_high VDDP VDD sg13_lv_pmos w=1.2u l=0.13u $ as xpsharp
 xndrive clamp_drive replica_high VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as xpsharp
 
 * release the clamps
@@ -91,8 +84,8 @@ xnclamp CLAMP clamp_drive VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=2 $ through the
 * End the kick with the early write enable, ahead of the clamp. The plates then rise with NBL
 * floating, so NBL follows them back up and the plates draw about a quarter less charge. WEN_B
 * cannot end it, because WEN_B waits for the kick.
-xpkick_end kick_top write_enable_b VDDP VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 $ stack of two, drives the three select stacks, the replica plate's NAND and their drawn wire
-xpkick KICK CLAMP kick_top VDD sg13_lv_pmos w=4.8u l=0.13u ng=4 $ as xpkick_end
+xpkick_end kick_top write_enable_b VDDP VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ stack of two, drives the three select stacks and the replica plate's NAND
+xpkick KICK CLAMP kick_top VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ as xpkick_end
 xnkick KICK CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ holds KICK low until CLAMP is below the PMOS threshold
 xnkick_end KICK write_enable_b VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ ends the kick as the write phase closes
 
@@ -103,6 +96,6 @@ xplate_select KICK VDDP plate_select_b VDDP VDD VSS nand2
 xplate_buffer plate_select_b plate_select VDDP VDD VSS inv
 xpplate replica_plate plate_select VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ as the plate drivers, per femtofarad
 xnplate replica_plate plate_select VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as the plate drivers, per femtofarad
-xcplate replica_plate VSS cap_cmim w=1.15u l=1.15u $ 2 fF, the smallest unit, 10 fF with its own wire, over a plate line's 6 fF per micrometre of driver
+xcplate replica_plate VSS cap_cmim w=1.9u l=1.9u $ 6 fF, a plate line's load per micrometre of driver
 xkicked replica_plate kicked VDDP VDD VSS inv
 .ends control
