@@ -8,12 +8,12 @@ ASSIST pins. The periphery sits behind a PMOS header, so in power-down it loses 
 the array keeps VDD and its data. The macro works from 0.8 to 1.32 V (nominal 1.2 V) over -40 to
 85 C, from one supply pin.
 
-The bitline column (16 cells, precharge, write driver with its MIM units, read sense), the row
-decoder and the control are drawn, pass DRC and LVS, and are extracted into every macro
-testbench. The assist select, the latch row, the header and the power control are drawn and pass
-DRC, LVS and their own rows alone, but the macro testbenches still simulate them from their SPICE
-netlists with estimated wire loads, and their layout may still move read access, wake-up and
-write energy.
+The bitline column (16 cells, precharge, write driver with its MIM units, read sense) and the
+row decoder are drawn, pass DRC and LVS, and are extracted into every macro testbench. The assist
+select, the latch row, the header and the power control are drawn and pass DRC, LVS and their own
+rows alone, but the macro testbenches still simulate them from their SPICE netlists with
+estimated wire loads, and the control is not drawn yet. Their layout may still move read access,
+wake-up and write energy.
 
 Block diagram
 -------------
@@ -207,8 +207,6 @@ Area
      - 4.8 by 3.2 um
    * - Row decoder strip
      - 33.62 by 61.43 um, 2,065 um2
-   * - Control with the kick replica
-     - 24.82 by 57.36 um, 1,424 um2
    * - Assist select and plate drivers
      - 42.24 by 11.38 um, 481 um2
    * - Latch row (22 input latches, 16 Q clamps)
@@ -218,11 +216,11 @@ Area
    * - Power control
      - 52.63 by 30.81 um, 1,622 um2
    * - Sum of the drawn boxes with 16 columns
-     - 15,400 um2
+     - 14,000 um2
 
-The areas are those of each block's drawn box (``LEAF.area_um2`` of its own sign-off). The macro
-is not assembled yet, so its area is at least the sum above, and its straps and the space between
-the strips will add to it.
+The areas are those of each block's drawn box (``LEAF.area_um2`` of its own sign-off). The control
+is not drawn and the macro is not assembled yet, so its area is more than the sum above: the
+control, the straps and the space between the strips will add to it.
 
 Plots
 -----

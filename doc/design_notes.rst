@@ -1049,22 +1049,22 @@ Heavy predecoded lines
    which covers it together with the latch delay, but a stronger predecode NAND2 is the next step
    if the latch row is slower in the macro.
 
-Replica MIMs that counted their wire twice
-   The control's replica select and gate MIMs stood for the write driver's extracted wire. On the
-   drawn control the replica carries 5.5 and 5.7 fF of wire of its own, and the kick lead at ss fell
-   to 3.79 ns against the 7.5 ns row. Each replica MIM now makes up the column's figure together
-   with its net's own extracted wire (xcrep_sel 2 fF, xcrep_gate 3.9 fF, xcrep_bl 15.4 fF), which
-   gave 5.16 ns. The rest came from wire on the detector nodes behind the 0.15 um load and on the
-   clock-to-WEN and kick paths. The detector load is 0.25/0.4 um (at 0.3 um the detector crossed
-   only 1.35 column tail constants after the plateau at sf), and the PMOS-limited edges before WEN
-   and after the detector were widened, because they move the column and the replica together. The
-   kick lead is 7.59 ns at ss on the control's own bench and 7.88 ns in column_write.
-
-Coupled replica lanes
-   In the control's first floorplan, two long row pairs with the replica MIMs above them, the
-   replica_low and replica_high lanes ran side by side for about 25 um and coupled 2.5 fF, which
-   acts as Miller capacitance across the sharpening inverter. The kick lead at ss was 1.40 ns.
-   Four narrower row pairs with the replica at the foot beside its MIMs recovered 2.4 ns.
+Drawn control against the write energy
+   A first drawing of the control (four row pairs with the kick replica at the foot beside its
+   MIMs) passed DRC and LVS, but on its own bench its kick lead at ss, 0.8 V and code 3 was 3.79 ns
+   against the 7.5 ns row, with 7.58 ns on the schematic. The replica's select and gate MIMs stood
+   for the write driver's extracted wire, and the drawn replica carries 5.5 and 5.7 fF of wire of
+   its own, so they counted it twice. Taking each replica net's wire off its MIM gave 5.16 ns. The
+   rest came from wire on the detector nodes and on the clock-to-WEN and kick paths, and widening
+   those PMOS-limited edges (WEN on an inv_x16, the kick stack at 4.8 um) gave 7.59 ns on the bench
+   and 7.88 ns in column_write, with every column_write row met at tt, ss, ff and sf. With that
+   control and the drawn decoder both extracted into the macro, write_energy at tt, 0.8 V and code 3
+   read 1.600 pJ against the 1.5 pJ row, where the drawn decoder alone reads 1.4379 pJ
+   (``signoff sim signoff/oraassistram.toml write_energy --corner tt --at vdd=0.8 --at assist=3``).
+   The wider gates and the control's 262 fF of wire cost the difference, so the control stays on
+   its schematic until a drawing keeps the kick lead with the schematic's gate sizes. In the first
+   floorplan the replica_low and replica_high lanes also ran side by side for about 25 um and
+   coupled 2.5 fF across the sharpening inverter, which cost 2.4 ns of kick lead at ss.
 
 Shared n-well across a channel
    Merging the n-wells of two PMOS rows that face each other across a channel made one well wide

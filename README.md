@@ -8,11 +8,11 @@ header, so power-down removes its supply while the array keeps VDD and its data.
 calibration and monitor logs in an always-on management domain and works from 0.8 to 1.32 V
 (nominal 1.2 V) over -40 to 85 C.
 
-The bitline column (16 cells, precharge, write driver with its MIM units, read sense), the row
-decoder strip and the control are drawn by KLayout scripts, pass DRC and LVS, and are extracted
-into every macro bench. The assist select, the latch row, the header and the power control are
-drawn and signed off alone, and the macro benches still simulate them from their hand-written
-SPICE netlists.
+The bitline column (16 cells, precharge, write driver with its MIM units, read sense) and the
+row decoder strip are drawn by KLayout scripts, pass DRC and LVS, and are extracted into every
+macro bench. The assist select, the latch row, the header and the power control are drawn and
+signed off alone, and the macro benches still simulate them, and the control, from their
+hand-written SPICE netlists.
 
 ## Block diagram
 
@@ -149,7 +149,7 @@ the locked limits. Only a run whose last line is `SIGNOFF PASS` is signed off. W
 pending, `signoff run` ends with `SIGNOFF OPEN`, and no release is cut.
 
 `signoff/oraassistram.toml` (kind models) holds the macro and column benches, with the extracted
-column, row decoder and control in each of them. Each drawn block has a configuration of kind
+column and row decoder in each of them. Each drawn block has a configuration of kind
 analog of its own (`signoff/column.toml`, `signoff/row_decoder.toml` and so on) with its DRC and
 LVS and the project's own rows on that block alone. The column's and the row decoder's carry a
 planted layout fault each. The cells and benches sit in `benches/benches.toml`, which the
@@ -278,17 +278,16 @@ configuration (DRC, LVS and one row on the leaf, at tt, ss, ff and, where it mat
 |---|---|---|---|---|
 | column | `layout/column.py` | 5.13 by 89.96 um | 461 um2 | write trip margin, idle floor |
 | row_decoder | `layout/row_decoder.py` | 33.62 by 61.43 um | 2,065 um2 | longest and shortest wordline delay |
-| control | `layout/control.py` | 24.82 by 57.36 um | 1,424 um2 | kick lead before CLK falls |
 | assist_select | `layout/assist_select.py` | 42.24 by 11.38 um | 481 um2 | plate fall time, skew between groups |
 | latch_row | `layout/latch_row.py` | 105.6 by 17.5 um | 1,858 um2 | latch clock-to-output |
 | header | `layout/header.py` | 39.06 by 14.73 um | 575 um2 | on resistance |
 | power_control | `layout/power_control.py` | 52.63 by 30.81 um | 1,622 um2 | READY delay, earliest and latest |
 
-The 16 columns and the six periphery leaves add up to 15,400 um2 of drawn boxes, the least that
-the assembled macro can take. The macro is not assembled yet; its straps and the space between
-the strips will add to that. The row decoder and the control are simulated from their extraction
-in every macro bench. The assist select, the latch row, the header and the power control are
-signed off alone, and the macro benches still simulate their schematics (signoff/pending).
+The 16 columns and the five drawn periphery leaves add up to 14,000 um2 of drawn boxes. The
+control is not drawn yet, and the macro is not assembled; the control, the straps and the space
+between the strips will add to that. The row decoder is simulated from its extraction in every
+macro bench. The assist select, the latch row, the header and the power control are signed off
+alone, and the macro benches still simulate their schematics (signoff/pending).
 
 ## Benches
 
