@@ -144,7 +144,8 @@ Every capacitor on a column's NBL node is the same 1.305 um MIM unit. KICKA driv
 KICKB five and KICKC three, and nineteen ballast units tie NBL to VSS. The ASSIST code selects the
 kick lines by thermometer decode. The degree of each code is the idle step of the written bitline
 as a share of VDD, taken with the wordline masked so that no cell draws current. The ranges below
-cover every corner and allowed supply on the extracted column.
+cover every corner and allowed supply on the extracted column, in the whole sign-off run of
+commit ef9e65f.
 
 .. list-table::
    :header-rows: 1
@@ -160,15 +161,15 @@ cover every corner and allowed supply on the extracted column.
      - 0.8 to 1.32 V
    * - 1
      - KICKA
-     - 9.13 to 9.66
+     - 9.34 to 9.98
      - 0.8 to 1.32 V
    * - 2
      - KICKA, KICKB
-     - 20.35 to 21.99
+     - 20.22 to 22.06
      - 0.8 to 1.32 V
    * - 3
      - KICKA, KICKB, KICKC
-     - 26.05 to 28.21
+     - 26.73 to 29.32
      - 0.8 to 1.0 V
 
 Use code 3 only at or below 1.0 V. Above that its step would take the bitline below -0.30 V, the
@@ -178,8 +179,8 @@ oxide. The floor is deepest where the MIM is heaviest and no leakage drains the 
 -0.2960 V at 1.32 V with code 2 in a real write, and at or above -0.2988 V at both with the
 wordline low (``make crossings``, rows ``floor_low``, ``floor_high``, ``idle_floor_low`` and
 ``idle_floor_high`` at ``ss_1v0`` and ``ss_1v32``, extracted column).
-In a real write the flipped cell drains part of the kick, so the bitline reaches 86 to 91 % of
-the idle step.
+In a real write the flipped cell drains part of the kick, so the bitline reaches 98.9 to 99.5 % of
+the idle step (whole sign-off run of commit ef9e65f, extracted column and row decoder).
 
 Electrical characteristics
 --------------------------

@@ -1035,6 +1035,16 @@ Each periphery leaf is drawn by its own script in layout/ and judged alone by it
 configuration in signoff/ (``signoff run signoff/LEAF.toml``). Figures here are from the extracted
 leaf on its own bench unless a macro bench is named.
 
+Macro rows with the drawn decoder
+   With the row decoder extracted into the macro benches, the whole run of commit ef9e65f moved two
+   figures by more than 5 % against the runs before it with the schematic decoder. The highest
+   wordline in power-down (wake_up_wordlines) rose from 0.048 to 0.064 V at ff, because the drawn
+   strip adds wire on each driver's select and middle nets, which couples the collapsing rail into
+   the wordline before its 0.15 um clamp holds it (the row is at most 0.1 V). The slowest pattern
+   read at sf rose from 5.81 to 6.18 ns with the 0.7 ns that the drawn strip adds to the wordline
+   at 0.8 V and -40 C. Write energy moved from 1.4017 to 1.4401 pJ and read access at ss from 9.09
+   to 9.05 ns.
+
 Decoder rows with the devices of a kind in one band
    With the predecode channel between each select NOR3's PMOS and NMOS bands, the select net had 8
    fF of wire and the middle net of each wordline driver 6.5 fF, against about 1.5 fF of gate, and
@@ -1383,7 +1393,18 @@ Timestep too small in a read of a mismatch sample
    against 1,093 s).
 
    The pattern and pattern_burst decks now run on KLU with the configuration's tolerances, which
-   changes only the linear solver. A pattern run costs about 38 CPU-minutes that way.
+   changes only the linear solver. A pattern run costs about 38 CPU-minutes that way. That did not
+   settle it either. ``make pattern_seeds PATTERN_JOBS=7`` on commit a5c2189 completed 12 of its 14
+   runs with no wrong bit (slowest_read_ns 5.2709 to 5.6891 at tt and 5.8092 to 6.3536 at sf, about
+   40 minutes of wall time each on the loaded machine), but sf sample 3 stopped at 0.69368 us and
+   tt sample 5 at 0.90276 us, again 3.68 and 2.76 ns after CLK rose in a read. The samples that
+   stop differ from one setting to the next, so the stop is a chance event of each read: a step of
+   about 0.3 ns lands across the flip of a sense inverter, whose keeper releases the read bitline
+   as the inverter switches, and the Newton solve of that regenerative step diverges. The next
+   step is to keep the step short through the sense window of every read, for example with
+   breakpoints from a source that drives nothing, or a cap of 0.1 ns in the high phase of a read
+   cycle, and then to run ``make pattern_seeds`` again. Until then the main job and the whole run
+   complete on the runs that they make, and the seeds are open.
 
 Solver check on wake_up
    The wake_up deck's KLU with reltol=5e-4 read max_wordline_v 8.1 % low at ff (0.0443 against

@@ -32,60 +32,53 @@ hand-written SPICE netlists.
 ## Results
 
 Every row of the specification and the project's own rows (marked "own"), from the
-`signoff run signoff/oraassistram.toml` inside `.ci/run` on a clean clone of commit ae7894a. Later
-commits change documents, the datasheet scripts, the model testbench's structure and the loads of
-the model bench's READY deck (its delay stayed at 6.51 ns), not the circuits or the bench decks. The macro and column benches simulate the column extracted from its layout, and the rest of
-the periphery from its SPICE netlists. signoff marks such runs "schematic" because not every block
-is drawn. The Column entry of each row says which view of the column it saw. The corners are those
-of the locked limits: tt (1.2 V, 27 C), ss (0.8 V, -40 C, wcs), ff (1.32 V, 85 C, bcs), sf (0.8 V,
--40 C) and fs (1.32 V, 85 C), with the supply and code that each row sets. Pending rows stand in
-`signoff/pending` with their reason, together with the parts that are not built yet, so the run
-ends with `SIGNOFF OPEN`.
+`signoff run signoff/oraassistram.toml` inside `.ci/run` on a clean clone of commit ef9e65f. The
+macro and column benches simulate the column and the row decoder extracted from their layouts, and
+the rest of the periphery from its SPICE netlists, so signoff marks the runs "schematic". The
+corners are those of the locked limits: tt (1.2 V, 27 C), ss (0.8 V, -40 C, wcs), ff (1.32 V, 85 C,
+bcs), sf (0.8 V, -40 C) and fs (1.32 V, 85 C), with the supply and code that each row sets.
+Pending items stand in `signoff/pending` with their reason, together with the parts that are not
+built yet.
 
-| Row | Limit | Worst figure | Where | Column | Status |
-|---|---|---|---|---|---|
-| pattern_typical | 0 bits | 0 | tt, 0.8 V, code 3 | extracted | met |
-| pattern_corners | 0 bits | 0 at every corner | tt ss ff sf fs, 0.8 V, code 3 | extracted | met |
-| pattern_mismatch | 0 bits | 0 in both samples | sf, 0.8 V, code 3, 2 samples | extracted | met |
-| pattern_0v7 (stretch) | 0 bits | 0 | tt, 0.7 V, code 3 | extracted | met |
-| write_margin | at least 60 mV | 139.8 mV (sample 15) | ss, 0.8 V, code 3, 24 samples | extracted | met |
-| bitline_floor | at least -0.30 V | -0.264 V | every corner, 0.8/1.0/1.32 V, codes 0 to 2 | extracted | met |
-| bitline_floor_code3 | at least -0.30 V | -0.251 V | every corner, 0.8/1.0 V, code 3 | extracted | met |
-| half_select_disturb | at most 100 mV | 21.5 mV | ff and fs, 1.32 V, code 2 | extracted | met |
-| half_select_flips | 0 cells | 0 | ff and fs, 1.32 V, code 2 | extracted | met |
-| read_access | at most 12 ns | 9.13 ns | ss, 0.8 V, code 3 | extracted | met |
-| wake_up | at most 30 ns | 24.4 ns | every corner at its own supply | extracted | met |
-| wake_up_retention | 0 bits | 0 | every corner at its own supply | extracted | met |
-| standby_current | at most 50 nA | 14.5 nA | tt, 1.2 V | extracted | met |
-| leakage_per_bit (stretch) | at most 1 nA | 2.64 nA | ff, 1.32 V | extracted | missed (stretch, gates nothing) |
-| write_energy | at most 1.5 pJ | 1.779 pJ at code 3 (1.044 pJ at code 0) | tt, 0.8 V, codes 0 to 3 | extracted | missed, pending |
-| model_agreement | at most 15 % | 3.39 % (model 1.719 pJ, transistors 1.779 pJ) | tt, 0.8 V, code 3 | model against extracted | met |
-| sequencer_bench | 0 checks | 0 | logic, Icarus, sequencer against the model | model | met |
-| sequencer_reset | 0 outputs | 0 | logic, Icarus | | met |
-| flow_violations | 0 | 0 | OpenROAD flow, 10 ns clock | routed | met |
-| flow_setup_slack | at least 0 ns | 1.452 ns | slow and fast corners, 5 % derate | routed | met |
-| flow_hold_slack | at least 0 ns | 0.097 ns | slow and fast corners, 5 % derate | routed | met |
-| model_selfcheck (own) | 0 checks | 0 | tt, 0.8 V tables | model | met |
-| pattern_supply_tt (own) | 0 bits | 0 | tt, 1.2 V, code 2 | extracted | met |
-| pattern_supply_ff (own) | 0 bits | 0 | ff and fs, 1.32 V, code 2 | extracted | met |
-| degree_code1_high, _low (own) | 8 to 12 % | 9.13 to 9.66 % | every corner, 0.8/1.0/1.32 V | extracted | met |
-| degree_code2_high, _low (own) | 20 to 23 % | 20.35 to 21.99 % | every corner, 0.8/1.0/1.32 V | extracted | met |
-| degree_code3_high, _low (own) | 26 to 30 % | 26.05 to 28.21 % | every corner, 0.8/1.0 V | extracted | met |
-| idle_floor_code3 (own) | at least -0.30 V | -0.287 V | every corner, 1.0 V, code 3 | extracted | met |
-| idle_floor_code2 (own) | at least -0.30 V | -0.297 V | every corner, 1.32 V, code 2 | extracted | met |
-| read_output_changes (own) | at most 1 | 1 | ss, tt, ff, 0.8 V | extracted | met |
-| wake_up_wordlines (own) | at most 0.1 V | 0.044 V | every corner at its own supply | extracted | met |
-| bitline_at_kick (own) | at most 20 mV | 0.06 mV | ss and sf, 0.8 V, code 3 | extracted | met |
+| Row | Limit | Worst figure | Where | Status |
+|---|---|---|---|---|
+| pattern_typical | 0 bits | 0 | tt, 0.8 V, code 3 | met |
+| pattern_corners | 0 bits | 0 at every corner | tt ss ff sf fs, 0.8 V, code 3 | met |
+| pattern_mismatch | 0 bits | 0 in both samples | sf, 0.8 V, code 3, 2 samples | met |
+| write_margin | at least 60 mV | 126.9 mV (sample 2) | ss, 0.8 V, code 3, 24 samples | met |
+| bitline_floor | at least -0.30 V | -0.2960 V | ss, 1.32 V, code 2 | met |
+| bitline_floor_code3 | at least -0.30 V | -0.2944 V | ss, 1.0 V, code 3 | met |
+| half_select_disturb | at most 100 mV | 18.7 mV | fs, 1.32 V, code 2 | met |
+| half_select_flips | 0 cells | 0 | ff and fs, 1.32 V, code 2 | met |
+| read_access | at most 12 ns | 9.05 ns | ss, 0.8 V, code 3 | met |
+| wake_up | at most 30 ns | 24.1 ns | ss, every corner at its own supply | met |
+| wake_up_retention | 0 bits | 0 | every corner at its own supply | met |
+| standby_current | at most 50 nA | 16.4 nA | tt, 1.2 V | met |
+| write_energy | at most 1.5 pJ | 1.4401 pJ at code 3 (0.924 pJ at code 0) | tt, 0.8 V, codes 0 to 3 | met |
+| model_agreement | at most 15 % | 2.06 % | tt, 0.8 V, code 3 | met |
+| sequencer_bench | 0 checks | 0 | logic, Icarus, sequencer against the model | met |
+| sequencer_reset | 0 outputs | 0 | logic, Icarus | met |
+| flow_violations | 0 | 0 | OpenROAD flow, 10 ns clock | met |
+| flow_setup_slack | at least 0 ns | 1.452 ns | slow and fast corners, 5 % derate | met |
+| flow_hold_slack | at least 0 ns | 0.097 ns | slow and fast corners, 5 % derate | met |
+| model_selfcheck (own) | 0 checks | 0 | tt, 0.8 V tables | met |
+| pattern_supply_tt (own) | 0 bits | 0 | tt, 1.2 V, code 2 | met |
+| pattern_supply_ff (own) | 0 bits | 0 | ff and fs, 1.32 V, code 2 | met |
+| degree_code1_high, _low (own) | 8 to 12 % | 9.34 to 9.98 % | every corner, 0.8/1.0/1.32 V | met |
+| degree_code2_high, _low (own) | 20 to 23 % | 20.22 to 22.06 % | every corner, 0.8/1.0/1.32 V | met |
+| degree_code3_high, _low (own) | 26 to 30 % | 26.73 to 29.32 % | every corner, 0.8/1.0 V | met |
+| idle_floor_code3 (own) | at least -0.30 V | -0.2988 V | ss, 1.0 V, code 3 | met |
+| idle_floor_code2 (own) | at least -0.30 V | -0.2988 V | ss, 1.32 V, code 2 | met |
+| read_output_changes (own) | at most 1 | 1 | ss, tt, ff, 0.8 V | met |
+| wake_up_wordlines (own) | at most 0.1 V | 0.064 V | ff, every corner at its own supply | met |
+| bitline_at_kick (own) | at most 20 mV | 9.49 mV | sf, 0.8 V, code 3, every corner | met |
+| high_sag_low_supply, _high_supply (own) | at most 15 % | 2.52 %, 2.82 % | fs, 0.8 V code 3 and 1.32 V code 2 | met |
+| wen_lead_low_supply, _high_supply (own) | at least 0 ns | 0.594 ns, 0.209 ns | ff, 0.8 V code 3 and 1.32 V code 2 | met |
+| kick_lead (own) | at least 7.5 ns | 8.15 ns | ss, 0.8 V, code 3 | met |
 
-`signoff run signoff/column.toml` passes DRC, LVS, its planted layout fault and its own rows:
-write_margin at least 60 mV at 0.8 V and code 3, and the idle floor at 1.0 V and code 3, at tt, ss
-and ff on the column alone.
-
-Write energy is the one binding row missed. Code 0 takes 1.04 pJ and the kick plates of 16 columns
-alone take about 0.5 pJ at code 3, so the row is out of reach with this assist on this column
-(design notes, "Write energy of the drawn column"). Code 3 degree at ss and 0.8 V (26.05 %) and
-the idle floor at ss and 1.32 V (-0.297 V) are the tightest met rows. Over 8 fixed-seed mismatch
-samples of `make read_mismatch`, read access at ss spans 8.90 to 9.96 ns.
+pattern_0v7 (tt, 0.7 V, 0 bits) read no wrong bit. Each drawn block's own configuration passes its
+DRC, LVS and rows on that block alone (see Layout). The idle floors at ss (-0.2988 V against
+-0.30 V) and the code 2 degree at ff (20.22 % against 20 %) are the tightest met rows.
 
 ## Behavioural model and sequencer
 
@@ -314,37 +307,31 @@ package `oraassistram` (`python3 -m oraassistram.pattern` and `python3 -m oraass
 
 ## CPU time
 
-Each ngspice run is single-threaded. The pattern, pattern_burst and wake_up decks run on KLU with
-reltol=5e-4, which halves a pattern run and moves its slowest read by 1.2 %. pattern_burst and
-wake_up took the same settings without a comparison of their own against the tighter ones. read_access keeps
-the tighter settings, because its figure lies close to its limit (design notes, "Solver settings
-of the macro benches").
+Each ngspice run is single-threaded. The pattern and pattern_burst decks run on KLU with the
+configuration's tolerances, and wake_up on KLU with reltol=5e-4 and trtol=1.4. Looser settings
+for the pattern stopped mismatch samples in a read (design notes, "Timestep too small in a read of
+a mismatch sample"). read_access, write_energy and standby keep the configuration's settings.
+
+The whole `.ci/run` on a clean clone of commit ef9e65f with an empty HOME took 3,254 s (54
+minutes) of wall time and 23,034 CPU-seconds (384 CPU-minutes) on 8 cores, against the 220 that a
+2-core machine allows in 120 minutes, so the budget stays open (signoff/pending). The eight
+pattern runs took about 37 minutes of wall time side by side, about 300 of the CPU-minutes: the
+0.3 ns step cap, which keeps ngspice from diverging at ss, sets most of the time points, and device
+evaluation of the 3,300 PSP transistors takes about 90 % of the time. The drawn blocks' own
+sign-offs run side by side after the macro's and add about 6 minutes of wall time.
 
 | Bench | Runs | CPU-minutes a run | Where measured |
 |---|---|---|---|
-| pattern | 8 | 19 to 21 | tt and ss, 0.8 V, single `signoff sim` runs on a loaded machine (design notes, Simulation time) |
-| read_access | 3 | 5.7 | ss, 0.8 V |
+| pattern | 8 | about 38 | tt and sf, 0.8 V, `make pattern_seeds` on a loaded machine |
+| read_access | 3 | 4.3 to 5.7 | ss, 0.8 V |
 | write_energy | 4 | 3.0 to 3.5 | tt, 0.8 V |
 | write_margin | 25 macro-config runs and 10 idle floor runs, 6 on the column | 0.5 to 0.75 | ss, 0.8 and 1.32 V |
 | column_write | 55 | 0.3 | ss, 1.32 V |
 | pattern_burst, wake_up, standby | 3, 5, 2 | a few each | inside the whole run |
 | model | 1 | 9.0 | tt, 0.8 V, code 3: four slices, the power control and the macro |
+| row_decoder, latch_row (own sign-offs) | 1 each | about 5 | with their planted fault where there is one |
 | sequencer | 1 | 0.02 | Icarus |
 | flow | 1 | 1.2 | OpenROAD, 2 cores |
-
-
-The whole `signoff run signoff/oraassistram.toml` of the results table took 1,923 s (32 minutes)
-of wall time and 13,696 s (228 CPU-minutes) on 8 cores, with the eight pattern runs in one wave
-of about 19 minutes. `signoff run signoff/column.toml` adds about 3 CPU-minutes and the unit
-tests under one. The whole of `.ci/run` on a clean clone with an empty HOME took 1,963 s (33
-minutes) of wall time and 230 CPU-minutes on 8 cores before the model bench and the flow were
-added, 5 % over the 220 that a 2-core machine allows in 120 minutes. With them, on a clean clone of
-commit ae7894a and with two other workers' simulations on the same machine, it passed in 3,612 s
-of wall time and 18,353 CPU-seconds (306 CPU-minutes); the contention inflates both, and the
-budget stays open. The pattern runs alone take about 150 of them: the 0.3 ns
-step cap, which keeps ngspice from diverging at ss, sets 100 of the 168 time points a cycle, and
-device evaluation of the 3,300 PSP transistors takes 89 % of the time (design notes, "Simulation
-time"). The remaining 5 % is not closed.
 
 ## Repository
 
