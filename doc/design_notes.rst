@@ -1038,11 +1038,11 @@ leaf on its own bench unless a macro bench is named.
 Macro rows with the drawn decoder
    With the row decoder extracted into the macro benches, the whole run of commit ef9e65f moved two
    figures by more than 5 % against the runs before it with the schematic decoder. The highest
-   wordline in power-down (wake_up_wordlines) rose from 0.048 to 0.064 V at ff, because the drawn
-   strip adds wire on each driver's select and middle nets, which couples the collapsing rail into
-   the wordline before its 0.15 um clamp holds it (the row is at most 0.1 V). The slowest pattern
-   read at sf rose from 5.81 to 6.18 ns with the 0.7 ns that the drawn strip adds to the wordline
-   at 0.8 V and -40 C. Write energy moved from 1.4017 to 1.4401 pJ and read access at ss from 9.09
+   wordline in power-down (wake_up_wordlines) rose from 0.048 to 0.064 V at ff, against a row of at
+   most 0.1 V. The drawn strip adds wire on each driver's select and middle nets, and the way that
+   reaches the wordline in power-down has not been traced yet. The slowest pattern read at sf rose
+   from 5.81 to 6.18 ns, of which the drawn strip's wordline delay accounts for about 0.41 ns on
+   its own bench at sf. Write energy moved from 1.4017 to 1.4401 pJ and read access at ss from 9.09
    to 9.05 ns.
 
 Decoder rows with the devices of a kind in one band
