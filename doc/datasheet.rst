@@ -211,7 +211,7 @@ Area
    * - Assist select and plate drivers
      - 42.24 by 11.38 um, 481 um2
    * - Latch row (22 input latches, 16 Q clamps)
-     - 105.6 by 17.5 um, 1,858 um2
+     - 105.84 by 17.55 um, 1,858 um2
    * - Header
      - 39.06 by 14.73 um, 575 um2
    * - Power control

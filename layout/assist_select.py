@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (TAP, HORIZONTAL, VERTICAL, SharedBlock, draw_pairs, inverter, label, layout, nand2, nor2,  # noqa: E402
-                  rect, start, via)
+                  rect, save, start, via)
 
 start("assist_select")
 
@@ -117,7 +117,4 @@ if __name__ == "__main__":
 
     # Move the origin to the lower left corner
     block.cell.transform(pya.DTrans(0, -block.cell.dbbox().bottom))
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    box = block.cell.dbbox()
-    print(f"assist_select: {box.width():.2f} by {box.height():.2f} um, written to {OUTPUT}")
+    save(block.cell, OUTPUT)

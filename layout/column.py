@@ -7,7 +7,7 @@ import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 from draw import (HORIZONTAL, VERTICAL, Block, device, fail, kit_cell, label, layer, layout, nmos, pmos,  # noqa: E402
-                  poly_contact, rect, snap, stack, start, via)
+                  poly_contact, rect, save, snap, stack, start, via)
 
 start("column")
 
@@ -455,7 +455,4 @@ def draw_column():
 
 if __name__ == "__main__":
     column = draw_column()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    box = column.dbbox()
-    print(f"column: {box.width():.2f} by {box.height():.2f} um, written to {OUTPUT}")
+    save(column, OUTPUT)

@@ -1,6 +1,7 @@
 # Drawing primitives shared by the layout scripts: rectangles, contacts and via stacks, labels, the
 # kit's PCells placed one at a time, and rows of devices joined to hand-assigned tracks.
 
+import os
 import sys
 
 import pya
@@ -373,3 +374,12 @@ def draw_pairs(block, pairs, tracks, height, name):
             rect(block.cell, "nwell", 0, top - height - 0.31, width + 0.3, top + 0.31)
         top = block.channel(top - height - 0.06, next(tracks))
     block.width = width + 0.3
+
+
+def save(cell, output):
+    """Write the layout to output and report the cell's box."""
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    layout.write(output)
+    box = cell.dbbox()
+    print(f"{NAME}: {box.width():.2f} by {box.height():.2f} um, from x = {box.left:.2f} to {box.right:.2f}, "
+          f"y = {box.bottom:.2f} to {box.top:.2f}, written to {output}")

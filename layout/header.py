@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import device, label, layout, nmos, pmos, poly_contact, rect, start, via  # noqa: E402
+from draw import device, label, layout, nmos, pmos, poly_contact, rect, save, start, via  # noqa: E402
 
 start("header")
 
@@ -105,7 +105,4 @@ def draw_header():
 
 if __name__ == "__main__":
     header = draw_header()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    box = header.dbbox()
-    print(f"header: {box.width():.2f} by {box.height():.2f} um, written to {OUTPUT}")
+    save(header, OUTPUT)

@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block, device, fail, label, layout, rect, start  # noqa: E402
+from draw import Block, device, fail, label, layout, rect, save, start  # noqa: E402
 
 start("latch_row")
 
@@ -126,6 +126,4 @@ def draw_row():
 
 if __name__ == "__main__":
     row, width, height = draw_row()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    print(f"latch_row: {width:.2f} by {height:.2f} um, written to {OUTPUT}")
+    save(row, OUTPUT)

@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import Block, finger_pitch, kit_cell, label, layout, poly_contact, rect, start  # noqa: E402
+from draw import Block, finger_pitch, kit_cell, label, layout, poly_contact, rect, save, start  # noqa: E402
 
 start("power_control")
 
@@ -259,7 +259,4 @@ def draw_power_control():
 
 if __name__ == "__main__":
     cell = draw_power_control()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    box = cell.dbbox()
-    print(f"power_control: {box.width():.2f} by {box.height():.2f} um, written to {OUTPUT}")
+    save(cell, OUTPUT)

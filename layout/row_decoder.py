@@ -6,7 +6,7 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import HORIZONTAL, VERTICAL, Block, device, label, layout, rect, start, via  # noqa: E402
+from draw import HORIZONTAL, VERTICAL, Block, device, label, layout, rect, save, start, via  # noqa: E402
 
 start("row_decoder")
 
@@ -290,8 +290,4 @@ def draw_strip():
 
 if __name__ == "__main__":
     strip_cell = draw_strip()
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    layout.write(OUTPUT)
-    box = strip_cell.dbbox()
-    print(f"row_decoder: {box.width():.2f} by {box.height():.2f} um, from x = {box.left:.2f} to {box.right:.2f}, "
-          f"y = {box.bottom:.2f} to {box.top:.2f}, written to {OUTPUT}")
+    save(strip_cell, OUTPUT)

@@ -272,7 +272,7 @@ configuration (DRC, LVS and one row on the leaf, at tt, ss, ff and, where it mat
 | column | `layout/column.py` | 5.13 by 89.96 um | 461 um2 | write trip margin, idle floor |
 | row_decoder | `layout/row_decoder.py` | 33.62 by 61.43 um | 2,065 um2 | longest and shortest wordline delay |
 | assist_select | `layout/assist_select.py` | 42.24 by 11.38 um | 481 um2 | plate fall time, skew between groups |
-| latch_row | `layout/latch_row.py` | 105.6 by 17.5 um | 1,858 um2 | latch clock-to-output |
+| latch_row | `layout/latch_row.py` | 105.84 by 17.55 um | 1,858 um2 | latch clock-to-output |
 | header | `layout/header.py` | 39.06 by 14.73 um | 575 um2 | on resistance |
 | power_control | `layout/power_control.py` | 52.63 by 30.81 um | 1,622 um2 | READY delay, earliest and latest |
 
