@@ -219,7 +219,7 @@ Area
    * - Sum of the drawn boxes with 16 columns
      - 14,000 um2
 
-The areas are those of each block's drawn box (``LEAF.area_um2`` of its own sign-off). The control
+The areas are those of each block's drawn box (``LEAF.area_um2`` of its own sign-off in the whole run of commit ef9e65f). The control
 is not drawn and the macro is not assembled yet, so its area is more than the sum above: the
 control, the straps and the space between the strips will add to it.
 

@@ -76,7 +76,8 @@ built yet.
 | wen_lead_low_supply, _high_supply (own) | at least 0 ns | 0.594 ns, 0.209 ns | ff, 0.8 V code 3 and 1.32 V code 2 | met |
 | kick_lead (own) | at least 7.5 ns | 8.15 ns | ss, 0.8 V, code 3 | met |
 
-pattern_0v7 (tt, 0.7 V, 0 bits) read no wrong bit. Each drawn block's own configuration passes its
+The stretch rows gate nothing: pattern_0v7 (tt, 0.7 V, 0 bits) read no wrong bit, and
+leakage_per_bit (at most 1 nA) missed at 2.72 nA at ff, 1.32 V. Each drawn block's own configuration passes its
 DRC, LVS and rows on that block alone (see Layout). The idle floors at ss (-0.2988 V against
 -0.30 V) and the code 2 degree at ff (20.22 % against 20 %) are the tightest met rows.
 
@@ -267,7 +268,7 @@ committed. LVS compares it with `spice/column.spice` and its four block files.
 The periphery is drawn in the same way, one leaf a script, each judged alone by its own
 configuration (DRC, LVS and one row on the leaf, at tt, ss, ff and, where it matters, sf):
 
-| Leaf | Script | Drawn box | Area (`LEAF.area_um2`) | Own rows |
+| Leaf | Script | Drawn box | Area (`LEAF.area_um2`, whole run of ef9e65f) | Own rows |
 |---|---|---|---|---|
 | column | `layout/column.py` | 5.13 by 89.96 um | 461 um2 | write trip margin, idle floor |
 | row_decoder | `layout/row_decoder.py` | 33.62 by 61.43 um | 2,065 um2 | longest and shortest wordline delay |
