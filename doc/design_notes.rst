@@ -475,6 +475,13 @@ Write energy budget
         - 1.2679
         - 1.4108
 
+   With the row decoder drawn, the write_energy bench of the whole run of commit ef9e65f reads
+   1.4401 pJ. That run's model bench still built its whole macro with the schematic decoder and read
+   1.4044 pJ, because the decoder was missing from its cell list. With it listed, ``signoff sim
+   signoff/oraassistram.toml model --corner tt --at vdd=0.8 --at assist=3`` reads 1.4401 pJ on the
+   transistors and 1.4699 pJ from the model (2.07 %), and its block tables move by less than
+   0.001 pJ, because its slices carry the wordline drivers as schematic stand-ins.
+
    From the first state to the last, the columns fell by 0.12 pJ (no sag of the high bitline, a
    lighter WBLB), the plates by 0.19 pJ and the control rose by 0.04 pJ (the replica and the
    replica plate line). The plan's 1.33 pJ at code 3 was not reached. The plates are set by the
