@@ -479,8 +479,10 @@ Write energy budget
    1.4401 pJ. That run's model bench still built its whole macro with the schematic decoder and read
    1.4044 pJ, because the decoder was missing from its cell list. With it listed, ``signoff sim
    signoff/oraassistram.toml model --corner tt --at vdd=0.8 --at assist=3`` reads 1.4401 pJ on the
-   transistors and 1.4699 pJ from the model (2.07 %), and its block tables move by less than
-   0.001 pJ, because its slices carry the wordline drivers as schematic stand-ins.
+   transistors and 1.4699 pJ from the model (2.07 %). Its slices include the drawn decoder as
+   well, so their tables move: the control's write energy at code 2 from 0.2922 to 0.3199 pJ, the
+   read control from 0.2029 to 0.2337 pJ and the read wordline delay from 0.69 to 1.10 ns.
+   model/tables_tt_0v8.txt holds the tables of that run.
 
    From the first state to the last, the columns fell by 0.12 pJ (no sag of the high bitline, a
    lighter WBLB), the plates by 0.19 pJ and the control rose by 0.04 pJ (the replica and the
