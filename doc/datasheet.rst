@@ -120,6 +120,10 @@ the first access is at the next CLK rising edge after READY. The wake-up time to
 read is therefore half a period plus the read access. A PD released later in the low phase still
 works, but the macro may ignore the next rising edge.
 
+Hold CLK low while PD is high. The standby current holds only with the clock stopped, because a
+running clock adds the switching current of the always-on clock path (the power control's clock
+buffer and the latches that it clocks).
+
 .. list-table::
    :header-rows: 1
    :widths: 40 60
@@ -242,13 +246,12 @@ Limits and open items
   code 3 and the unit count is set by the degree windows across the cap corners.
 - Leakage per bit is 2.64 nA at ff, 1.32 V and 85 C against the stretch row's 1 nA. The stretch
   row gates nothing.
-- The row decoder, the control and the rest of the periphery are schematic only, with estimated
-  wire loads. Their layout and extraction may move read access, wake-up and write energy.
+- The control is not drawn yet. The macro testbenches simulate it, the assist select, the latches,
+  the header and the power control from their SPICE netlists with estimated wire loads, so their
+  extraction may still move read access, wake-up and write energy.
 - The supply current in power-down rises steeply with temperature (see the standby plot). The
   specification sets its 50 nA limit at tt, 1.2 V and 27 C only.
 - Only the 30 ns period has been verified, and setup and hold times are not characterized.
-- At ss, 0.8 V and code 3 the kick lands 14.45 ns after CLK rises, 0.6 ns before CLK falls (write
-  plot). Writes pass there, but a cell that needs the assist has about 2.4 ns of it.
 
 Behavioural model
 -----------------

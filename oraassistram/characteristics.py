@@ -210,6 +210,10 @@ def codes(values):
     return "codes " + ", ".join(str(value) for value in values)
 
 
+# conditions that a bench holds in every run, given after the corners and parameters
+BENCH_CONDITIONS = {"standby": "clock stopped"}
+
+
 def conditions(figures, corners, single=False):
     """Corners, supplies, codes and samples of a set of figures, in words."""
     seen = [name for name in corners if any(figure["corner"] == name for figure in figures)]
@@ -353,8 +357,10 @@ def render(entries, corners, pending, spec, commit):
         if entry["measured"]:
             unit = row.get("unit", "")
             worst = entry["worst"]
+            held = BENCH_CONDITIONS.get(row["figure"].split(".")[0])
+            held = f", {held}" if held else ""
             body.append([label, limit_text(row), f"{number(worst['value'])} {unit}".strip(),
-                         conditions([worst], corners, single=True), conditions(entry["figures"], corners),
+                         conditions([worst], corners, single=True), conditions(entry["figures"], corners) + held,
                          entry["source"], status_text(entry, pending)])
         else:
             source = OTHER_SOURCES.get(row["figure"].split(".")[0])

@@ -53,7 +53,7 @@ built yet.
 | read_access | at most 12 ns | 9.05 ns | ss, 0.8 V, code 3 | met |
 | wake_up | at most 30 ns | 24.1 ns | ss, every corner at its own supply | met |
 | wake_up_retention | 0 bits | 0 | every corner at its own supply | met |
-| standby_current | at most 50 nA | 16.4 nA | tt, 1.2 V | met |
+| standby_current | at most 50 nA | 16.4 nA | tt, 1.2 V, clock stopped | met |
 | write_energy | at most 1.5 pJ | 1.4401 pJ at code 3 (0.924 pJ at code 0) | tt, 0.8 V, codes 0 to 3 | met |
 | model_agreement | at most 15 % | 2.06 % | tt, 0.8 V, code 3 | met |
 | sequencer_bench | 0 checks | 0 | logic, Icarus, sequencer against the model | met |
@@ -230,8 +230,8 @@ pull-downs return to NBL, so the off pull-down on the high bitline keeps its gat
 The idle step is the written bitline's step with the wordline masked, so no cell draws current
 (column_write's masked writes). The ranges cover every corner and allowed supply (`signoff run signoff/oraassistram.toml` with the table above, rows
 `degree_code1_high` to `degree_code3_low`, extracted column). In a real write the flipped cell
-drains part of the kick, and the bitline reaches 86 to 91 % of the idle step (column_write,
-`depth_ratio_pct`). The idle step also sets the floor: with the cell drawing no current the
+drains part of the kick, and the bitline reaches 98.9 to 99.5 % of the idle step (column_write,
+`depth_ratio_pct`, whole sign-off run of commit ef9e65f). The idle step also sets the floor: with the cell drawing no current the
 bitline stays at or above -0.297 V at 1.32 V and code 2, and -0.287 V at 1.0 V and
 code 3 (write_margin, rows `idle_floor_code2` and `idle_floor_code3`).
 
@@ -247,6 +247,10 @@ CLK rising edge.
 Release PD at a CLK falling edge. The first access is then at the next rising edge, and wake-up to
 the first correct read is half a period plus the read access. A PD released later in the low phase
 still works, but the macro may ignore the next rising edge.
+
+Hold CLK low while PD is high. The standby current holds only with the clock stopped, because a
+running clock adds the switching current of the always-on clock path (the power control's clock
+buffer and the latches that it clocks).
 
 Raise PD only after the last Q has been captured: Q is clamped low from the CLK falling edge that
 latches PD.
