@@ -265,12 +265,17 @@ def read_access():
 
 
 def write_energy():
-    bench = Bench("write_energy", "write_energy: word writes that flip every bit")
+    bench = Bench("write_energy", "write_energy: word writes that flip every bit, alternating between two words")
     bench.preload = {row: 0x0000 for row in range(WORDS)}
+    bench.preload.update({3: 0x5555, 4: 0xAAAA})
     bench.access("idle")
     bench.events["counted_from"] = edge_time(2)
-    for data in (0xFFFF, 0x0000, 0xFFFF, 0x0000):
-        bench.access("write", 6, data)
+
+    # Alternate words 3 and 4, which differ in three address bits, so that the address latches,
+    # predecoders and row selects switch in every write. Every write flips all 16 bits of its word,
+    # and the data pins change before every second write.
+    for address, data in ((3, 0xAAAA), (4, 0x5555), (3, 0x5555), (4, 0xAAAA), (3, 0xAAAA), (4, 0x5555)):
+        bench.access("write", address, data)
     bench.measure_supply = True
     # keep the configuration's tolerances for the supply charge
     bench.solver = None

@@ -1,4 +1,4 @@
-write_energy: word writes that flip every bit
+write_energy: word writes that flip every bit, alternating between two words
 * Typed out by benches/generate.py; edit the generator, not this file.
 
 .include ../spice/oraassistram.spice
@@ -13,45 +13,45 @@ vce ce_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd})
 rce ce_source ce 1000
 vwe we_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd})
 rwe we_source we 1000
-va0 a0_source 0 pwl(0.0000n 0)
+va0 a0_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0 172.5000n 0 172.6000n {vdd} 202.5000n {vdd} 202.6000n 0)
 ra0 a0_source a0 1000
-va1 a1_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd})
+va1 a1_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0 172.5000n 0 172.6000n {vdd} 202.5000n {vdd} 202.6000n 0)
 ra1 a1_source a1 1000
-va2 a2_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd})
+va2 a2_source 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd} 112.5000n {vdd} 112.6000n 0 142.5000n 0 142.6000n {vdd} 172.5000n {vdd} 172.6000n 0 202.5000n 0 202.6000n {vdd})
 ra2 a2_source a2 1000
 va3 a3_source 0 pwl(0.0000n 0)
 ra3 a3_source a3 1000
-vd0 d0_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd0 d0_source 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd} 142.5000n {vdd} 142.6000n 0 202.5000n 0 202.6000n {vdd})
 rd0 d0_source d0 1000
-vd1 d1_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd1 d1_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 142.5000n 0 142.6000n {vdd} 202.5000n {vdd} 202.6000n 0)
 rd1 d1_source d1 1000
-vd2 d2_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd2 d2_source 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd} 142.5000n {vdd} 142.6000n 0 202.5000n 0 202.6000n {vdd})
 rd2 d2_source d2 1000
-vd3 d3_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd3 d3_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 142.5000n 0 142.6000n {vdd} 202.5000n {vdd} 202.6000n 0)
 rd3 d3_source d3 1000
-vd4 d4_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd4 d4_source 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd} 142.5000n {vdd} 142.6000n 0 202.5000n 0 202.6000n {vdd})
 rd4 d4_source d4 1000
-vd5 d5_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd5 d5_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 142.5000n 0 142.6000n {vdd} 202.5000n {vdd} 202.6000n 0)
 rd5 d5_source d5 1000
-vd6 d6_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd6 d6_source 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd} 142.5000n {vdd} 142.6000n 0 202.5000n 0 202.6000n {vdd})
 rd6 d6_source d6 1000
-vd7 d7_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd7 d7_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 142.5000n 0 142.6000n {vdd} 202.5000n {vdd} 202.6000n 0)
 rd7 d7_source d7 1000
-vd8 d8_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd8 d8_source 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd} 142.5000n {vdd} 142.6000n 0 202.5000n 0 202.6000n {vdd})
 rd8 d8_source d8 1000
-vd9 d9_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd9 d9_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 142.5000n 0 142.6000n {vdd} 202.5000n {vdd} 202.6000n 0)
 rd9 d9_source d9 1000
-vd10 d10_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd10 d10_source 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd} 142.5000n {vdd} 142.6000n 0 202.5000n 0 202.6000n {vdd})
 rd10 d10_source d10 1000
-vd11 d11_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd11 d11_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 142.5000n 0 142.6000n {vdd} 202.5000n {vdd} 202.6000n 0)
 rd11 d11_source d11 1000
-vd12 d12_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd12 d12_source 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd} 142.5000n {vdd} 142.6000n 0 202.5000n 0 202.6000n {vdd})
 rd12 d12_source d12 1000
-vd13 d13_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd13 d13_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 142.5000n 0 142.6000n {vdd} 202.5000n {vdd} 202.6000n 0)
 rd13 d13_source d13 1000
-vd14 d14_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd14 d14_source 0 pwl(0.0000n 0 82.5000n 0 82.6000n {vdd} 142.5000n {vdd} 142.6000n 0 202.5000n 0 202.6000n {vdd})
 rd14 d14_source d14 1000
-vd15 d15_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 112.5000n 0 112.6000n {vdd} 142.5000n {vdd} 142.6000n 0)
+vd15 d15_source 0 pwl(0.0000n 0 52.5000n 0 52.6000n {vdd} 82.5000n {vdd} 82.6000n 0 142.5000n 0 142.6000n {vdd} 202.5000n {vdd} 202.6000n 0)
 rd15 d15_source d15 1000
 vpd pd_source 0 pwl(0.0000n 0)
 rpd pd_source pd 1000
@@ -85,8 +85,8 @@ cq15 q15 0 10f
 .ic v(xdut.xcol0.xcell0_q)=0 v(xdut.xcol0.xcell0_qb)={vdd} v(xdut.xcol1.xcell0_q)=0 v(xdut.xcol1.xcell0_qb)={vdd} v(xdut.xcol2.xcell0_q)=0 v(xdut.xcol2.xcell0_qb)={vdd} v(xdut.xcol3.xcell0_q)=0 v(xdut.xcol3.xcell0_qb)={vdd} v(xdut.xcol4.xcell0_q)=0 v(xdut.xcol4.xcell0_qb)={vdd} v(xdut.xcol5.xcell0_q)=0 v(xdut.xcol5.xcell0_qb)={vdd} v(xdut.xcol6.xcell0_q)=0 v(xdut.xcol6.xcell0_qb)={vdd} v(xdut.xcol7.xcell0_q)=0 v(xdut.xcol7.xcell0_qb)={vdd} v(xdut.xcol8.xcell0_q)=0 v(xdut.xcol8.xcell0_qb)={vdd} v(xdut.xcol9.xcell0_q)=0 v(xdut.xcol9.xcell0_qb)={vdd} v(xdut.xcol10.xcell0_q)=0 v(xdut.xcol10.xcell0_qb)={vdd} v(xdut.xcol11.xcell0_q)=0 v(xdut.xcol11.xcell0_qb)={vdd} v(xdut.xcol12.xcell0_q)=0 v(xdut.xcol12.xcell0_qb)={vdd} v(xdut.xcol13.xcell0_q)=0 v(xdut.xcol13.xcell0_qb)={vdd} v(xdut.xcol14.xcell0_q)=0 v(xdut.xcol14.xcell0_qb)={vdd} v(xdut.xcol15.xcell0_q)=0 v(xdut.xcol15.xcell0_qb)={vdd}
 .ic v(xdut.xcol0.xcell1_q)=0 v(xdut.xcol0.xcell1_qb)={vdd} v(xdut.xcol1.xcell1_q)=0 v(xdut.xcol1.xcell1_qb)={vdd} v(xdut.xcol2.xcell1_q)=0 v(xdut.xcol2.xcell1_qb)={vdd} v(xdut.xcol3.xcell1_q)=0 v(xdut.xcol3.xcell1_qb)={vdd} v(xdut.xcol4.xcell1_q)=0 v(xdut.xcol4.xcell1_qb)={vdd} v(xdut.xcol5.xcell1_q)=0 v(xdut.xcol5.xcell1_qb)={vdd} v(xdut.xcol6.xcell1_q)=0 v(xdut.xcol6.xcell1_qb)={vdd} v(xdut.xcol7.xcell1_q)=0 v(xdut.xcol7.xcell1_qb)={vdd} v(xdut.xcol8.xcell1_q)=0 v(xdut.xcol8.xcell1_qb)={vdd} v(xdut.xcol9.xcell1_q)=0 v(xdut.xcol9.xcell1_qb)={vdd} v(xdut.xcol10.xcell1_q)=0 v(xdut.xcol10.xcell1_qb)={vdd} v(xdut.xcol11.xcell1_q)=0 v(xdut.xcol11.xcell1_qb)={vdd} v(xdut.xcol12.xcell1_q)=0 v(xdut.xcol12.xcell1_qb)={vdd} v(xdut.xcol13.xcell1_q)=0 v(xdut.xcol13.xcell1_qb)={vdd} v(xdut.xcol14.xcell1_q)=0 v(xdut.xcol14.xcell1_qb)={vdd} v(xdut.xcol15.xcell1_q)=0 v(xdut.xcol15.xcell1_qb)={vdd}
 .ic v(xdut.xcol0.xcell2_q)=0 v(xdut.xcol0.xcell2_qb)={vdd} v(xdut.xcol1.xcell2_q)=0 v(xdut.xcol1.xcell2_qb)={vdd} v(xdut.xcol2.xcell2_q)=0 v(xdut.xcol2.xcell2_qb)={vdd} v(xdut.xcol3.xcell2_q)=0 v(xdut.xcol3.xcell2_qb)={vdd} v(xdut.xcol4.xcell2_q)=0 v(xdut.xcol4.xcell2_qb)={vdd} v(xdut.xcol5.xcell2_q)=0 v(xdut.xcol5.xcell2_qb)={vdd} v(xdut.xcol6.xcell2_q)=0 v(xdut.xcol6.xcell2_qb)={vdd} v(xdut.xcol7.xcell2_q)=0 v(xdut.xcol7.xcell2_qb)={vdd} v(xdut.xcol8.xcell2_q)=0 v(xdut.xcol8.xcell2_qb)={vdd} v(xdut.xcol9.xcell2_q)=0 v(xdut.xcol9.xcell2_qb)={vdd} v(xdut.xcol10.xcell2_q)=0 v(xdut.xcol10.xcell2_qb)={vdd} v(xdut.xcol11.xcell2_q)=0 v(xdut.xcol11.xcell2_qb)={vdd} v(xdut.xcol12.xcell2_q)=0 v(xdut.xcol12.xcell2_qb)={vdd} v(xdut.xcol13.xcell2_q)=0 v(xdut.xcol13.xcell2_qb)={vdd} v(xdut.xcol14.xcell2_q)=0 v(xdut.xcol14.xcell2_qb)={vdd} v(xdut.xcol15.xcell2_q)=0 v(xdut.xcol15.xcell2_qb)={vdd}
-.ic v(xdut.xcol0.xcell3_q)=0 v(xdut.xcol0.xcell3_qb)={vdd} v(xdut.xcol1.xcell3_q)=0 v(xdut.xcol1.xcell3_qb)={vdd} v(xdut.xcol2.xcell3_q)=0 v(xdut.xcol2.xcell3_qb)={vdd} v(xdut.xcol3.xcell3_q)=0 v(xdut.xcol3.xcell3_qb)={vdd} v(xdut.xcol4.xcell3_q)=0 v(xdut.xcol4.xcell3_qb)={vdd} v(xdut.xcol5.xcell3_q)=0 v(xdut.xcol5.xcell3_qb)={vdd} v(xdut.xcol6.xcell3_q)=0 v(xdut.xcol6.xcell3_qb)={vdd} v(xdut.xcol7.xcell3_q)=0 v(xdut.xcol7.xcell3_qb)={vdd} v(xdut.xcol8.xcell3_q)=0 v(xdut.xcol8.xcell3_qb)={vdd} v(xdut.xcol9.xcell3_q)=0 v(xdut.xcol9.xcell3_qb)={vdd} v(xdut.xcol10.xcell3_q)=0 v(xdut.xcol10.xcell3_qb)={vdd} v(xdut.xcol11.xcell3_q)=0 v(xdut.xcol11.xcell3_qb)={vdd} v(xdut.xcol12.xcell3_q)=0 v(xdut.xcol12.xcell3_qb)={vdd} v(xdut.xcol13.xcell3_q)=0 v(xdut.xcol13.xcell3_qb)={vdd} v(xdut.xcol14.xcell3_q)=0 v(xdut.xcol14.xcell3_qb)={vdd} v(xdut.xcol15.xcell3_q)=0 v(xdut.xcol15.xcell3_qb)={vdd}
-.ic v(xdut.xcol0.xcell4_q)=0 v(xdut.xcol0.xcell4_qb)={vdd} v(xdut.xcol1.xcell4_q)=0 v(xdut.xcol1.xcell4_qb)={vdd} v(xdut.xcol2.xcell4_q)=0 v(xdut.xcol2.xcell4_qb)={vdd} v(xdut.xcol3.xcell4_q)=0 v(xdut.xcol3.xcell4_qb)={vdd} v(xdut.xcol4.xcell4_q)=0 v(xdut.xcol4.xcell4_qb)={vdd} v(xdut.xcol5.xcell4_q)=0 v(xdut.xcol5.xcell4_qb)={vdd} v(xdut.xcol6.xcell4_q)=0 v(xdut.xcol6.xcell4_qb)={vdd} v(xdut.xcol7.xcell4_q)=0 v(xdut.xcol7.xcell4_qb)={vdd} v(xdut.xcol8.xcell4_q)=0 v(xdut.xcol8.xcell4_qb)={vdd} v(xdut.xcol9.xcell4_q)=0 v(xdut.xcol9.xcell4_qb)={vdd} v(xdut.xcol10.xcell4_q)=0 v(xdut.xcol10.xcell4_qb)={vdd} v(xdut.xcol11.xcell4_q)=0 v(xdut.xcol11.xcell4_qb)={vdd} v(xdut.xcol12.xcell4_q)=0 v(xdut.xcol12.xcell4_qb)={vdd} v(xdut.xcol13.xcell4_q)=0 v(xdut.xcol13.xcell4_qb)={vdd} v(xdut.xcol14.xcell4_q)=0 v(xdut.xcol14.xcell4_qb)={vdd} v(xdut.xcol15.xcell4_q)=0 v(xdut.xcol15.xcell4_qb)={vdd}
+.ic v(xdut.xcol0.xcell3_q)={vdd} v(xdut.xcol0.xcell3_qb)=0 v(xdut.xcol1.xcell3_q)=0 v(xdut.xcol1.xcell3_qb)={vdd} v(xdut.xcol2.xcell3_q)={vdd} v(xdut.xcol2.xcell3_qb)=0 v(xdut.xcol3.xcell3_q)=0 v(xdut.xcol3.xcell3_qb)={vdd} v(xdut.xcol4.xcell3_q)={vdd} v(xdut.xcol4.xcell3_qb)=0 v(xdut.xcol5.xcell3_q)=0 v(xdut.xcol5.xcell3_qb)={vdd} v(xdut.xcol6.xcell3_q)={vdd} v(xdut.xcol6.xcell3_qb)=0 v(xdut.xcol7.xcell3_q)=0 v(xdut.xcol7.xcell3_qb)={vdd} v(xdut.xcol8.xcell3_q)={vdd} v(xdut.xcol8.xcell3_qb)=0 v(xdut.xcol9.xcell3_q)=0 v(xdut.xcol9.xcell3_qb)={vdd} v(xdut.xcol10.xcell3_q)={vdd} v(xdut.xcol10.xcell3_qb)=0 v(xdut.xcol11.xcell3_q)=0 v(xdut.xcol11.xcell3_qb)={vdd} v(xdut.xcol12.xcell3_q)={vdd} v(xdut.xcol12.xcell3_qb)=0 v(xdut.xcol13.xcell3_q)=0 v(xdut.xcol13.xcell3_qb)={vdd} v(xdut.xcol14.xcell3_q)={vdd} v(xdut.xcol14.xcell3_qb)=0 v(xdut.xcol15.xcell3_q)=0 v(xdut.xcol15.xcell3_qb)={vdd}
+.ic v(xdut.xcol0.xcell4_q)=0 v(xdut.xcol0.xcell4_qb)={vdd} v(xdut.xcol1.xcell4_q)={vdd} v(xdut.xcol1.xcell4_qb)=0 v(xdut.xcol2.xcell4_q)=0 v(xdut.xcol2.xcell4_qb)={vdd} v(xdut.xcol3.xcell4_q)={vdd} v(xdut.xcol3.xcell4_qb)=0 v(xdut.xcol4.xcell4_q)=0 v(xdut.xcol4.xcell4_qb)={vdd} v(xdut.xcol5.xcell4_q)={vdd} v(xdut.xcol5.xcell4_qb)=0 v(xdut.xcol6.xcell4_q)=0 v(xdut.xcol6.xcell4_qb)={vdd} v(xdut.xcol7.xcell4_q)={vdd} v(xdut.xcol7.xcell4_qb)=0 v(xdut.xcol8.xcell4_q)=0 v(xdut.xcol8.xcell4_qb)={vdd} v(xdut.xcol9.xcell4_q)={vdd} v(xdut.xcol9.xcell4_qb)=0 v(xdut.xcol10.xcell4_q)=0 v(xdut.xcol10.xcell4_qb)={vdd} v(xdut.xcol11.xcell4_q)={vdd} v(xdut.xcol11.xcell4_qb)=0 v(xdut.xcol12.xcell4_q)=0 v(xdut.xcol12.xcell4_qb)={vdd} v(xdut.xcol13.xcell4_q)={vdd} v(xdut.xcol13.xcell4_qb)=0 v(xdut.xcol14.xcell4_q)=0 v(xdut.xcol14.xcell4_qb)={vdd} v(xdut.xcol15.xcell4_q)={vdd} v(xdut.xcol15.xcell4_qb)=0
 .ic v(xdut.xcol0.xcell5_q)=0 v(xdut.xcol0.xcell5_qb)={vdd} v(xdut.xcol1.xcell5_q)=0 v(xdut.xcol1.xcell5_qb)={vdd} v(xdut.xcol2.xcell5_q)=0 v(xdut.xcol2.xcell5_qb)={vdd} v(xdut.xcol3.xcell5_q)=0 v(xdut.xcol3.xcell5_qb)={vdd} v(xdut.xcol4.xcell5_q)=0 v(xdut.xcol4.xcell5_qb)={vdd} v(xdut.xcol5.xcell5_q)=0 v(xdut.xcol5.xcell5_qb)={vdd} v(xdut.xcol6.xcell5_q)=0 v(xdut.xcol6.xcell5_qb)={vdd} v(xdut.xcol7.xcell5_q)=0 v(xdut.xcol7.xcell5_qb)={vdd} v(xdut.xcol8.xcell5_q)=0 v(xdut.xcol8.xcell5_qb)={vdd} v(xdut.xcol9.xcell5_q)=0 v(xdut.xcol9.xcell5_qb)={vdd} v(xdut.xcol10.xcell5_q)=0 v(xdut.xcol10.xcell5_qb)={vdd} v(xdut.xcol11.xcell5_q)=0 v(xdut.xcol11.xcell5_qb)={vdd} v(xdut.xcol12.xcell5_q)=0 v(xdut.xcol12.xcell5_qb)={vdd} v(xdut.xcol13.xcell5_q)=0 v(xdut.xcol13.xcell5_qb)={vdd} v(xdut.xcol14.xcell5_q)=0 v(xdut.xcol14.xcell5_qb)={vdd} v(xdut.xcol15.xcell5_q)=0 v(xdut.xcol15.xcell5_qb)={vdd}
 .ic v(xdut.xcol0.xcell6_q)=0 v(xdut.xcol0.xcell6_qb)={vdd} v(xdut.xcol1.xcell6_q)=0 v(xdut.xcol1.xcell6_qb)={vdd} v(xdut.xcol2.xcell6_q)=0 v(xdut.xcol2.xcell6_qb)={vdd} v(xdut.xcol3.xcell6_q)=0 v(xdut.xcol3.xcell6_qb)={vdd} v(xdut.xcol4.xcell6_q)=0 v(xdut.xcol4.xcell6_qb)={vdd} v(xdut.xcol5.xcell6_q)=0 v(xdut.xcol5.xcell6_qb)={vdd} v(xdut.xcol6.xcell6_q)=0 v(xdut.xcol6.xcell6_qb)={vdd} v(xdut.xcol7.xcell6_q)=0 v(xdut.xcol7.xcell6_qb)={vdd} v(xdut.xcol8.xcell6_q)=0 v(xdut.xcol8.xcell6_qb)={vdd} v(xdut.xcol9.xcell6_q)=0 v(xdut.xcol9.xcell6_qb)={vdd} v(xdut.xcol10.xcell6_q)=0 v(xdut.xcol10.xcell6_qb)={vdd} v(xdut.xcol11.xcell6_q)=0 v(xdut.xcol11.xcell6_qb)={vdd} v(xdut.xcol12.xcell6_q)=0 v(xdut.xcol12.xcell6_qb)={vdd} v(xdut.xcol13.xcell6_q)=0 v(xdut.xcol13.xcell6_qb)={vdd} v(xdut.xcol14.xcell6_q)=0 v(xdut.xcol14.xcell6_qb)={vdd} v(xdut.xcol15.xcell6_q)=0 v(xdut.xcol15.xcell6_qb)={vdd}
 .ic v(xdut.xcol0.xcell7_q)=0 v(xdut.xcol0.xcell7_qb)={vdd} v(xdut.xcol1.xcell7_q)=0 v(xdut.xcol1.xcell7_qb)={vdd} v(xdut.xcol2.xcell7_q)=0 v(xdut.xcol2.xcell7_qb)={vdd} v(xdut.xcol3.xcell7_q)=0 v(xdut.xcol3.xcell7_qb)={vdd} v(xdut.xcol4.xcell7_q)=0 v(xdut.xcol4.xcell7_qb)={vdd} v(xdut.xcol5.xcell7_q)=0 v(xdut.xcol5.xcell7_qb)={vdd} v(xdut.xcol6.xcell7_q)=0 v(xdut.xcol6.xcell7_qb)={vdd} v(xdut.xcol7.xcell7_q)=0 v(xdut.xcol7.xcell7_qb)={vdd} v(xdut.xcol8.xcell7_q)=0 v(xdut.xcol8.xcell7_qb)={vdd} v(xdut.xcol9.xcell7_q)=0 v(xdut.xcol9.xcell7_qb)={vdd} v(xdut.xcol10.xcell7_q)=0 v(xdut.xcol10.xcell7_qb)={vdd} v(xdut.xcol11.xcell7_q)=0 v(xdut.xcol11.xcell7_qb)={vdd} v(xdut.xcol12.xcell7_q)=0 v(xdut.xcol12.xcell7_qb)={vdd} v(xdut.xcol13.xcell7_q)=0 v(xdut.xcol13.xcell7_qb)={vdd} v(xdut.xcol14.xcell7_q)=0 v(xdut.xcol14.xcell7_qb)={vdd} v(xdut.xcol15.xcell7_q)=0 v(xdut.xcol15.xcell7_qb)={vdd}
@@ -110,15 +110,17 @@ set num_threads=1
 * log the schedule
 echo "period 3.000000e-08" > write_energy.log
 echo "vdd $&vdd_value" >> write_energy.log
-echo "write 6 ffff 6.000000e-08" >> write_energy.log
-echo "write 6 0000 9.000000e-08" >> write_energy.log
-echo "write 6 ffff 1.200000e-07" >> write_energy.log
-echo "write 6 0000 1.500000e-07" >> write_energy.log
+echo "write 3 aaaa 6.000000e-08" >> write_energy.log
+echo "write 4 5555 9.000000e-08" >> write_energy.log
+echo "write 3 5555 1.200000e-07" >> write_energy.log
+echo "write 4 aaaa 1.500000e-07" >> write_energy.log
+echo "write 3 aaaa 1.800000e-07" >> write_energy.log
+echo "write 4 5555 2.100000e-07" >> write_energy.log
 echo "event counted_from 6.000000e-08" >> write_energy.log
 
 * run and write the measured nodes
 save v(clk) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15) v(vdd) i(vdd)
-tran 20p 180.0000n 0 0.3n uic
+tran 20p 240.0000n 0 0.3n uic
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
