@@ -491,6 +491,31 @@ Write energy budget
    (0.29 pJ, of which 0.10 pJ is spent in every cycle on the clock, latch and precharge lines) is
    the next place to look.
 
+Write energy across rows
+   The write_energy bench wrote word 6 in every cycle, so no address latch, predecoded line or row
+   select switched between writes, and the assist select, header and power control were simulated
+   from their schematics. With writes that alternate between words 3 and 4 (three address bits
+   apart) and the three leaves extracted, the largest write at tt and 0.8 V took 1.0959, 1.2922,
+   1.5239 and 1.6666 pJ at codes 0 to 3 (``signoff sim signoff/oraassistram.toml write_energy
+   --corner tt``). Split by block at code 3, a write whose window holds an address and a data change
+   took 0.576 pJ in the assist select, 0.466 pJ in the columns, 0.344 pJ in the control, 0.144 pJ
+   in the decoder, 0.075 pJ in the data latches, 0.033 pJ in the address latches and 0.028 pJ in
+   the power control. The same write with no pin change took 0.0355 pJ in the decoder, so an
+   address change costs 0.108 pJ there, most of it the wire of the two predecoded lines that rise.
+
+   Held write enable, attempt 1. At the end of a write WEN fell with the write phase, so the
+   pull-downs let go of the low bitline before the plates rose, and the clamp returned while the
+   plates were half-way up. WEN now falls only once the replica plate is about two thirds up, and
+   the precharge and the input latches wait for WEN. The plates lift NBL and the low bitline
+   together to about +0.21 V at tt, and the precharge starts from there. The largest write at code 3
+   fell from 1.6666 to 1.6473 pJ (scratch run of write_energy at tt with the new control). The
+   first cut held WEN with the replica plate on a narrow pull-up and lost 0.21 ns of kick lead at
+   ss, 0.8 V, code 3 (7.43 ns against 7.5), because WEN rose slower. WEN's pull-up is now a third
+   over inv_x4, and the lead is 7.75 ns (column_write at ss). Ending the kick with the delayed clock
+   instead, after every wordline is off, read 1.95 pJ: WEN's weak fall let the precharge start
+   while the pull-downs still joined the bitline to NBL, and the clamp drained what the precharge
+   put in.
+
 Plates recharged in full
    Splitting the supply of the write_energy deck by block (at tt, 0.8 V and code 3, commit
    dca6036) put 0.737 pJ in the assist select, 0.289 pJ in the control, 0.449 pJ in the columns,

@@ -14,7 +14,18 @@ xwrite_enable_b write_phase READY write_enable_b VDD VDD VSS nand2_x4
 xren_b read_phase READY REN_B VDD VDD VSS nand2_x4
 
 * write enable to the columns
-xwen write_enable_b WEN VDDP VDD VSS inv_x4
+* Hold WEN until the replica plate is most of the way up again, so that every pull-down still joins
+* its low bitline to the floating NBL while the plates return. The plates then lift NBL and the
+* bitline, draw less charge, and the precharge starts from the lifted bitline.
+xpwen WEN write_enable_b VDDP VDD sg13_lv_pmos w=3.2u l=0.13u ng=4 $ a third over inv_x4, because the replica and so the kick start from WEN's rise
+xpwen_plate WEN plate_up VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ only holds WEN once the write phase has closed
+xnwen_phase WEN write_enable_b wen_mid VSS sg13_lv_nmos w=1.8u l=0.13u ng=2 ad=0.162p pd=0.36u as=0.162p ps=0.36u $ stack as wide as the hold is narrow, the fall is not critical
+xnwen_plate wen_mid plate_up VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=2 ad=0.162p pd=0.36u as=0.342p ps=2.56u $ as xnwen_phase
+
+* Sense the replica plate near its top
+xpplate_low plate_low replica_plate VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ skewed high, so plate_low falls only once the plate is about two thirds up
+xnplate_low plate_low replica_plate VSS VSS sg13_lv_nmos w=0.15u l=0.4u $ as xpplate_low
+xplate_up plate_low plate_up VDDP VDD VSS inv
 
 * Open the write rows only once the kick has fired, so that no cell draws current while NBL floats
 * or while the plates fall. The write phase stays on the gate so that the rows close as early as before.
@@ -31,8 +42,8 @@ xnreopen clock_delayed clock_b reopen_tail VSS sg13_lv_nmos w=0.3u l=0.13u ad=0.
 xnreopen_starve reopen_tail VDDP VSS VSS sg13_lv_nmos w=0.15u l=2u ad=0.0135p pd=0.18u as=0.051p ps=0.98u  $ sets t_reopen
 xcreopen clock_delayed VSS cap_cmim w=2.6u l=2.6u  $ 10 fF
 
-* latch gate and precharge, CLK or its delayed copy
-xlatch_b CLK clock_delayed latch_b VDDP VDD VSS nor2
+* latch gate and precharge, CLK or its delayed copy, and not before WEN has fallen
+xlatch_b WEN CLK clock_delayed latch_b VDDP VDD VSS nor3
 xlatch latch_b LATCH VDDP VDD VSS inv_x4
 xpreb latch_b PREB VDDP VDD VSS inv_x4
 
@@ -81,9 +92,8 @@ xpclamp CLAMP clamp_drive VDDP VDD sg13_lv_pmos w=2u l=0.13u ng=2 $ puts the 16 
 xnclamp CLAMP clamp_drive VSS VSS sg13_lv_nmos w=1.8u l=0.13u ng=2 $ through the clamps' threshold in 0.4 ns at ss and 0.8 V, no more turn-off charge at 1.32 V than the slow 0.3 um pull-down
 
 * kick once the clamps are off
-* End the kick with the early write enable, ahead of the clamp. The plates then rise with NBL
-* floating, so NBL follows them back up and the plates draw about a quarter less charge. WEN_B
-* cannot end it, because WEN_B waits for the kick.
+* End the kick with the early write enable, ahead of the clamp, so that the plates rise with NBL
+* floating. WEN_B cannot end it, because WEN_B waits for the kick.
 xpkick_end kick_top write_enable_b VDDP VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ stack of two, drives the three select stacks and the replica plate's NAND
 xpkick KICK CLAMP kick_top VDD sg13_lv_pmos w=2.4u l=0.13u ng=2 $ as xpkick_end
 xnkick KICK CLAMP VSS VSS sg13_lv_nmos w=0.6u l=0.13u $ holds KICK low until CLAMP is below the PMOS threshold
@@ -96,6 +106,6 @@ xplate_select KICK VDDP plate_select_b VDDP VDD VSS nand2
 xplate_buffer plate_select_b plate_select VDDP VDD VSS inv
 xpplate replica_plate plate_select VDDP VDD sg13_lv_pmos w=0.3u l=0.13u $ as the plate drivers, per femtofarad
 xnplate replica_plate plate_select VSS VSS sg13_lv_nmos w=0.3u l=0.13u $ as the plate drivers, per femtofarad
-xcplate replica_plate VSS cap_cmim w=1.9u l=1.9u $ 6 fF, a plate line's load per micrometre of driver
+xcplate replica_plate VSS cap_cmim w=1.85u l=1.85u $ 5.7 fF, with the plate sense a plate line's load per micrometre of driver
 xkicked replica_plate kicked VDDP VDD VSS inv
 .ends control
