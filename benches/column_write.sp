@@ -106,7 +106,7 @@ cwire_rwl15 rwl15 0 23f
 xdut wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 preb din wen clamp kicka kickb kickc qen qout vdd vdd 0 column
 cq qout 0 10f
 
-* global wires, and the other 15 columns as the loads they put on each line
+* global wires, and the other 15 columns as the gate loads they put on each control line
 cwire_wen wen 0 23f
 cwire_clamp clamp 0 23f
 cwire_preb preb 0 23f
@@ -114,14 +114,203 @@ cwire_qen qen 0 23f
 cwire_kicka kicka 0 23f
 cwire_kickb kickb 0 23f
 cwire_kickc kickc 0 23f
-cload_kicka kicka 0 186f
-cload_kickb kickb 0 235f
-cload_kickc kickc 0 140f
 cload_wen wen 0 30f
 cload_clamp clamp 0 15f
 cload_preb preb 0 30f
 cload_qen qen 0 15f
 cload_wwl5 wwl5 0 15f
+
+* the other 15 columns on the plate lines, written with this one: their MIM units
+* on a copy of this column's NBL, their lanes facing NBL on it, the next line and ground
+bnbl_others nbl_others 0 v=v(xdut.xwd.nbl)
+xkicka_other0 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other1 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other2 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other3 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other4 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other5 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other6 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other7 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other8 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other9 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other10 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other11 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other12 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other13 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other14 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other15 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other16 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other17 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other18 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other19 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other20 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other21 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other22 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other23 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other24 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other25 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other26 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other27 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other28 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other29 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other30 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other31 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other32 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other33 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other34 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other35 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other36 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other37 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other38 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other39 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other40 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other41 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other42 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other43 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other44 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other45 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other46 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other47 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other48 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other49 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other50 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other51 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other52 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other53 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other54 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other55 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other56 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other57 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other58 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkicka_other59 nbl_others kicka cap_cmim w=1.305u l=1.305u
+xkickb_other0 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other1 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other2 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other3 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other4 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other5 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other6 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other7 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other8 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other9 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other10 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other11 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other12 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other13 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other14 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other15 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other16 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other17 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other18 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other19 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other20 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other21 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other22 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other23 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other24 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other25 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other26 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other27 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other28 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other29 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other30 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other31 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other32 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other33 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other34 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other35 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other36 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other37 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other38 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other39 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other40 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other41 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other42 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other43 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other44 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other45 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other46 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other47 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other48 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other49 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other50 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other51 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other52 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other53 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other54 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other55 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other56 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other57 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other58 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other59 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other60 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other61 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other62 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other63 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other64 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other65 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other66 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other67 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other68 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other69 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other70 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other71 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other72 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other73 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickb_other74 nbl_others kickb cap_cmim w=1.305u l=1.305u
+xkickc_other0 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other1 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other2 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other3 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other4 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other5 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other6 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other7 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other8 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other9 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other10 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other11 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other12 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other13 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other14 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other15 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other16 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other17 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other18 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other19 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other20 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other21 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other22 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other23 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other24 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other25 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other26 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other27 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other28 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other29 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other30 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other31 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other32 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other33 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other34 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other35 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other36 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other37 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other38 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other39 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other40 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other41 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other42 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other43 nbl_others kickc cap_cmim w=1.305u l=1.305u
+xkickc_other44 nbl_others kickc cap_cmim w=1.305u l=1.305u
+clane_kicka_nbl kicka nbl_others 10.8f
+clane_kicka kicka 0 31.3f
+clane_kickb_nbl kickb nbl_others 10.2f
+clane_kickb kickb 0 32.7f
+clane_kickc_nbl kickc nbl_others 6.75f
+clane_kickc kickc 0 23.9f
+clane_kicka_kickb kicka kickb 3.23f
+clane_kickb_kickc kickb kickc 3.23f
 
 * preloaded column, odd rows 1 and even rows 0, the written row 0
 .ic v(xdut.xcell0.q)=0 v(xdut.xcell0.qb)={vdd}

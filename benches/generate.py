@@ -13,11 +13,25 @@ SETUP = 7.5e-9
 
 # wire of the other 15 drawn columns on each wordline and global line (1.5 fF per column
 # extracted on a wordline), and the gates of those columns
-# Each kick line carries 15 more columns of 1.31 um plates in series with their NBL nodes (about
-# 2.4 fF a unit) and 2.3 to 3.9 fF of extracted lane a column.
 WORDLINE_WIRE_FF = 23
 GLOBAL_WIRE_FF = 23
-OTHER_COLUMNS_FF = {"kicka": 186, "kickb": 235, "kickc": 140, "wen": 30, "clamp": 15, "preb": 30, "qen": 15}
+OTHER_COLUMNS_FF = {"wen": 30, "clamp": 15, "preb": 30, "qen": 15}
+
+# The other 15 columns on the plate lines, for column_write. A word write drives all 16 columns at
+# once, so every column's NBL falls with the kick as the simulated column's does, and a plate line
+# that is not selected is pulled down through the units that it has in every column. Grounded
+# capacitors, whose far side stays still, hid that dip and read the floor 9 mV high. The stand-in is
+# the 15 columns' MIM units of each group on a node that copies this column's NBL (a behavioural
+# source, exact while the columns are written alike), and their extracted plate lanes: the part
+# facing NBL on that node, the part facing the next plate line between the lines, the rest to ground
+# (fF a column, from build/extracted/column.spice). At ss, 1.32 V, code 2 it gives the whole macro's
+# floor within 0.4 mV and its KICKC dip within 14 mV (write_energy bench with its nodes saved).
+OTHER_COLUMNS = BITS - 1
+PLATE_UNITS = {"kicka": 4, "kickb": 5, "kickc": 3}
+PLATE_UNIT_UM = 1.305
+PLATE_LANE_FF = {"kicka": {"nbl": 0.72, "ground": 2.09}, "kickb": {"nbl": 0.68, "ground": 2.18},
+                 "kickc": {"nbl": 0.45, "ground": 1.59}}
+PLATE_PAIR_FF = {("kicka", "kickb"): 0.215, ("kickb", "kickc"): 0.215}
 
 HERE = pathlib.Path(__file__).parent
 
@@ -346,6 +360,26 @@ def standby():
     return bench
 
 
+def other_plates():
+    """The other 15 columns on the plate lines: their MIM units on a node that follows this column's
+    NBL, as every column's NBL falls with the kick in a write of a whole word, and their lanes."""
+    out = [
+        "",
+        f"* the other {OTHER_COLUMNS} columns on the plate lines, written with this one: their MIM units",
+        "* on a copy of this column's NBL, their lanes facing NBL on it, the next line and ground",
+        "bnbl_others nbl_others 0 v=v(xdut.xwd.nbl)",
+    ]
+    for line, units in PLATE_UNITS.items():
+        for index in range(OTHER_COLUMNS * units):
+            out.append(f"x{line}_other{index} nbl_others {line} cap_cmim w={PLATE_UNIT_UM}u l={PLATE_UNIT_UM}u")
+    for line, lane in PLATE_LANE_FF.items():
+        out.append(f"clane_{line}_nbl {line} nbl_others {OTHER_COLUMNS * lane['nbl']:.3g}f")
+        out.append(f"clane_{line} {line} 0 {OTHER_COLUMNS * lane['ground']:.3g}f")
+    for (first, second), load in PLATE_PAIR_FF.items():
+        out.append(f"clane_{first}_{second} {first} {second} {OTHER_COLUMNS * load:.3g}f")
+    return out
+
+
 def column_write():
     """Column bench: the real control, kick drivers and one decoded row of one column."""
     row = 5
@@ -414,14 +448,15 @@ def column_write():
         f"xdut {wwl} {rwl} preb din wen clamp kicka kickb kickc qen qout vdd vdd 0 column",
         f"cq qout 0 {Q_LOAD_FF}f",
         "",
-        "* global wires, and the other 15 columns as the loads they put on each line",
+        "* global wires, and the other 15 columns as the gate loads they put on each control line",
     ]
     for line in ("wen", "clamp", "preb", "qen", "kicka", "kickb", "kickc"):
         out.append(f"cwire_{line} {line} 0 {GLOBAL_WIRE_FF}f")
     for line, load in OTHER_COLUMNS_FF.items():
         out.append(f"cload_{line} {line} 0 {load}f")
+    out.append(f"cload_wwl{row} wwl{row} 0 15f")
+    out += other_plates()
     out += [
-        f"cload_wwl{row} wwl{row} 0 15f",
         "",
         "* preloaded column, odd rows 1 and even rows 0, the written row 0",
     ]

@@ -8,7 +8,7 @@ from oraassistram import MeasureError
 from oraassistram.measure import (disturb, first_crossing, mean_current, read_access, rise_after_minimum,
                                   stored_bit, supply_energy, write_trip)
 from oraassistram.schedule import WORD_BITS, read_schedule
-from oraassistram.waveform import read_wrdata
+from oraassistram.waveform import crossings, read_wrdata
 
 WORDS = 16
 
@@ -21,13 +21,24 @@ KICK_LINES = ("kicka", "kickb", "kickc")
 
 
 def kick_time(schedule, wave, access):
-    """First kick line falling through 99 % of VDD in an access, or None for code 0."""
+    """Start of the kick in an access: the last fall through 99 % of VDD before a kick line's fall
+    through 50 %, the earliest over the lines, or None for code 0.
+
+    Only a line that falls through 50 % of VDD is selected. Every plate line bumps and dips by a few
+    percent with the NBL nodes of all the columns (the bitline charge that the pull-downs dump on
+    NBL at the start of a write, and the kick itself on a line that is not selected), and such a dip
+    through 99 % is not the kick.
+    """
     kick = None
+    stop = access.edge + 0.5 * schedule.period
     for line in KICK_LINES:
-        when = first_crossing(wave.time, wave[line], 0.99 * schedule.vdd, -1, access.edge,
-                              access.edge + 0.5 * schedule.period)
-        if when is not None:
-            kick = when if kick is None else min(kick, when)
+        selected = first_crossing(wave.time, wave[line], 0.5 * schedule.vdd, -1, access.edge, stop)
+        if selected is None:
+            continue
+        starts = [when for when in crossings(wave.time, wave[line], 0.99 * schedule.vdd, -1)
+                  if access.edge <= when <= selected]
+        if starts:
+            kick = starts[-1] if kick is None else min(kick, starts[-1])
     return kick
 
 

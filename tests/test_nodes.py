@@ -77,11 +77,11 @@ def deck_top(path):
 
 
 def probes(path):
-    """Nodes that a deck preloads, saves or measures."""
+    """Nodes that a deck preloads, saves, measures or follows with a behavioural source."""
     found = set()
     for line in logical_lines(path):
         word = line.split()[0].lower()
-        if word in (".ic", "save", "meas", "wrdata"):
+        if word in (".ic", "save", "meas", "wrdata") or word.startswith("b"):
             found.update(name.lower() for name in PROBE.findall(line))
     return found
 

@@ -163,6 +163,17 @@ def test_column_write_figures(tmp_path, capsys):
     assert values["flips"] == 0
 
 
+def test_column_write_ignores_the_plate_dips_ahead_of_the_kick(tmp_path, capsys):
+    # every plate line dips by 6 % of VDD 3 ns ahead of the kick, and KICKC, not selected, again with
+    # it; the steps are still taken from the start of KICKB's fall
+    synthetic.column_run(tmp_path, plate_dip=0.05)
+    code, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))
+    assert code == 0
+    assert values["degree_pct"] == pytest.approx(0.99 * 100 * 0.17 / 0.8, abs=0.05)
+    assert values["bitline_at_kick_mv"] == pytest.approx(3.5, abs=0.3)
+    assert values["kick_lead_ns"] == pytest.approx(15.05 - 5.25, abs=0.05)
+
+
 def test_column_write_order_and_sag(tmp_path, capsys):
     synthetic.column_run(tmp_path)
     code, values, _ = figures(capsys, "column_write", "--folder", str(tmp_path))

@@ -159,13 +159,16 @@ def wake_run(folder, access_ns=6.0, lost=(), glitch=None, cells=256):
 
 
 def column_run(folder, idle_volts=(0.17, 0.16), real_volts=(0.14, 0.15), disturb=((3, 0.04),), flipped=(),
-               low_at_kick=0.005, kick=True, sags=(0.06, 0.1), wordline_ns=(6.0, 6.5), kick_ns=5.0):
+               low_at_kick=0.005, kick=True, sags=(0.06, 0.1), wordline_ns=(6.0, 6.5), kick_ns=5.0,
+               plate_dip=0.0):
     """column_write log and waveform: row 5 written 1 then 0 with its wordline masked, then for real.
 
     The bitline steps by idle_volts in the masked writes and by real_volts in the real ones, as KICKB
     falls over 0.5 ns from 5 ns. disturb lists (row, volts) excursions on unselected q nodes; flipped
     lists rows that flip. In the real writes the held bitline sags by sags and the wordline crosses
-    50 % wordline_ns after the edge; the kick starts kick_ns after it.
+    50 % wordline_ns after the edge; the kick starts kick_ns after it. Every plate line dips by
+    plate_dip 2 ns after each edge, as NBL's bump at the start of a write reaches it, and KICKC, not
+    selected, dips by as much again with the kick.
     """
     time = numpy.arange(0, 5 * PERIOD, STEP)
     accesses = [("masked", 5, 1, PERIOD), ("masked", 5, 0, 2 * PERIOD),
@@ -179,6 +182,10 @@ def column_run(folder, idle_volts=(0.17, 0.16), real_volts=(0.14, 0.15), disturb
     for (kind, _, data, edge), step in zip(accesses, steps):
         share = numpy.clip((time - edge - kick_ns * 1e-9) / 0.5e-9, 0, 1) * (time < edge + 14e-9) * kick
         columns["kickb"] -= VDD * share
+        bump = plate_dip * numpy.clip(1 - numpy.abs(time - edge - 2e-9) / 0.5e-9, 0, 1)
+        for line in columns:
+            columns[line] -= bump
+        columns["kickc"] -= plate_dip * share * (time < edge + kick_ns * 1e-9 + 1.5e-9)
         nbl -= step * share
         low = numpy.where((time >= edge + 1e-9) & (time < edge + 15e-9), low_at_kick, VDD) - step * share
         window = (time >= edge) & (time < edge + 16e-9)
