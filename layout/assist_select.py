@@ -6,8 +6,8 @@ import sys
 import pya
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from draw import (TAP, HORIZONTAL, VERTICAL, SharedBlock, draw_pairs, inverter, label, layout, nand2, nor2,  # noqa: E402
-                  rect, save, start, via)
+from draw import (GAP, TAP, HORIZONTAL, VERTICAL, SharedBlock, draw_pairs, group_width, inverter, label,  # noqa: E402
+                  layout, nand2, nor2, rect, save, start, via)
 
 start("assist_select")
 
@@ -24,7 +24,23 @@ GROUPS = {
 }
 
 
-def plate_group(name, code, buffer_fingers, buffer_width, pull_up, pull_down, fingers):
+# Holds of the plate lines that the code leaves out: (plate, static gate, finger width, fingers).
+# The group B hold shares the PMOS row of its driver, whose NMOS is far longer, and lands its gate on
+# ASSIST1 three tracks over the driver's select. The group C hold stands alone between groups B and
+# C, with no NMOS under it, because its gate, both, shares a middle track with selectc and lies next
+# to the track that group B's driver gates rise to.
+HOLD_B = ("KICKB", "ASSIST1", 1.0, 2)
+HOLD_C = ("KICKC", "both", 1.25, 4)
+
+
+def hold_strip(plate, gate, width, fingers):
+    nets = ["VDDP"]
+    for finger in range(1, fingers + 1):
+        nets += [gate, plate if finger % 2 else "VDDP"]
+    return ("next", [(width, 0.13, fingers)], nets)
+
+
+def plate_group(name, code, buffer_fingers, buffer_width, pull_up, pull_down, fingers, hold=None):
     select_b, select, plate = f"select{name}_b", f"select{name}", f"KICK{name.upper()}"
     nand = ([(0, [(0.6, 0.13, 1)] * 2, ["VDDP", "KICK", select_b, code, "VDDP"])],
             [(0, [(1.2, 0.13, 1)] * 2, [select_b, "KICK", None, code, "VSS"])])
@@ -34,8 +50,14 @@ def plate_group(name, code, buffer_fingers, buffer_width, pull_up, pull_down, fi
     nets = [pads[0]]
     for pad in pads[1:]:
         nets += [select, pad]
-    driver = (inverter(select, plate, pull_up, 0.3, 2)[0], [(0, [(pull_down, 0.13, fingers)], nets)])
+    pull_ups = inverter(select, plate, pull_up, 0.3, 2)[0] + ([hold_strip(*hold)] if hold else [])
+    driver = (pull_ups, [(0, [(pull_down, 0.13, fingers)], nets)])
     return [nand, buffer, driver]
+
+
+# The group C hold alone, and the shift that it gives group C and its lanes
+HOLD_GROUP = ([(0, *hold_strip(*HOLD_C)[1:])], [])
+HOLD_SHIFT = group_width(HOLD_GROUP) + GAP
 
 
 # One pair: the code decode, then each group's select, buffer and driver
@@ -47,7 +69,7 @@ PAIRS = [
      inverter("both_b", "both", 0.6, 0.3, 1),
      TAP]
     + plate_group("a", *GROUPS["a"]) + [TAP]
-    + plate_group("b", *GROUPS["b"]) + [TAP]
+    + plate_group("b", *GROUPS["b"], hold=HOLD_B) + [HOLD_GROUP, TAP]
     + plate_group("c", *GROUPS["c"]) + [TAP],
 ]
 
@@ -70,11 +92,11 @@ LANES = [
     ('selecta', 13.875, 0, 1, 2),
     ('selectb_b', 21.1, 0, 1, 2),
     ('selectb', 25.035, 0, 1, 2),
-    ('selectc_b', 32.305, 0, 1, 2),
-    ('selectc', 34.865, 0, 1, 2),
+    ('selectc_b', 32.305 + HOLD_SHIFT, 0, 1, 2),
+    ('selectc', 34.865 + HOLD_SHIFT, 0, 1, 2),
     ('KICKA', 15.09, 0, 2),
     ('KICKB', 26.5, 0, 2),
-    ('KICKC', 35.85, 0, 2),
+    ('KICKC', 35.85 + HOLD_SHIFT, 0, 2),
 ]
 
 # Ports, with the plate lines taken up to Metal5 for the straps over the columns

@@ -41,4 +41,13 @@ xnkickb KICKB selectb VSS VSS sg13_lv_nmos w=12.5u l=0.13u ng=11 $ five units, 5
 xpkickb KICKB selectb VDDP VDD sg13_lv_pmos w=2.0u l=0.13u ng=2 $ as group A
 xnkickc KICKC selectc VSS VSS sg13_lv_nmos w=7.5u l=0.13u ng=5 $ three units, 3/4 of group A
 xpkickc KICKC selectc VDDP VDD sg13_lv_pmos w=1.3u l=0.13u ng=2 $ as group A
+
+* Hold the plate lines that the code leaves out
+* A plate line faces the NBL node of all 16 columns through its units. When the selected lines fall,
+* every NBL falls and pulls the lines left out down with it, and the dip adds to the kick. With its
+* return PMOS alone KICKC dipped from 1.32 to 1.12 V at ss, 1.32 V and code 2, and the written
+* bitline reached -0.305 V. A hold PMOS on the static decode keeps each such line near VDDP. Its gate
+* never switches in a write, so it costs only its drain on the line at the codes that select it.
+xpholdb KICKB ASSIST1 VDDP VDD sg13_lv_pmos w=2.0u l=0.13u ng=2 $ on at codes 0 and 1; the code 1 step is far from the floor, and 2 um takes it from 11.1 to 10.6 % of VDD at ss, 1.32 V
+xpholdc KICKC both VDDP VDD sg13_lv_pmos w=5.0u l=0.13u ng=4 $ on at codes 0 to 2; the floor at ss, 1.32 V, code 2 is -0.2975, -0.2965 and -0.2957 V with 4, 5 and 6 um
 .ends assist_select
