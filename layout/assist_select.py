@@ -30,7 +30,7 @@ GROUPS = {
 # C, with no NMOS under it, because its gate, both, shares a middle track with selectc and lies next
 # to the track that group B's driver gates rise to.
 HOLD_B = ("KICKB", "ASSIST1", 1.0, 2)
-HOLD_C = ("KICKC", "both", 1.25, 4)
+HOLD_C = ("KICKC", "both", 1.5, 4)
 
 
 def hold_strip(plate, gate, width, fingers):

@@ -49,5 +49,5 @@ xpkickc KICKC selectc VDDP VDD sg13_lv_pmos w=1.3u l=0.13u ng=2 $ as group A
 * bitline reached -0.305 V. A hold PMOS on the static decode keeps each such line near VDDP. Its gate
 * never switches in a write, so it costs only its drain on the line at the codes that select it.
 xpholdb KICKB ASSIST1 VDDP VDD sg13_lv_pmos w=2.0u l=0.13u ng=2 $ on at codes 0 and 1; the code 1 step is far from the floor, and 2 um takes it from 11.1 to 10.6 % of VDD at ss, 1.32 V
-xpholdc KICKC both VDDP VDD sg13_lv_pmos w=5.0u l=0.13u ng=4 $ on at codes 0 to 2; the floor at ss, 1.32 V, code 2 is -0.2975, -0.2965 and -0.2957 V with 4, 5 and 6 um
+xpholdc KICKC both VDDP VDD sg13_lv_pmos w=6.0u l=0.13u ng=4 $ on at codes 0 to 2; column_write's floor at ss, 1.32 V, code 2 is -0.2975, -0.2965 and -0.2957 V with 4, 5 and 6 um, and the macro's 0.8 mV lower
 .ends assist_select
