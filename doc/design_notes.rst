@@ -1114,6 +1114,45 @@ READY delay on the drawn power control
    The power control's lanes stand 1 um apart, because lanes at 0.5 um ran its whole height side by
    side and coupled pdn to the delay node by 2.5 fF.
 
+Plate lines left out pulled down by every NBL
+   In the whole macro at ss, 1.32 V, -40 C and code 2 (``signoff sim signoff/oraassistram.toml
+   write_energy --corner ss --at vdd=1.32 --at assist=2``, column and periphery extracted, AAAA and
+   5555 written to words 3 and 4, every cell flipping, with the bitlines, NBL, plate lines and
+   wordlines saved in a copy of its run.sp), the written bitline reached -0.3051 V and stayed below
+   the -0.30 V floor for about 0.16 ns in each write, while column_write at the same corner read
+   -0.2965 V. At code 2 KICKC is not selected and only its 1.3 um return PMOS held it. When KICKA
+   and KICKB fall, the NBL node of every column falls and pulls KICKC down through its three units
+   in each column, from 1.32 to 1.105 V, and the dip adds to the kick (at code 1 KICKB and KICKC dip
+   alike). column_write stood for the other 15 columns with grounded capacitors on the plate lines,
+   whose far side does not move, so it never saw the dip. It now gives each plate line the other
+   columns' units of its group on a node that a behavioural source holds at its own NBL (exact
+   while the columns are written alike) and their extracted plate lanes. With the old assist select
+   it then read -0.3047 V against the macro's -0.3051 V, KICKC's low point 1.116 against 1.105 V,
+   and the idle step at code 2 22.75 and 22.50 % against the macro's steps of 22.81 and 22.55 % of
+   VDD (``signoff sim signoff/oraassistram.toml column_write --corner ss --at vdd=1.32 --at
+   assist=2``, extracted column and assist select). One run still costs about 41 CPU-seconds at that
+   corner (ngspice under /usr/bin/time: 41.2 s before, 40.9 s after). The dips also move every plate
+   line by about 1 % of VDD ahead of the kick, so the kick is now read from the last fall through 99
+   % before a selected line's fall through 50 %.
+
+   A hold PMOS on the static decode now keeps each line that the code leaves out near VDDP: 2 um on
+   KICKB with ASSIST1 as gate and 6 um on KICKC with both as gate. Their gates never switch in a
+   write. On column_write at ss, 1.32 V and code 2, with the hold added to the extracted assist
+   select by hand, 2, 4, 5 and 6 um on KICKC gave -0.3001, -0.2975, -0.2965 and -0.2957 V. Drawn and
+   extracted, 5 um gave -0.2965 V on the bench but -0.2972 V in the macro run above, hence 6 um.
+   With the drawn 6 um holds, ``signoff sim signoff/oraassistram.toml column_write --corner
+   tt,ss,ff,sf,fs --samples 0`` (extracted column and assist select) met every row of the bench.
+   The floor is -0.2957 V at ss, 1.32 V and code 2 and -0.2916 V at ss, 1.0 V and code 3, and the
+   idle step spans 9.72 to 10.59 % at code 1 (10.22 to 11.13 % with the new stand-in and no holds),
+   20.28 to 22.06 % at code 2 and 26.79 to 29.36 % at code 3. The macro run above now reads -0.2964
+   V, KICKC 1.199 V at its lowest, and never goes below -0.30 V. Write energy at tt and 0.8 V
+   (``signoff sim signoff/oraassistram.toml write_energy --corner tt --at vdd=0.8 --at
+   assist=2,3``, extracted) rose from 1.5239 to 1.5272 pJ at code 2 and from 1.6666 to 1.6737 pJ at
+   code 3, from the holds' drains and 1.9 and 2.3 fF more wire on KICKB and KICKC. The leaf grew
+   from 42.24 to 44.79 um wide (481 to 509 um2), and on its own bench (``signoff run
+   signoff/assist_select.toml``) plate_fall went from 0.428 to 0.436 ns and group_skew from 0.094 to
+   0.089 ns at ss. leakage_per_bit at ff and 1.32 V (standby bench) stayed at 2.710 nA.
+
 Integration
 -----------
 
