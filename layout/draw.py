@@ -147,6 +147,9 @@ class Block:
         self.channels = []
         self.lanes = []
         self.spans = []
+        # With a margin, a short track stays that far inside the block, where a mirrored neighbour
+        # puts its own copy of the track against the shared edge.
+        self.margin = None
 
     def channel(self, top, nets):
         """Tracks top to bottom, None for a spacer. Returns the channel's bottom."""
@@ -255,6 +258,9 @@ class Block:
                 left, right = 0, self.width
             if right - left < 0.8:
                 left, right = (left + right) / 2 - 0.4, (left + right) / 2 + 0.4
+                if self.margin is not None:
+                    shift = max(self.margin - left, 0) - max(right - (self.width - self.margin), 0)
+                    left, right = left + shift, right + shift
             rect(self.cell, "m3", left, y - 0.1, right, y + 0.1)
 
 

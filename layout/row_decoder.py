@@ -18,33 +18,46 @@ ROWS = 16
 FIRST_ROW = 18.515
 WWL_AT, RWL_AT = 0.7, 1.3
 
+# Beside the predecoded lines' lanes the read wordline steps over to RWL_LOW, away from the lower
+# line's lane
+RWL_LOW, LOWER_LANE = 1.0, 2.1
+
 # Each row is a draw.Block turned on its side: the block's width runs up the row, its channels
 # stand as vertical Metal3 tracks and its lanes lie as horizontal Metal4. Tracks marked as spans
 # cross every row, so the strip's global lines join by abutment. Odd rows are mirrored, and their
 # neighbours share the ties that sit on the row boundary.
 # Both inverters of each wordline driver keep their NMOS and PMOS side by side in one band, so
-# that the stage's output and the next stage's gates share one channel. The select NOR3s take an
-# NMOS band and a PMOS band each, and their outputs cross only the NMOS band to the first inverter.
-# The predecoded lines run between the two select PMOS stacks and reach the NMOS on two lanes.
+# that the stage's output and the next stage's gates share one channel. Each select NOR3 turns
+# the gates of its NMOS band and its PMOS band to one channel, which carries its enable and short
+# local tracks of the row's two predecoded lines.
+# The predecoded lines run between the two select PMOS stacks with an empty track between any
+# two, because at the minimum space each line coupled about 14 fF to each neighbour over the
+# strip's height. A row reaches its lines on two lanes that cross only that channel and the
+# PMOS bands. Rows that share an edge also share their upper line, whose lane lies on the edge.
 LOWER = [f"lower{index}_b" for index in range(4)]
 UPPER = [f"upper{index}_b" for index in range(4)]
 LOWER_INPUTS = ["A0", "A0B", "A1", "A1B"]
 UPPER_INPUTS = ["A2", "A2B", "A3", "A3B"]
+PREDECODED = [net for pair in zip(LOWER + UPPER, [None] * 8) for net in pair]
+
+# Last row that each predecoded line serves; its track stops there
+LAST_ROW = {**{net: 12 + index for index, net in enumerate(LOWER)},
+            **{net: 4 * index + 3 for index, net in enumerate(UPPER)}}
 
 CHANNELS = [
     [None, None, "WWL", "VSS", "VDDP"],
     [None, "wmid", "VDD", "VSS", "VDDP"],
-    ["wsel", None, "WEN_B", "lower", "upper", "READYB"],
-    ["WWL", "VSS", "wsel", "VDDP"],
-    ["WEN_B"] + LOWER + UPPER + ["REN_B"],
-    ["VDD", "VDDP", "rsel", "VSS", "RWL"],
-    ["READYB", "REN_B", "lower", "rsel", "upper", None],
+    ["wsel", None, "VSS", "WWL"],
+    ["WEN_B", None, "upper", None, "READYB", "lower"],
+    ["VDDP", "wsel", None] + PREDECODED + ["rsel", "VDD"],
+    ["lower", "READYB", None, "upper", None, "REN_B"],
+    ["RWL", "VSS", None, "rsel"],
     ["VSS", "VDDP", "VDD", "rmid"],
     ["RWL", "VSS", "VDDP", "VDD"],
 ]
 SPANS = {
-    0: ["VSS", "VDDP"], 1: ["VSS", "VDDP", "VDD"], 2: ["WEN_B", "READYB"], 3: ["VSS", "VDDP"],
-    4: ["WEN_B", "REN_B"] + LOWER + UPPER, 5: ["VDD", "VDDP", "VSS"], 6: ["READYB", "REN_B"], 7: ["VSS", "VDDP", "VDD"],
+    0: ["VSS", "VDDP"], 1: ["VSS", "VDDP", "VDD"], 2: ["VSS"], 3: ["READYB", "WEN_B"],
+    4: ["VDDP", "VDD"] + LOWER + UPPER, 5: ["REN_B", "READYB"], 6: ["VSS"], 7: ["VSS", "VDDP", "VDD"],
     8: ["VSS", "VDDP", "VDD"],
 }
 
@@ -52,10 +65,10 @@ SPANS = {
 BANDS = [
     (True, 1.0),   # write output stage
     (True, 0.6),   # write first stage
-    (False, 0.3),  # write select NMOS
-    (True, 0.9),   # write select PMOS stack
-    (False, 0.9),  # read select PMOS stack
-    (True, 0.3),   # read select NMOS
+    (True, 0.3),   # write select NMOS
+    (False, 0.9),  # write select PMOS stack
+    (True, 0.9),   # read select PMOS stack
+    (False, 0.3),  # read select NMOS
     (False, 0.6),  # read first stage
     (False, 1.0),  # read output stage
 ]
@@ -107,6 +120,7 @@ def band_span(tops, band):
 # Decoder row
 def draw_row(index):
     block = Block(layout.create_cell(f"decoder_row{index}"), ROW_PITCH)
+    block.margin = 0.145
     lower, upper = LOWER[index % 4], UPPER[index // 4]
 
     def fill(band, top):
@@ -150,48 +164,55 @@ def draw_row(index):
         block.pin("VSS", TIE_AT, level, channel)
 
     # Join the channels
-    block.lane("WWL", WWL_AT, 0, 3)
-    block.lane("RWL", RWL_AT, 5, 8)
-    block.lane("wsel", 0.29, 2, 3)
-    block.lane("rsel", 0.29, 5, 6)
-    block.lane(lower, 1.71, 2, 4, 6)
-    block.lane(upper, 2.12, 2, 4, 6)
-    for channel in (2, 6):
+    block.lane("WWL", WWL_AT, 0, 2)
+    block.lane("RWL", RWL_LOW, 6, 8)
+    block.lane("wsel", 0.29, 2, 4)
+    block.lane("rsel", 0.29, 4, 6)
+    block.lane(lower, LOWER_LANE, 3, 4, 5)
+    block.lane(upper, ROW_PITCH, 3, 4, 5)
+    for channel in (3, 5):
         block.channels[channel][lower] = block.channels[channel].pop("lower")
         block.channels[channel][upper] = block.channels[channel].pop("upper")
     block.wire()
-    spans(block, ROW_PITCH)
+    spans(block, ROW_PITCH, row=index)
 
     # Bring both wordlines out on Metal3 at the array's edge
     # The stub is as long as the two free tracks allow, to meet the Metal3 minimum area.
-    for net, x, first in (("WWL", WWL_AT, 0), ("RWL", RWL_AT, 5)):
-        rect(block.cell, "m4", x - 0.1, block.channels[first][net], x + 0.1, -0.2)
+    step = block.channels[2]["WWL"] - 0.6
+    rect(block.cell, "m4", WWL_AT - 0.1, block.channels[0]["WWL"], WWL_AT + 0.1, -0.2)
+    rect(block.cell, "m4", RWL_AT - 0.1, step - 0.1, RWL_AT + 0.1, -0.2)
+    rect(block.cell, "m4", RWL_LOW - 0.1, step - 0.1, RWL_AT + 0.1, step + 0.1)
+    rect(block.cell, "m4", RWL_LOW - 0.1, block.channels[6]["RWL"], RWL_LOW + 0.1, step + 0.1)
+    for x in (WWL_AT, RWL_AT):
         via(block.cell, "via3", x, -0.2, lower=HORIZONTAL, upper=VERTICAL)
         rect(block.cell, "m3", x - 0.1, block.channels[0]["WWL"] + 0.31, x + 0.1, 0)
     return block.cell
 
 
-def spans(block, width, inputs=()):
+def spans(block, width, inputs=(), row=0):
     """Draw the spanning tracks; the address inputs stop short of the first row's own tracks."""
     for channel, nets in list(SPANS.items()) + list(inputs):
         for net in nets:
+            if LAST_ROW.get(net, ROWS) < row:
+                continue
             y = block.channels[channel][net]
             end = width - 0.2 if (channel, nets) in inputs else width
             rect(block.cell, "m3", 0, y - 0.1, end, y + 0.1)
 
 
 # Predecoders
-# Two 2-to-4 NAND2 predecoders sit below the first row. The lower one's PMOS take the write first
-# stage band and its NMOS the write select band, around the channel that carries the address
-# inputs; the upper one uses the read side in the same way.
+# Two 2-to-4 NAND2 predecoders sit below the first row, in the rows' select bands. The lower
+# one's NMOS and PMOS face the write selects' channel, which carries its address inputs, and the
+# upper one uses the read side in the same way. The pull-ups drive the predecoded lines directly,
+# and each pull-down output reaches its line on a lane.
 PREDECODER_WIDTH = 10.0
 NAND_START, NAND_PITCH = 2.8, 1.8
 SUPPLY_LANES = [
-    ("VDDP", 0.3, (0, 1, 3, 5, 7, 8)), ("VDD", 0.71, (1, 5, 7, 8)), ("VSS", 1.12, (0, 1, 3, 5, 7, 8)),
-    ("READYB", 1.53, (2, 6)), ("WEN_B", 1.94, (2, 4)), ("REN_B", 2.35, (4, 6)),
+    ("VDDP", 0.3, (0, 1, 4, 7, 8)), ("VDD", 0.71, (1, 4, 7, 8)), ("VSS", 1.12, (0, 1, 2, 6, 7, 8)),
+    ("READYB", 1.53, (3, 5)),
 ]
-INPUT_SLOTS = {2: (LOWER_INPUTS, (0, 1, 3, 4)), 6: (UPPER_INPUTS, (2, 3, 4, 5))}
-OUTPUT_SLOTS = {1: (LOWER, 0), 3: (LOWER, 0), 5: (UPPER, 2), 7: (UPPER, 3)}
+INPUT_SLOTS = {3: (LOWER_INPUTS, (1, 2, 3, 5)), 5: (UPPER_INPUTS, (0, 2, 3, 4))}
+OUTPUT_SLOTS = {2: (LOWER, 0), 6: (UPPER, 3)}
 
 
 def nand_inputs(index, inputs):
@@ -204,8 +225,8 @@ def nand_inputs(index, inputs):
 def draw_predecoder():
     block = Block(layout.create_cell("predecoder"), PREDECODER_WIDTH)
     starts = [NAND_START + index * NAND_PITCH for index in range(4)]
-    parts = {1: ("pmos", LOWER, LOWER_INPUTS), 2: ("nmos", LOWER, LOWER_INPUTS),
-             5: ("nmos", UPPER, UPPER_INPUTS), 6: ("pmos", UPPER, UPPER_INPUTS)}
+    parts = {2: ("nmos", LOWER, LOWER_INPUTS), 3: ("pmos", LOWER, LOWER_INPUTS),
+             4: ("pmos", UPPER, UPPER_INPUTS), 5: ("nmos", UPPER, UPPER_INPUTS)}
 
     def fill(band, top):
         if band not in parts:
@@ -218,15 +239,13 @@ def draw_predecoder():
             else:
                 nets = [outputs[index], first, None, second, "VSS"]
             strip(block, band, top, kind, x, [(0.6, 0.13, 2)], nets)
-        tie(block, band, top, "ntap1" if kind == "pmos" else "ptap1", 2.0, 1.0 if kind == "pmos" else 0.78,
-            1.0 if kind == "pmos" else 0.78)
-        if kind == "pmos":
-            # One well and one pSD for all pull-ups, clear of the first row's NMOS at the block's edge
-            low, high = top - 0.6, top
-            rect(block.cell, "nwell", 1.26, low - 0.31 - 0.4, PREDECODER_WIDTH - 0.15, high + 0.31)
-            rect(block.cell, "psd", NAND_START - 0.18, low - 0.3, PREDECODER_WIDTH - 0.15, high + 0.3)
+        if kind == "nmos":
+            tie(block, band, top, "ptap1", 2.0, 0.78, 0.78)
+        else:
+            # One pSD for all pull-ups, continued by the first row's select stacks
+            rect(block.cell, "psd", NAND_START - 0.18, top - 0.6 - 0.3, PREDECODER_WIDTH, top + 0.3)
 
-    # The address inputs and the outputs take the rows' local tracks.
+    # The address inputs and the pull-down outputs take the rows' local tracks.
     original = block.channel
 
     def channel(top, nets):
@@ -243,16 +262,22 @@ def draw_predecoder():
         return bottom
 
     block.channel = channel
-    frame(block, fill)
+    tops = frame(block, fill)
 
-    # Join each output to the predecoded lines, and the supplies' tracks to one another
+    # Draw one well for both pull-up bands, which the first row's select well continues
+    # The well has no tie of its own, because one at its edge broke the kit's NBL.a check. The
+    # first row's ties stand within 11 um of every pull-up.
+    low = band_span(tops, 4)[0] - 0.31
+    rect(block.cell, "nwell", NAND_START - 0.5, low, PREDECODER_WIDTH, tops[3] + 0.31)
+
+    # Join each pull-down output to its predecoded line, and the supplies' tracks to one another
     for index, x in enumerate(starts):
-        block.lane(LOWER[index], x + 0.66, 1, 3, 4)
-        block.lane(UPPER[index], x + 1.07, 4, 5, 7)
+        block.lane(LOWER[index], x + 0.66, 2, 4)
+        block.lane(UPPER[index], x + 0.66, 4, 6)
     for net, x, channels in SUPPLY_LANES:
         block.lane(net, x, *channels)
     block.wire()
-    spans(block, PREDECODER_WIDTH, [(2, LOWER_INPUTS), (6, UPPER_INPUTS)])
+    spans(block, PREDECODER_WIDTH, [(3, LOWER_INPUTS), (5, UPPER_INPUTS)])
     return block
 
 
@@ -281,8 +306,8 @@ def draw_strip():
         sign, edge = (-1, base + ROW_PITCH) if index % 2 else (1, base)
         label(top, "m3", f"WWL{index}", -0.1, edge + sign * WWL_AT)
         label(top, "m3", f"RWL{index}", -0.1, edge + sign * RWL_AT)
-    ports = [(net, 2) for net in LOWER_INPUTS] + [(net, 6) for net in UPPER_INPUTS]
-    ports += [("WEN_B", 2), ("REN_B", 6), ("READYB", 2), ("VDDP", 8), ("VDD", 8), ("VSS", 8)]
+    ports = [(net, 3) for net in LOWER_INPUTS] + [(net, 5) for net in UPPER_INPUTS]
+    ports += [("WEN_B", 3), ("REN_B", 5), ("READYB", 3), ("VDDP", 8), ("VDD", 8), ("VSS", 8)]
     for net, channel in ports:
         label(top, "m3", net, predecoder.channels[channel][net], bottom + 0.1)
     return top
