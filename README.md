@@ -131,8 +131,9 @@ falls. Reset holds PD high.
 CPU-seconds on 2 cores).
 
 Three circuit faults and one logic fault are planted as patches in `tests/faults/`: two assist
-select slips (group B on the wrong code bit, caught by `degree_code2_low`; group C on every nonzero
-code, caught by `degree_code1_high`, which also raises the model's plate recharge at codes 1 and 2),
+select slips, each made in the schematic and the drawing alike (group B on ASSIST0, caught by
+`degree_code2_low`; group C on ASSIST0, caught by `degree_code1_high`, which also raises the model's
+plate recharge at code 1),
 the via of the NBL landing left out of the layout (column configuration, caught by LVS), and PD
 raised one edge early in the sequencer (caught by `sequencer_bench`).
 
