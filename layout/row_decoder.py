@@ -189,15 +189,16 @@ def draw_row(index):
     return block.cell
 
 
-def spans(block, width, inputs=(), row=0):
-    """Draw the spanning tracks; the address inputs stop short of the first row's own tracks."""
+def spans(block, width, inputs=(), row=0, starts=None):
+    """Draw the spanning tracks; the address inputs stop short of the first row's own tracks, and a
+    track with a start in starts begins there."""
     for channel, nets in list(SPANS.items()) + list(inputs):
         for net in nets:
             if LAST_ROW.get(net, ROWS) < row:
                 continue
             y = block.channels[channel][net]
             end = width - 0.2 if (channel, nets) in inputs else width
-            rect(block.cell, "m3", 0, y - 0.1, end, y + 0.1)
+            rect(block.cell, "m3", (starts or {}).get(net, 0), y - 0.1, end, y + 0.1)
 
 
 # Predecoders
@@ -277,7 +278,9 @@ def draw_predecoder():
     for net, x, channels in SUPPLY_LANES:
         block.lane(net, x, *channels)
     block.wire()
-    spans(block, PREDECODER_WIDTH, [(3, LOWER_INPUTS), (5, UPPER_INPUTS)])
+    # Start each predecoded line at its own NAND2
+    line_starts = {net: x for lines in (LOWER, UPPER) for net, x in zip(lines, starts)}
+    spans(block, PREDECODER_WIDTH, [(3, LOWER_INPUTS), (5, UPPER_INPUTS)], starts=line_starts)
     return block
 
 
