@@ -1114,6 +1114,71 @@ READY delay on the drawn power control
    The power control's lanes stand 1 um apart, because lanes at 0.5 um ran its whole height side by
    side and coupled pdn to the delay node by 2.5 fF.
 
+Wire on the predecoded lines
+   With write_energy alternating between words 3 and 4, the drawn decoder took 0.144 pJ in a write
+   that changes the address against 0.036 pJ in one that does not, and the control's WEN_B pull-up
+   took 54 fJ a write. The predecoded lines ran on adjacent Metal3 tracks over the whole strip, and
+   each row reached its two lines on Metal4 lanes from the write NOR3's NMOS channel across to the
+   read NOR3's, beside the read wordline and each other. Each lower line carried 79.5 fF of wire
+   and each upper line 62.4 fF, against about 13 fF of NOR3 gates.
+
+   Each select NOR3 now turns the gates of its NMOS and its PMOS band to one channel, so a row's
+   lanes cross only the predecoded channel and the two PMOS bands, and WEN_B and REN_B need one
+   track each. An empty track stands between any two predecoded lines, each line runs only from
+   its own NAND2 to its last row, two rows that share an edge share the upper line's lane on it,
+   and the read wordline steps away from the lower line's lane. The strip grew from 33.62 to 37.72
+   um wide (37.72 by 61.43 um, 2,317 um2).
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 50 15 15
+
+      * - Figure
+        - Before
+        - After
+      * - wire on each lower line (fF)
+        - 79.5
+        - 32.6 to 34.9
+      * - wire on each upper line (fF)
+        - 62.4
+        - 22.2 to 25.3
+      * - wire on WEN_B, REN_B (fF)
+        - 47.1, 53.4
+        - 25.6, 25.5
+      * - decoder in the write with an address change, without (pJ)
+        - 0.1438, 0.0355
+        - 0.0883, 0.0352
+      * - control in that write (pJ)
+        - 0.3435
+        - 0.3233
+      * - write_energy energy_pj
+        - 1.6666
+        - 1.5864
+      * - longest wordline delay at ss, shortest at ff (ns)
+        - 1.853, 0.205
+        - 1.672, 0.192
+      * - predecoded lines settled after the address at ss (ns)
+        - 4.37
+        - 2.20
+      * - read_access at ss, 0.8 V, code 3 (ns)
+        - 9.074
+        - 9.059
+
+   The figures after the change are from commit f63bcc2 and those before from b84f916. The wire is
+   the sum of the C lines on each net in the extraction (``signoff extract signoff/row_decoder.toml
+   row_decoder``), and the delays are from ``signoff run signoff/row_decoder.toml`` on the
+   extracted strip. The energies come from ``signoff sim signoff/oraassistram.toml write_energy
+   --corner tt --at vdd=0.8 --at assist=3``, and the decoder's and the control's shares from the
+   same run repeated with a supply source for each top-level block. That run has the decoder
+   extracted, and signoff marks it schematic because the control and the latches are still
+   simulated from their netlists. The part of the decoder's energy that the address change adds
+   fell from 0.108 to 0.053 pJ. Most of the 2.8 fF that still couples WEN_B to each lower line
+   lies inside the NOR3s, where the gates stand side by side.
+
+   Smaller NOR3 devices on the predecoded inputs were tried and not kept. PMOS of 0.6 um in place
+   of 0.9 um raised the longest wordline delay at ss to 1.93 ns against the 2 ns row, and NMOS of
+   0.15 um lengthened the pull-down strip until the READY clamp crossed into the mirrored row.
+
 Integration
 -----------
 
