@@ -360,14 +360,14 @@ def standby():
     return bench
 
 
-def other_plates():
+def other_plates(nbl="xdut.xwd.nbl"):
     """The other 15 columns on the plate lines: their MIM units on a node that follows this column's
     NBL, as every column's NBL falls with the kick in a write of a whole word, and their lanes."""
     out = [
         "",
         f"* the other {OTHER_COLUMNS} columns on the plate lines, written with this one: their MIM units",
         "* on a copy of this column's NBL, their lanes facing NBL on it, the next line and ground",
-        "bnbl_others nbl_others 0 v=v(xdut.xwd.nbl)",
+        f"bnbl_others nbl_others 0 v=v({nbl})",
     ]
     for line, units in PLATE_UNITS.items():
         for index in range(OTHER_COLUMNS * units):

@@ -8,12 +8,12 @@ ASSIST pins. The periphery sits behind a PMOS header, so in power-down it loses 
 the array keeps VDD and its data. The macro works from 0.8 to 1.32 V (nominal 1.2 V) over -40 to
 85 C, from one supply pin.
 
-The bitline column (16 cells, precharge, write driver with its MIM units, read sense) and the
-row decoder are drawn, pass DRC and LVS, and are extracted into every macro testbench. The assist
-select, the latch row, the header and the power control are drawn and pass DRC, LVS and their own
-rows alone, but the macro testbenches still simulate them from their SPICE netlists with
-estimated wire loads, and the control is not drawn yet. Their layout may still move read access,
-wake-up and write energy.
+The bitline column (16 cells, precharge, write driver with its MIM units, read sense), the row
+decoder, the assist select, the header and the power control are drawn, pass DRC and LVS, and are
+extracted into every macro testbench. The latch row is drawn and passes DRC, LVS and its own rows
+alone, but the top level does not instantiate it yet, and the control is not drawn yet. The macro
+testbenches simulate the input latches and the control from their SPICE netlists with estimated
+wire loads, so their layout may still move read access, wake-up and write energy.
 
 Block diagram
 -------------
@@ -211,9 +211,9 @@ Area
    * - Bitcell
      - 4.8 by 3.2 um
    * - Row decoder strip
-     - 33.62 by 61.43 um, 2,065 um2
+     - 37.72 by 61.43 um, 2,317 um2
    * - Assist select and plate drivers
-     - 42.24 by 11.38 um, 481 um2
+     - 44.79 by 11.38 um, 509 um2
    * - Latch row (22 input latches, 16 Q clamps)
      - 105.84 by 17.55 um, 1,858 um2
    * - Header
@@ -221,9 +221,9 @@ Area
    * - Power control
      - 52.63 by 30.81 um, 1,622 um2
    * - Sum of the drawn boxes with 16 columns
-     - 14,000 um2
+     - 14,260 um2
 
-The areas are those of each block's drawn box (``LEAF.area_um2`` of its own sign-off in the whole run of commit ef9e65f). The control
+The areas are those of each block's drawn box (``LEAF.area_um2`` of its own sign-off in the whole run of commit CIRUN). The control
 is not drawn and the macro is not assembled yet, so its area is more than the sum above: the
 control, the straps and the space between the strips will add to it.
 
@@ -246,9 +246,9 @@ Limits and open items
   code 3 and the unit count is set by the degree windows across the cap corners.
 - Leakage per bit is 2.64 nA at ff, 1.32 V and 85 C against the stretch row's 1 nA. The stretch
   row gates nothing.
-- The control is not drawn yet. The macro testbenches simulate it, the assist select, the latches,
-  the header and the power control from their SPICE netlists with estimated wire loads, so their
-  extraction may still move read access, wake-up and write energy.
+- The control is not drawn yet, and the top level does not instantiate the drawn latch row yet.
+  The macro testbenches simulate the control and the input latches from their SPICE netlists with
+  estimated wire loads, so their extraction may still move read access, wake-up and write energy.
 - The supply current in power-down rises steeply with temperature (see the standby plot). The
   specification sets its 50 nA limit at tt, 1.2 V and 27 C only.
 - Only the 30 ns period has been verified, and setup and hold times are not characterized.
@@ -273,20 +273,23 @@ the tables. The tables are read from the file that ``+tables=`` names, by defaul
      - Transistors
      - Error
    * - Word write energy
-     - 1.719 pJ
-     - 1.779 pJ
-     - 3.39 %
+     - 1.604 pJ
+     - 1.572 pJ
+     - 2.05 %
    * - Kick plate recharge, codes 1, 2, 3
-     - 0.251, 0.563, 0.738 pJ
+     - 0.214, 0.464, 0.625 pJ
      -
      -
    * - Read access, one output
      - 4.83 ns
-     - 5.41 ns (slowest of 16)
+     - 9.06 ns at ss (slowest of 16)
      -
 
-The model's figures come from ``signoff sim signoff/oraassistram.toml model --corner tt --at
-vdd=0.8 --at assist=3`` (commit 5ddd67f, extracted column in the transistor run). The model's read
+The model's figures come from ``make model_tables`` (the model bench at tt, 0.8 V, code 3, on the
+write_energy schedule of writes that alternate between words 3 and 4, with the column, row decoder,
+assist select, header and power control extracted in the slices and the transistor run), which
+also wrote ``model/tables_tt_0v8.txt``. Besides the per-access tables, the model adds the energy
+of each address bit that changes and of each predecoded pair that the change moves. The model's read
 access is short of the macro's, because the slice that its tables come from lumps the load of the
 other 15 columns on QEN, so use the read_access figures for timing.
 

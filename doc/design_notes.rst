@@ -503,18 +503,28 @@ Write energy across rows
    the power control. The same write with no pin change took 0.0355 pJ in the decoder, so an
    address change costs 0.108 pJ there, most of it the wire of the two predecoded lines that rise.
 
-   Held write enable, attempt 1. At the end of a write WEN fell with the write phase, so the
-   pull-downs let go of the low bitline before the plates rose, and the clamp returned while the
-   plates were half-way up. WEN now falls only once the replica plate is about two thirds up, and
-   the precharge and the input latches wait for WEN. The plates lift NBL and the low bitline
-   together to about +0.21 V at tt, and the precharge starts from there. The largest write at code 3
-   fell from 1.6666 to 1.6473 pJ (scratch run of write_energy at tt with the new control). The
-   first cut held WEN with the replica plate on a narrow pull-up and lost 0.21 ns of kick lead at
-   ss, 0.8 V, code 3 (7.43 ns against 7.5), because WEN rose slower. WEN's pull-up is now a third
-   over inv_x4, and the lead is 7.75 ns (column_write at ss). Ending the kick with the delayed clock
-   instead, after every wordline is off, read 1.95 pJ: WEN's weak fall let the precharge start
-   while the pull-downs still joined the bitline to NBL, and the clamp drained what the precharge
-   put in.
+   Three attempts were recorded against the 1.5 pJ row at code 3, each on the write_energy bench
+   at tt and 0.8 V with the leaves extracted.
+
+   #. Kick ended by the delayed clock, after every wordline is off: 1.95 pJ. WEN's narrow stack
+      fell slowly, the precharge started while the pull-downs still joined the bitline to NBL, and
+      the clamp drained what the precharge put in. Not kept.
+   #. Write enable held until the replica plate is about two thirds up, with the precharge and the
+      input latches waiting for WEN, so the plates lift NBL and the low bitline together (to about
+      +0.21 V at tt) and the precharge starts from there: 1.6666 to 1.6473 pJ. A first cut at
+      inv_x4's pull-up lost 0.21 ns of kick lead at ss, 0.8 V, code 3 (7.43 ns against 7.5),
+      because WEN rose slower. WEN's pull-up is now a third over inv_x4 (7.75 ns, column_write at
+      ss). Kept.
+   #. Predecoded lines spaced apart in the drawn decoder ("Wire on the predecoded lines"): the
+      decoder's share of a write with an address change fell from 0.144 to 0.088 pJ. Kept.
+
+   With all three and the plate holds of "Plate lines left out pulled down by every NBL", the
+   largest write reads 1.0264, 1.2125, 1.4288 and 1.5730 pJ at codes 0 to 3 (``signoff sim
+   signoff/oraassistram.toml write_energy --corner tt`` before the last decoder commit), so codes 0
+   to 2 meet the row and code 3 misses it by 73 fJ. The rest of a code 3 write is the plates (about
+   0.58 pJ, set by the degree windows), the columns' bitline and driver charge (about 0.45 pJ) and
+   the control's lines to 16 columns (about 0.32 pJ). None of them gives 73 fJ without redrawing
+   the column.
 
 Plates recharged in full
    Splitting the supply of the write_energy deck by block (at tt, 0.8 V and code 3, commit

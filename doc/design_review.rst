@@ -264,3 +264,30 @@ periphery layout were read again by hand calculation.
        stop is mended, and the pattern runs on more seeds outside CI.
      - ``make pattern`` on a fresh clone and ``make pattern_seeds`` (design notes, Simulation
        time)
+
+Findings after the fourth round
+-------------------------------
+
+Two faults were found in the built macro by running cases that its benches did not hold.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 8 30 22
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R21
+     - At ss, 1.32 V, code 2 every NBL pulls the unselected KICKC down. The macro's bitline reached
+       -0.3051 V, and column_write's grounded plate loads hid it.
+     - serious
+     - Hold PMOS on the static decode of unselected plate lines.
+     - ``bitline_floor``, moving-NBL stand-in
+   * - R22
+     - write_energy wrote one word, so no address path switched. Alternating words read 1.667 pJ at
+       code 3.
+     - fatal
+     - Predecoded lines spaced apart, write enable held while the plates rise. Code 3 still misses.
+     - ``write_energy`` on alternating words, ``signoff/pending``

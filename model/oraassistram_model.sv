@@ -23,6 +23,7 @@ module oraassistram_model #(
     real vdd;
     real control_write[4], decoder_write[4], assist_write[4], power_write[4];
     real latch_static[4], latch_toggle[4];
+    real address_toggle, predecode_lower, predecode_upper;
     real column_flip_0[4], column_flip_1[4], column_keep[4];
     real control_read, decoder_read, assist_read, power_read, column_read_0, column_read_1;
     real control_idle, decoder_idle, assist_idle, power_idle, column_idle;
@@ -33,6 +34,7 @@ module oraassistram_model #(
     logic            pd_latched;
     realtime         ready_at;
     logic [BITS-1:0] data_seen;
+    logic [3:0]      address_seen;
     real             energy_pj;
     real             access_ns;
     integer          accesses;
@@ -61,8 +63,8 @@ module oraassistram_model #(
             end
         end
         $fclose(handle);
-        if (loaded != 53)
-            $fatal(1, "oraassistram_model: %s holds %0d entries, expected 53", file, loaded);
+        if (loaded != 56)
+            $fatal(1, "oraassistram_model: %s holds %0d entries, expected 56", file, loaded);
     end
 
     task automatic store(input string name, input integer code, input real value);
@@ -120,6 +122,12 @@ module oraassistram_model #(
             read_column_fall_ns = value;
         else if (name == "ready_ns")
             ready_ns = value;
+        else if (name == "address_toggle")
+            address_toggle = value;
+        else if (name == "predecode_lower")
+            predecode_lower = value;
+        else if (name == "predecode_upper")
+            predecode_upper = value;
         else
             $fatal(1, "oraassistram_model: unknown table entry %s", name);
     endtask
@@ -132,6 +140,7 @@ module oraassistram_model #(
         accesses = 0;
         violations = 0;
         data_seen = '0;
+        address_seen = '0;
         Q = '0;
     end
 
@@ -155,6 +164,17 @@ module oraassistram_model #(
         if (CLK === 1'b0 && awake() && !$isunknown(ASSIST)) begin
             energy_pj += $countones(D ^ data_seen) * latch_toggle[ASSIST];
             data_seen = D;
+        end
+
+    // address latches and predecoders follow A while CLK is low
+    always @(A or negedge CLK)
+        if (CLK === 1'b0 && awake() && !$isunknown(A)) begin
+            energy_pj += $countones(A ^ address_seen) * address_toggle;
+            if (A[1:0] != address_seen[1:0])
+                energy_pj += predecode_lower;
+            if (A[3:2] != address_seen[3:2])
+                energy_pj += predecode_upper;
+            address_seen = A;
         end
 
     // one access a rising edge

@@ -84,7 +84,7 @@ def build_tables(runs, ready_wave, vdd):
     for code, (wave, sequence) in runs.items():
         edges = [slices.FIRST_EDGE + index * slices.PERIOD for index in range(len(sequence))]
         energy = window_energies(wave, edges, slices.PERIOD)
-        kinds = [kind for kind, _ in sequence]
+        kinds = [entry[0] for entry in sequence]
         if kinds[:5] != ["write"] * 5:
             raise MeasureError(f"model bench: the slice at code {code} does not start with five writes")
         for block in ("control", "decoder", "assist", "power"):
@@ -110,6 +110,17 @@ def build_tables(runs, ready_wave, vdd):
         entries.append((f"{block}_idle", -1, energy[block][10]))
     entries += [("column_read_0", -1, mean([energy["column"][5], energy["column"][9]])),
                 ("column_read_1", -1, energy["column"][7]), ("column_idle", -1, energy["column"][10])]
+
+    # address changes: one predecoded pair each, against a write with none
+    if len(edges) <= slices.NO_CHANGE:
+        raise MeasureError("model bench: the code 0 slice holds no address changes")
+    decoder, latch = energy["decoder"], energy["latch_static"]
+    lower = decoder[slices.LOWER_CHANGE] - decoder[slices.NO_CHANGE]
+    upper = decoder[slices.UPPER_CHANGE] - decoder[slices.NO_CHANGE]
+    toggle = latch[slices.LOWER_CHANGE] - latch[slices.NO_CHANGE]
+    if min(lower, upper, toggle) <= 0:
+        raise MeasureError("model bench: an address change took no energy in the decoder or its latch")
+    entries += [("predecode_lower", -1, lower), ("predecode_upper", -1, upper), ("address_toggle", -1, toggle)]
     rise = read_delays(wave, edges[7], vdd, True)
     fall = read_delays(wave, edges[9], vdd, False)
     entries += [("read_control_ns", -1, (rise[0] + fall[0]) / 2), ("read_wordline_ns", -1, (rise[1] + fall[1]) / 2),
@@ -228,7 +239,8 @@ def main():
         decks = {"write_energy": transistor_deck(header, netlist, folder / "write_energy")}
         sequences = {}
         for slice_code in CODES:
-            sequences[slice_code] = slices.FULL if slice_code == 0 else slices.WRITES + [("write", 0)]
+            sequences[slice_code] = (slices.FULL + slices.ADDRESS_CHANGES if slice_code == 0
+                                     else slices.WRITES + [("write", 0)])
             decks[f"slice{slice_code}"] = slices.slice_deck(slice_code, sequences[slice_code], header, netlist)[0]
         decks["ready"] = slices.ready_deck(header, netlist)
         with concurrent.futures.ThreadPoolExecutor(SIMULATIONS_AT_ONCE) as pool:

@@ -31,9 +31,15 @@ GROUPS = {"xpower": "power", "xcontrol": "control", "xassist": "assist", "xdecod
           "xcol0": "column", "xlatch_d0": "latch_data", "xlatch_a0": "latch_static"}
 SENSED = ("power", "control", "assist", "decoder", "column", "latch_data", "latch_static")
 
-# access sequences, one entry a cycle from the first counted edge: (kind, bit 0 data)
+# access sequences, one entry a cycle from the first counted edge: (kind, bit 0 data), or
+# (kind, bit 0 data, row) for a row other than ROW
 WRITES = [("write", 1), ("write", 0), ("write", 1), ("write", 0)]
 FULL = WRITES + [("write", 0), ("read", 0), ("write", 1), ("read", 1), ("write", 0), ("read", 0), ("idle", 0)]
+
+# Change the lower predecoded pair (row 6 to 5), then the upper pair (5 to 9), then none. The pins
+# change ahead of the next edge, so each change lands in the window of the write before it.
+ADDRESS_CHANGES = [("write", 0), ("write", 0, 5), ("write", 0, 9), ("write", 0, 9)]
+LOWER_CHANGE, UPPER_CHANGE, NO_CHANGE = 11, 12, 13
 FIRST_EDGE = 60e-9
 
 
@@ -94,19 +100,20 @@ def slice_deck(code, sequence, header, netlist):
     stop = edges[-1] + PERIOD
     vdd = "{vdd}"
 
-    # pin levels: CE and WE from the first counted edge, row 6 on A1 and A2
-    active = [(edge, vdd if kind != "idle" else "0") for edge, (kind, _) in zip(edges, sequence)]
-    write = [(edge, vdd if kind == "write" else "0") for edge, (kind, _) in zip(edges, sequence)]
+    # pin levels: CE and WE from the first counted edge, row 6 unless the cycle names another
+    active = [(edge, vdd if entry[0] != "idle" else "0") for edge, entry in zip(edges, sequence)]
+    write = [(edge, vdd if entry[0] == "write" else "0") for edge, entry in zip(edges, sequence)]
     data = []
     last = 0
-    for edge, (kind, bit) in zip(edges, sequence):
+    for edge, (kind, bit, *_) in zip(edges, sequence):
         if kind == "write":
             last = bit
         data.append((edge, vdd if last else "0"))
-    row_bit = [(FIRST_EDGE, vdd)]
-    pins = {"ce": pin_wave(active, "0"), "we": pin_wave(write, "0"), "a0": [(0.0, "0")],
-            "a1": pin_wave(row_bit, "0"), "a2": pin_wave(row_bit, "0"), "a3": [(0.0, "0")],
-            "pd": [(0.0, "0")]}
+    rows = [entry[2] if len(entry) > 2 else ROW for entry in sequence]
+    pins = {"ce": pin_wave(active, "0"), "we": pin_wave(write, "0"), "pd": [(0.0, "0")]}
+    for bit in range(4):
+        levels = [(edge, vdd if row >> bit & 1 else "0") for edge, row in zip(edges, rows)]
+        pins[f"a{bit}"] = pin_wave(levels, "0")
     for bit in range(BITS):
         pins[f"d{bit}"] = pin_wave(data, "0")
 
@@ -136,6 +143,9 @@ def slice_deck(code, sequence, header, netlist):
     out += ["", "* wire and gates of the other 15 columns", f"cq0 Q0 0 {Q_LOAD_FF}f"]
     for line, load in other_columns.items():
         out.append(f"cload_{line} {line.upper()} 0 {global_wire + load}f")
+    for line in GENERATOR.PLATE_UNITS:
+        out.append(f"cload_{line} {line.upper()} 0 {global_wire}f")
+    out += GENERATOR.other_plates("xcol0.xwd_nbl")
     for row in range(16):
         for kind in ("WWL", "RWL"):
             out.append(f"cload_{kind.lower()}{row} {kind}{row} 0 {wordline_wire + 15}f")
@@ -152,7 +162,7 @@ def slice_deck(code, sequence, header, netlist):
     out += ["", ".control", "set num_threads=1", "save " + " ".join(saves),
             f"tran 20p {stop * 1e9:.4f}n 0 0.3n uic", "set wr_singlescale", "set wr_vecnames", "option numdgt=7",
             f"wrdata slice{code}.dat " + " ".join(saves), ".endc", ".end"]
-    schedule = [(kind, bit, edge) for (kind, bit), edge in zip(sequence, edges)]
+    schedule = [(entry[0], entry[1], edge) for entry, edge in zip(sequence, edges)]
     return "\n".join(out) + "\n", schedule
 
 

@@ -95,3 +95,16 @@ def test_slice_keeps_one_column_and_senses_each_block():
         assert f"vsense_{group}_n" in deck
     assert [kind for kind, _, _ in schedule] == ["write"] * 4
     assert "{vdd*1}" in deck.split("vassist0")[1].splitlines()[0]
+
+
+def test_code_0_slice_changes_each_predecoded_pair_once():
+    deck, schedule = slices.slice_deck(0, slices.FULL + slices.ADDRESS_CHANGES, "header.spice", "cells.spice")
+    assert len(schedule) == slices.NO_CHANGE + 2
+    sources = {line.split()[0]: line for line in deck.splitlines() if line.startswith("va")}
+    lower_change = slices.FIRST_EDGE + (slices.LOWER_CHANGE + 1) * PERIOD - slices.SETUP
+    upper_change = slices.FIRST_EDGE + (slices.UPPER_CHANGE + 1) * PERIOD - slices.SETUP
+    # row 6 to 5 moves A0 and A1, row 5 to 9 moves A2 and A3, and nothing moves after
+    for pin, change in (("va0", lower_change), ("va1", lower_change), ("va2", upper_change), ("va3", upper_change)):
+        assert f"{change * 1e9:.4f}n" in sources[pin]
+    assert f"{lower_change * 1e9:.4f}n" not in sources["va2"]
+    assert f"{upper_change * 1e9:.4f}n" not in sources["va0"]

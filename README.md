@@ -8,11 +8,11 @@ header, so power-down removes its supply while the array keeps VDD and its data.
 calibration and monitor logs in an always-on management domain and works from 0.8 to 1.32 V
 (nominal 1.2 V) over -40 to 85 C.
 
-The bitline column (16 cells, precharge, write driver with its MIM units, read sense) and the
-row decoder strip are drawn by KLayout scripts, pass DRC and LVS, and are extracted into every
-macro bench. The assist select, the latch row, the header and the power control are drawn and
-signed off alone, and the macro benches still simulate them, and the control, from their
-hand-written SPICE netlists.
+The bitline column (16 cells, precharge, write driver with its MIM units, read sense), the row
+decoder strip, the assist select, the header and the power control are drawn by KLayout scripts,
+pass DRC and LVS, and are extracted into every macro bench. The latch row is drawn and signed off
+alone, but the top level does not instantiate it yet, so the macro benches simulate the input
+latches and the control from their hand-written SPICE netlists.
 
 ## Block diagram
 
@@ -92,11 +92,15 @@ drives Q after the control, wordline and column delays of the tables:
     E(write) = E(control) + E(decoder) + E(plates, code) + E(power control) + 22 E(latch)
                + sum over the 16 bits of E(column: flip to 0, flip to 1 or keep, code)
                + E(latch toggle) for every D bit that changes while the latches are open
+               + E(address toggle) for every A bit that changes while the latches are open
+               + E(predecode, lower or upper) for each predecoded pair that the change moves
     t(access) = t(control) + t(wordline) + t(RWL to Q)
 
 The model bench (`model` in `signoff/oraassistram.toml`) builds the tables from a one-column slice
 of the macro, in which each block has its own supply sense, at every assist code and at the row's
-corner, and from the power control alone for the wake-up delay. It then runs the model and the
+corner, and from the power control alone for the wake-up delay. The code 0 slice also moves the
+address from row 6 to 5 and then to 9, so that each predecoded pair changes once against a write
+with no change. It then runs the model and the
 transistor macro on the write_energy schedule and prints `model.error_pct`.
 `model/tables_tt_0v8.txt` holds the tables of one such run (`make model_tables`), which the logic
 testbenches use. `model/model_tb.sv` checks the model itself (pattern, Q clamp after a read, access
@@ -273,20 +277,21 @@ committed. LVS compares it with `spice/column.spice` and its four block files.
 The periphery is drawn in the same way, one leaf a script, each judged alone by its own
 configuration (DRC, LVS and one row on the leaf, at tt, ss, ff and, where it matters, sf):
 
-| Leaf | Script | Drawn box | Area (`LEAF.area_um2`, whole run of ef9e65f) | Own rows |
+| Leaf | Script | Drawn box | Area (`LEAF.area_um2`, whole run of CIRUN) | Own rows |
 |---|---|---|---|---|
 | column | `layout/column.py` | 5.13 by 89.96 um | 461 um2 | write trip margin, idle floor |
-| row_decoder | `layout/row_decoder.py` | 33.62 by 61.43 um | 2,065 um2 | longest and shortest wordline delay |
-| assist_select | `layout/assist_select.py` | 42.24 by 11.38 um | 481 um2 | plate fall time, skew between groups |
+| row_decoder | `layout/row_decoder.py` | 37.72 by 61.43 um | 2,317 um2 | longest and shortest wordline delay |
+| assist_select | `layout/assist_select.py` | 44.79 by 11.38 um | 509 um2 | plate fall time, skew between groups |
 | latch_row | `layout/latch_row.py` | 105.84 by 17.55 um | 1,858 um2 | latch clock-to-output |
 | header | `layout/header.py` | 39.06 by 14.73 um | 575 um2 | on resistance |
 | power_control | `layout/power_control.py` | 52.63 by 30.81 um | 1,622 um2 | READY delay, earliest and latest |
 
-The 16 columns and the five drawn periphery leaves add up to 14,000 um2 of drawn boxes. The
+The 16 columns and the five drawn periphery leaves add up to 14,260 um2 of drawn boxes. The
 control is not drawn yet, and the macro is not assembled; the control, the straps and the space
-between the strips will add to that. The row decoder is simulated from its extraction in every
-macro bench. The assist select, the latch row, the header and the power control are signed off
-alone, and the macro benches still simulate their schematics (signoff/pending).
+between the strips will add to that. The row decoder, the assist select, the header and the power
+control are simulated from their extraction in every macro bench. The latch row is signed off
+alone, and the macro benches simulate the input latches from their schematic until the top level
+instantiates the row (signoff/pending).
 
 ## Benches
 
