@@ -19,8 +19,7 @@ OTHER_COLUMNS_FF = {"wen": 30, "clamp": 15, "preb": 30, "qen": 15}
 
 # The other 15 columns on the plate lines, for column_write. A word write drives all 16 columns at
 # once, so every column's NBL falls with the kick as the simulated column's does, and a plate line
-# that is not selected is pulled down through the units that it has in every column. Grounded
-# capacitors, whose far side stays still, hid that dip and read the floor 9 mV high. The stand-in is
+# that is not selected is pulled down through the units that it has in every column. The stand-in is
 # the 15 columns' MIM units of each group on a node that copies this column's NBL (a behavioural
 # source, exact while the columns are written alike), and their extracted plate lanes: the part
 # facing NBL on that node, the part facing the next plate line between the lines, the rest to ground

@@ -520,8 +520,9 @@ Write energy across rows
 
    With all three and the plate holds of "Plate lines left out pulled down by every NBL", the
    largest write reads 1.0264, 1.2125, 1.4288 and 1.5730 pJ at codes 0 to 3 (``signoff sim
-   signoff/oraassistram.toml write_energy --corner tt`` before the last decoder commit), so codes 0
-   to 2 meet the row and code 3 misses it by 73 fJ. The rest of a code 3 write is the plates (about
+   signoff/oraassistram.toml write_energy --corner tt`` at commit 04b4efb), and 1.5722 pJ at code 3
+   with the predecoded tracks started at their own NAND2s (``make model_tables`` at commit
+   b254f57). Codes 0 to 2 meet the row, and code 3 misses it by 72 fJ. The rest of a code 3 write is the plates (about
    0.58 pJ, set by the degree windows), the columns' bitline and driver charge (about 0.45 pJ) and
    the control's lines to 16 columns (about 0.32 pJ). None of them gives 73 fJ without redrawing
    the column.
@@ -1093,12 +1094,14 @@ Decoder rows with the devices of a kind in one band
    With the predecode channel between each select NOR3's PMOS and NMOS bands, the select net had 8
    fF of wire and the middle net of each wordline driver 6.5 fF, against about 1.5 fF of gate, and
    the longest wordline delay at ss was 2.57 ns against 1.13 ns on the schematic. Each inverter's
-   NMOS and PMOS now share one band, which cut those nets to 3.9 and 2.3 fF and the delay to 1.85
-   ns, inside the 2 ns that the read budget gives the wordline.
+   NMOS and PMOS then shared one band, which cut those nets to 3.9 and 2.3 fF and the delay to 1.85
+   ns, inside the 2 ns that the read budget gives the wordline (1.67 ns with the predecoded lines
+   spaced apart).
 
 Heavy predecoded lines
-   The predecoded lines carry 60 to 80 fF of wire each against about 13 fF of gate, and settle 4.4
-   ns after the address at ss against 0.75 ns on the schematic. Moving them beside the select
+   The first drawn decoder's predecoded lines carried 60 to 80 fF of wire each against about 13 fF
+   of gate, and settled 4.4 ns after the address at ss against 0.75 ns on the schematic ("Wire on
+   the predecoded lines" gives the present 22 to 35 fF and 2.2 ns). Moving them beside the select
    stacks gained 0.2 ns. The address changes in the low phase, 7.5 ns or more ahead of CLK rising,
    which covers it together with the latch delay, but a stronger predecode NAND2 is the next step
    if the latch row is slower in the macro.
