@@ -148,8 +148,9 @@ Every capacitor on a column's NBL node is the same 1.305 um MIM unit. KICKA driv
 KICKB five and KICKC three, and nineteen ballast units tie NBL to VSS. The ASSIST code selects the
 kick lines by thermometer decode. The degree of each code is the idle step of the written bitline
 as a share of VDD, taken with the wordline masked so that no cell draws current. The ranges below
-cover every corner and allowed supply on the extracted column, in the whole sign-off run of
-commit ef9e65f.
+cover every corner and allowed supply on the extracted column and assist select, with the other
+15 columns' units on a copy of the written column's NBL as in a word write, in the whole sign-off
+run of commit b254f57.
 
 .. list-table::
    :header-rows: 1
@@ -165,26 +166,27 @@ commit ef9e65f.
      - 0.8 to 1.32 V
    * - 1
      - KICKA
-     - 9.34 to 9.98
+     - 9.72 to 10.60
      - 0.8 to 1.32 V
    * - 2
      - KICKA, KICKB
-     - 20.22 to 22.06
+     - 20.28 to 22.05
      - 0.8 to 1.32 V
    * - 3
      - KICKA, KICKB, KICKC
-     - 26.73 to 29.32
+     - 26.78 to 29.37
      - 0.8 to 1.0 V
 
 Use code 3 only at or below 1.0 V. Above that its step would take the bitline below -0.30 V, the
 floor that the specification sets to limit junction forward bias and stress on the access-device
 oxide. The floor is deepest where the MIM is heaviest and no leakage drains the kick: at ss,
--40 C and wcs MIM the written bitline stays at or above -0.2944 V at 1.0 V with code 3 and
--0.2960 V at 1.32 V with code 2 in a real write, and at or above -0.2988 V at both with the
-wordline low (``make crossings``, rows ``floor_low``, ``floor_high``, ``idle_floor_low`` and
-``idle_floor_high`` at ``ss_1v0`` and ``ss_1v32``, extracted column).
-In a real write the flipped cell drains part of the kick, so the bitline reaches 98.9 to 99.5 % of
-the idle step (whole sign-off run of commit ef9e65f, extracted column and row decoder).
+-40 C and wcs MIM the written bitline stays at or above -0.2915 V at 1.0 V with code 3 and
+-0.2958 V at 1.32 V with code 2 in a real write (whole sign-off run of commit b254f57, rows
+``bitline_floor_code3`` and ``bitline_floor``). A plate line that the code leaves out is held at
+VDDP by a PMOS on the static decode, because the NBL nodes of all 16 columns would otherwise pull
+it down with the kick and deepen the step. In a real write the flipped cell drains part of the
+kick, so the bitline reaches 98.9 to 99.6 % of the idle step (same run, extracted column, row
+decoder and assist select).
 
 Electrical characteristics
 --------------------------
@@ -223,7 +225,7 @@ Area
    * - Sum of the drawn boxes with 16 columns
      - 14,260 um2
 
-The areas are those of each block's drawn box (``LEAF.area_um2`` of its own sign-off in the whole run of commit CIRUN). The control
+The areas are those of each block's drawn box (``LEAF.area_um2`` of its own sign-off in the whole run of commit b254f57). The control
 is not drawn and the macro is not assembled yet, so its area is more than the sum above: the
 control, the straps and the space between the strips will add to it.
 
@@ -240,10 +242,12 @@ file has changed. The captions name the command, the commit and the netlist of e
 Limits and open items
 ---------------------
 
-- Write energy is not met. A word write takes 1.779 pJ at tt, 0.8 V and code 3 against the
-  specification's 1.5 pJ (1.044 pJ at code 0). Six recorded attempts on the drawn column brought
-  it no lower than 1.7085 pJ, because the kick plates of 16 columns alone take about 0.47 pJ at
-  code 3 and the unit count is set by the degree windows across the cap corners.
+- Write energy is not met at code 3. A word write that follows a write to another word takes
+  1.572 pJ at tt, 0.8 V and code 3 against the specification's 1.5 pJ, and 1.428 pJ at code 2,
+  1.212 pJ at code 1 and 1.025 pJ at code 0 (write_energy bench, whole sign-off run of commit
+  b254f57, column and periphery leaves extracted). The kick plates take about 0.58 pJ of a code 3
+  write, set by the degree windows across the cap corners, and three recorded attempts on the
+  rest brought it no lower. Use code 2 where the write energy matters.
 - Leakage per bit is 2.64 nA at ff, 1.32 V and 85 C against the stretch row's 1 nA. The stretch
   row gates nothing.
 - The control is not drawn yet, and the top level does not instantiate the drawn latch row yet.

@@ -32,9 +32,10 @@ latches and the control from their hand-written SPICE netlists.
 ## Results
 
 Every row of the specification and the project's own rows (marked "own"), from the
-`signoff run signoff/oraassistram.toml` inside `.ci/run` on a clean clone of commit ef9e65f. The
-macro and column benches simulate the column and the row decoder extracted from their layouts, and
-the rest of the periphery from its SPICE netlists, so signoff marks the runs "schematic". The
+`signoff run signoff/oraassistram.toml` inside `.ci/run` on a clean clone of commit b254f57. The
+macro and column benches simulate the column, the row decoder, the assist select, the header and
+the power control extracted from their layouts, and the control and input latches from their SPICE
+netlists, so signoff marks the runs "schematic". The
 corners are those of the locked limits: tt (1.2 V, 27 C), ss (0.8 V, -40 C, wcs), ff (1.32 V, 85 C,
 bcs), sf (0.8 V, -40 C) and fs (1.32 V, 85 C), with the supply and code that each row sets.
 Pending items stand in `signoff/pending` with their reason, together with the parts that are not
@@ -46,16 +47,16 @@ built yet.
 | pattern_corners | 0 bits | 0 at every corner | tt ss ff sf fs, 0.8 V, code 3 | met |
 | pattern_mismatch | 0 bits | 0 in both samples | sf, 0.8 V, code 3, 2 samples | met |
 | write_margin | at least 60 mV | 126.9 mV (sample 2) | ss, 0.8 V, code 3, 24 samples | met |
-| bitline_floor | at least -0.30 V | -0.2960 V | ss, 1.32 V, code 2 | met |
-| bitline_floor_code3 | at least -0.30 V | -0.2944 V | ss, 1.0 V, code 3 | met |
-| half_select_disturb | at most 100 mV | 18.7 mV | fs, 1.32 V, code 2 | met |
+| bitline_floor | at least -0.30 V | -0.2958 V | ss, 1.32 V, code 2 | met |
+| bitline_floor_code3 | at least -0.30 V | -0.2915 V | ss, 1.0 V, code 3 | met |
+| half_select_disturb | at most 100 mV | 18.1 mV | fs, 1.32 V, code 2 | met |
 | half_select_flips | 0 cells | 0 | ff and fs, 1.32 V, code 2 | met |
-| read_access | at most 12 ns | 9.05 ns | ss, 0.8 V, code 3 | met |
+| read_access | at most 12 ns | 9.06 ns | ss, 0.8 V, code 3 | met |
 | wake_up | at most 30 ns | 24.1 ns | ss, every corner at its own supply | met |
 | wake_up_retention | 0 bits | 0 | every corner at its own supply | met |
-| standby_current | at most 50 nA | 16.4 nA | tt, 1.2 V, clock stopped | met |
-| write_energy | at most 1.5 pJ | 1.4401 pJ at code 3 (0.924 pJ at code 0) | tt, 0.8 V, codes 0 to 3 | met |
-| model_agreement | at most 15 % | 2.06 % | tt, 0.8 V, code 3 | met |
+| standby_current | at most 50 nA | 16.3 nA | tt, 1.2 V, clock stopped | met |
+| write_energy | at most 1.5 pJ | 1.5722 pJ at code 3 (1.4284 pJ at code 2, 1.0251 pJ at code 0) | tt, 0.8 V, codes 0 to 3, writes alternating between words 3 and 4 | not met at code 3 (pending) |
+| model_agreement | at most 15 % | 2.05 % | tt, 0.8 V, code 3 | met |
 | sequencer_bench | 0 checks | 0 | logic, Icarus, sequencer against the model | met |
 | sequencer_reset | 0 outputs | 0 | logic, Icarus | met |
 | flow_violations | 0 | 0 | OpenROAD flow, 10 ns clock | met |
@@ -64,22 +65,24 @@ built yet.
 | model_selfcheck (own) | 0 checks | 0 | tt, 0.8 V tables | met |
 | pattern_supply_tt (own) | 0 bits | 0 | tt, 1.2 V, code 2 | met |
 | pattern_supply_ff (own) | 0 bits | 0 | ff and fs, 1.32 V, code 2 | met |
-| degree_code1_high, _low (own) | 8 to 12 % | 9.34 to 9.98 % | every corner, 0.8/1.0/1.32 V | met |
-| degree_code2_high, _low (own) | 20 to 23 % | 20.22 to 22.06 % | every corner, 0.8/1.0/1.32 V | met |
-| degree_code3_high, _low (own) | 26 to 30 % | 26.73 to 29.32 % | every corner, 0.8/1.0 V | met |
+| degree_code1_high, _low (own) | 8 to 12 % | 9.72 to 10.60 % | every corner, 0.8/1.0/1.32 V | met |
+| degree_code2_high, _low (own) | 20 to 23 % | 20.28 to 22.05 % | every corner, 0.8/1.0/1.32 V | met |
+| degree_code3_high, _low (own) | 26 to 30 % | 26.78 to 29.37 % | every corner, 0.8/1.0 V | met |
 | idle_floor_code3 (own) | at least -0.30 V | -0.2988 V | ss, 1.0 V, code 3 | met |
 | idle_floor_code2 (own) | at least -0.30 V | -0.2988 V | ss, 1.32 V, code 2 | met |
 | read_output_changes (own) | at most 1 | 1 | ss, tt, ff, 0.8 V | met |
-| wake_up_wordlines (own) | at most 0.1 V | 0.064 V | ff, every corner at its own supply | met |
-| bitline_at_kick (own) | at most 20 mV | 9.49 mV | sf, 0.8 V, code 3, every corner | met |
-| high_sag_low_supply, _high_supply (own) | at most 15 % | 2.52 %, 2.82 % | fs, 0.8 V code 3 and 1.32 V code 2 | met |
-| wen_lead_low_supply, _high_supply (own) | at least 0 ns | 0.594 ns, 0.209 ns | ff, 0.8 V code 3 and 1.32 V code 2 | met |
-| kick_lead (own) | at least 7.5 ns | 8.15 ns | ss, 0.8 V, code 3 | met |
+| wake_up_wordlines (own) | at most 0.1 V | 0.061 V | ff, every corner at its own supply | met |
+| bitline_at_kick (own) | at most 20 mV | 12.07 mV | sf, 0.8 V, code 3, every corner | met |
+| high_sag_low_supply, _high_supply (own) | at most 15 % | 2.54 %, 2.72 % | fs 0.8 V code 3, ff 1.32 V code 2 | met |
+| wen_lead_low_supply, _high_supply (own) | at least 0 ns | 0.567 ns, 0.196 ns | ff, 0.8 V code 3 and 1.32 V code 2 | met |
+| kick_lead (own) | at least 7.5 ns | 7.73 ns | ss, 0.8 V, code 3 | met |
 
-The stretch rows gate nothing: pattern_0v7 (tt, 0.7 V, 0 bits) read no wrong bit, and
+Write energy at code 3 misses the specification's 1.5 pJ by 72 fJ after three recorded attempts
+and stands in `signoff/pending` (design notes, "Write energy across rows"). The stretch rows gate
+nothing: pattern_0v7 (tt, 0.7 V, 0 bits) read no wrong bit, and
 leakage_per_bit (at most 1 nA) missed at 2.72 nA at ff, 1.32 V. Each drawn block's own configuration passes its
 DRC, LVS and rows on that block alone (see Layout). The idle floors at ss (-0.2988 V against
--0.30 V) and the code 2 degree at ff (20.22 % against 20 %) are the tightest met rows.
+-0.30 V) and the code 2 degree at ff (20.28 % against 20 %) are the tightest met rows.
 
 ## Behavioural model and sequencer
 
@@ -228,17 +231,21 @@ pull-downs return to NBL, so the off pull-down on the high bitline keeps its gat
 | ASSIST[1:0] | Kick lines | Idle step of the written bitline, % of VDD | Allowed supply |
 |---|---|---|---|
 | 0 | none | 0 | 0.8 to 1.32 V |
-| 1 | KICKA | 9.1 to 9.7 | 0.8 to 1.32 V |
-| 2 | KICKA, KICKB | 20.3 to 22.0 | 0.8 to 1.32 V |
-| 3 | KICKA, KICKB, KICKC | 26.0 to 28.2 | 0.8 to 1.0 V |
+| 1 | KICKA | 9.72 to 10.60 | 0.8 to 1.32 V |
+| 2 | KICKA, KICKB | 20.28 to 22.05 | 0.8 to 1.32 V |
+| 3 | KICKA, KICKB, KICKC | 26.78 to 29.37 | 0.8 to 1.0 V |
 
 The idle step is the written bitline's step with the wordline masked, so no cell draws current
-(column_write's masked writes). The ranges cover every corner and allowed supply (`signoff run signoff/oraassistram.toml` with the table above, rows
-`degree_code1_high` to `degree_code3_low`, extracted column). In a real write the flipped cell
-drains part of the kick, and the bitline reaches 98.9 to 99.5 % of the idle step (column_write,
-`depth_ratio_pct`, whole sign-off run of commit ef9e65f). The idle step also sets the floor: with the cell drawing no current the
-bitline stays at or above -0.297 V at 1.32 V and code 2, and -0.287 V at 1.0 V and
-code 3 (write_margin, rows `idle_floor_code2` and `idle_floor_code3`).
+(column_write's masked writes, in which the other 15 columns' units sit on a copy of the written
+column's NBL, as in a word write). The ranges cover every corner and allowed supply (whole run of
+commit b254f57, rows `degree_code1_high` to `degree_code3_low`, extracted column and assist
+select). A plate line that the code leaves out is held at VDDP by a PMOS on the static decode,
+because every column's NBL would otherwise pull it down with the kick and deepen the step. In a
+real write the flipped cell drains part of the kick, and the bitline reaches 98.9 to 99.6 % of the
+idle step (`depth_ratio_pct`). The written bitline stays at or above -0.2958 V at 1.32 V and code
+2, and -0.2915 V at 1.0 V and code 3 (`bitline_floor`, `bitline_floor_code3`). With the wordline
+low at the kick the single-column write_margin bench reads -0.2988 V at both (rows
+`idle_floor_code2` and `idle_floor_code3`).
 
 ### Power-down and wake-up
 
@@ -277,7 +284,7 @@ committed. LVS compares it with `spice/column.spice` and its four block files.
 The periphery is drawn in the same way, one leaf a script, each judged alone by its own
 configuration (DRC, LVS and one row on the leaf, at tt, ss, ff and, where it matters, sf):
 
-| Leaf | Script | Drawn box | Area (`LEAF.area_um2`, whole run of CIRUN) | Own rows |
+| Leaf | Script | Drawn box | Area (`LEAF.area_um2`, whole run of b254f57) | Own rows |
 |---|---|---|---|---|
 | column | `layout/column.py` | 5.13 by 89.96 um | 461 um2 | write trip margin, idle floor |
 | row_decoder | `layout/row_decoder.py` | 37.72 by 61.43 um | 2,317 um2 | longest and shortest wordline delay |
@@ -335,9 +342,9 @@ sign-offs run side by side after the macro's and add about 6 minutes of wall tim
 |---|---|---|---|
 | pattern | 8 | about 38 | tt and sf, 0.8 V, `make pattern_seeds` on a loaded machine |
 | read_access | 3 | 4.3 to 5.7 | ss, 0.8 V |
-| write_energy | 4 | 3.0 to 3.5 | tt, 0.8 V |
+| write_energy | 4 | about 7 (six writes) | tt, 0.8 V, one run alone on an idle machine |
 | write_margin | 25 macro-config runs and 10 idle floor runs, 6 on the column | 0.5 to 0.75 | ss, 0.8 and 1.32 V |
-| column_write | 55 | 0.3 | ss, 1.32 V |
+| column_write | 55 | about 0.7 (41 CPU-seconds) | ss, 1.32 V, with the other columns' units on the plate lines |
 | pattern_burst, wake_up, standby | 3, 5, 2 | a few each | inside the whole run |
 | model | 1 | 9.0 | tt, 0.8 V, code 3: four slices, the power control and the macro |
 | row_decoder, latch_row (own sign-offs) | 1 each | about 5 | with their planted fault where there is one |
