@@ -330,13 +330,14 @@ configuration's tolerances, and wake_up on KLU with reltol=5e-4 and trtol=1.4. L
 for the pattern stopped mismatch samples in a read (design notes, "Timestep too small in a read of
 a mismatch sample"). read_access, write_energy and standby keep the configuration's settings.
 
-The whole `.ci/run` on a clean clone of commit ef9e65f with an empty HOME took 3,254 s (54
-minutes) of wall time and 23,034 CPU-seconds (384 CPU-minutes) on 8 cores, against the 220 that a
-2-core machine allows in 120 minutes, so the budget stays open (signoff/pending). The eight
-pattern runs took about 37 minutes of wall time side by side, about 300 of the CPU-minutes: the
-0.3 ns step cap, which keeps ngspice from diverging at ss, sets most of the time points, and device
-evaluation of the 3,300 PSP transistors takes about 90 % of the time. The drawn blocks' own
-sign-offs run side by side after the macro's and add about 6 minutes of wall time.
+The whole `.ci/run` on a clean clone of commit b254f57 with an empty HOME took 4,386 s (73
+minutes) of wall time and about 520 CPU-minutes on 8 cores, against the 220 that a 2-core machine
+allows in 120 minutes, so the budget stays open (signoff/pending). The eight pattern runs take
+about 300 of the CPU-minutes: the 0.3 ns step cap, which keeps ngspice from diverging at ss, sets
+most of the time points, and device evaluation of the 3,300 PSP transistors takes about 90 % of
+the time. The extracted periphery leaves, the six-write write_energy schedule and the other
+columns' units on column_write's plate lines added the rest since commit ef9e65f (384
+CPU-minutes). The drawn blocks' own sign-offs run side by side after the macro's.
 
 | Bench | Runs | CPU-minutes a run | Where measured |
 |---|---|---|---|
