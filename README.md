@@ -220,7 +220,9 @@ The kick ends with the write phase, so the plates rise with NBL still floating, 
 returns after them. In a read, the decoded read wordline rises at CLK rising. The read
 port discharges RBL when the stored bit is 0, a skewed inverter trips, and the Q latch opens a
 sense delay after the read enable, so Q changes at most once per read. At CLK falling the wordline
-turns off, the kick lines return high and the bitlines precharge.
+turns off and the kick lines return high. WEN stays up until the replica plate is about two
+thirds of the way back, so the plates lift the low bitline with NBL, and the precharge and the
+input latches wait for WEN to fall.
 
 ### Assist degree
 
