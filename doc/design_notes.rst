@@ -497,11 +497,43 @@ Write energy across rows
    from their schematics. With writes that alternate between words 3 and 4 (three address bits
    apart) and the three leaves extracted, the largest write at tt and 0.8 V took 1.0959, 1.2922,
    1.5239 and 1.6666 pJ at codes 0 to 3 (``signoff sim signoff/oraassistram.toml write_energy
-   --corner tt``). Split by block at code 3, a write whose window holds an address and a data change
-   took 0.576 pJ in the assist select, 0.466 pJ in the columns, 0.344 pJ in the control, 0.144 pJ
-   in the decoder, 0.075 pJ in the data latches, 0.033 pJ in the address latches and 0.028 pJ in
-   the power control. The same write with no pin change took 0.0355 pJ in the decoder, so an
-   address change costs 0.108 pJ there, most of it the wire of the two predecoded lines that rise.
+   --corner tt``). The table splits the code 3 write whose window holds an address and a data
+   change by block, before and after the three attempts below.
+
+   .. list-table::
+      :header-rows: 1
+      :widths: 40 30 30
+
+      * - Block at code 3 (pJ)
+        - before (transistors)
+        - after (model tables)
+      * - assist select and plates
+        - 0.576
+        - 0.625
+      * - columns
+        - 0.466
+        - 0.425
+      * - control
+        - 0.344
+        - 0.324
+      * - decoder, write without a pin change
+        - 0.036
+        - 0.041
+      * - address change (latches and predecoded lines)
+        - 0.141
+        - 0.087
+      * - data latches and power control
+        - 0.103
+        - 0.102
+
+   Before: a scratch copy of the write_energy run at tt, 0.8 V, code 3 of commit b84f916 with a
+   supply sense on every top-level block (transistors, column and periphery leaves extracted). After:
+   ``python3 -m oraassistram.budget model/tables_tt_0v8.txt`` on the tables of ``make model_tables``
+   at commit b254f57 (model, from one-column slices with every block on its own sense), which sums
+   to the model's 1.6044 pJ against 1.5722 pJ on the transistors. The slices count the plates and
+   the columns differently from the whole macro, so compare the two columns block by block only
+   roughly. An address change cost 0.108 pJ in the decoder before, most of it the wire of the two
+   predecoded lines that rise.
 
    Three attempts were recorded against the 1.5 pJ row at code 3, each on the write_energy bench
    at tt and 0.8 V with the leaves extracted.
@@ -511,7 +543,9 @@ Write energy across rows
       the clamp drained what the precharge put in. Not kept.
    #. Write enable held until the replica plate is about two thirds up, with the precharge and the
       input latches waiting for WEN, so the plates lift NBL and the low bitline together (to about
-      +0.21 V at tt) and the precharge starts from there: 1.6666 to 1.6473 pJ. A first cut at
+      +0.21 V at tt) and the precharge starts from there: 1.6666 to 1.6473 pJ. The replica plate
+      returns in about 0.5 ns and the real plates in about 2.5 ns at tt, so WEN falls with the
+      plates about a third up, and a slower replica return would lift the bitline further. A first cut at
       inv_x4's pull-up lost 0.21 ns of kick lead at ss, 0.8 V, code 3 (7.43 ns against 7.5),
       because WEN rose slower. WEN's pull-up is now a third over inv_x4 (7.75 ns, column_write at
       ss). Kept.
@@ -526,6 +560,13 @@ Write energy across rows
    0.58 pJ, set by the degree windows), the columns' bitline and driver charge (about 0.45 pJ) and
    the control's lines to 16 columns (about 0.32 pJ). None of them gives 73 fJ without redrawing
    the column.
+
+Idle floor bench with ideal plate drivers
+   write_margin drives its plate lines from sources through 1 kOhm, so its idle floor rows leave
+   out the pull of the other columns' NBL on a plate line that the code leaves out, which made the
+   floor fault of "Plate lines left out pulled down by every NBL". column_write's masked writes
+   include it, and the locked floor rows are taken there. The idle floor rows stay on write_margin
+   until its plate lines come from the assist select (signoff/pending).
 
 Plates recharged in full
    Splitting the supply of the write_energy deck by block (at tt, 0.8 V and code 3, commit

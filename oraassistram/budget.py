@@ -8,7 +8,10 @@ from oraassistram import MeasureError
 BITS = 16
 LATCHES = 22
 CODES = (0, 1, 2, 3)
-BLOCKS = ("columns", "plates", "control", "decoder", "latches", "power")
+BLOCKS = ("columns", "plates", "control", "decoder", "address", "latches", "power")
+
+# address bits that the write_energy bench changes between its words 3 and 4
+ADDRESS_BITS_CHANGED = 3
 
 
 def read_tables(path):
@@ -32,18 +35,21 @@ def read_tables(path):
 
 
 def word_write(entries, code):
-    """Energy by block, in pJ, of a write that flips every bit of the word: eight to 1, eight to 0."""
-    def entry(name):
+    """Energy by block, in pJ, of a write that flips every bit of the word (eight to 1, eight to 0)
+    and moves both predecoded pairs, as the write_energy bench's change from word 3 to 4 does."""
+    def entry(name, at=code):
         try:
-            return entries[(name, code)]
+            return entries[(name, at)]
         except KeyError:
-            raise MeasureError(f"the tables hold no {name} at code {code}") from None
+            raise MeasureError(f"the tables hold no {name} at code {at}") from None
 
     return {
         "columns": BITS // 2 * (entry("column_flip_1") + entry("column_flip_0")),
         "plates": entry("assist_write"),
         "control": entry("control_write"),
         "decoder": entry("decoder_write"),
+        "address": (entry("predecode_lower", -1) + entry("predecode_upper", -1)
+                    + ADDRESS_BITS_CHANGED * entry("address_toggle", -1)),
         "latches": LATCHES * entry("latch_static") + BITS * entry("latch_toggle"),
         "power": entry("power_write"),
     }

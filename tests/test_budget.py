@@ -4,7 +4,8 @@ from oraassistram import budget
 
 
 def tables(path, skip=None):
-    lines = ["# tables", "vdd -1 0.8"]
+    lines = ["# tables", "vdd -1 0.8", "predecode_lower -1 0.02", "predecode_upper -1 0.01",
+             "address_toggle -1 0.005"]
     for code in budget.CODES:
         values = {"control_write": 0.2, "decoder_write": 0.03, "assist_write": 0.1 * code, "power_write": 0.006,
                   "latch_static": 0.001, "latch_toggle": 0.004, "column_flip_1": 0.04, "column_flip_0": 0.03,
@@ -21,7 +22,8 @@ def test_word_write_sums_each_block(tmp_path, capsys):
     assert rows["columns"][3] == pytest.approx(8 * 0.07)
     assert rows["plates"] == pytest.approx([0.0, 0.1, 0.2, 0.3])
     assert rows["latches"][0] == pytest.approx(22 * 0.001 + 16 * 0.004)
-    assert rows["total"][2] == pytest.approx(0.56 + 0.2 + 0.2 + 0.03 + 0.086 + 0.006)
+    assert rows["address"] == pytest.approx([0.045] * 4)
+    assert rows["total"][2] == pytest.approx(0.56 + 0.2 + 0.2 + 0.03 + 0.045 + 0.086 + 0.006)
 
 
 def test_missing_entry_fails(tmp_path, capsys):

@@ -247,7 +247,8 @@ real write the flipped cell drains part of the kick, and the bitline reaches 98.
 idle step (`depth_ratio_pct`). The written bitline stays at or above -0.2958 V at 1.32 V and code
 2, and -0.2915 V at 1.0 V and code 3 (`bitline_floor`, `bitline_floor_code3`). With the wordline
 low at the kick the single-column write_margin bench reads -0.2988 V at both (rows
-`idle_floor_code2` and `idle_floor_code3`).
+`idle_floor_code2` and `idle_floor_code3`, same run), but its plate lines come from sources, so it
+leaves out the other columns' pull on an unselected line (signoff/pending).
 
 ### Power-down and wake-up
 
