@@ -1538,6 +1538,15 @@ Hold margin after routing
 Simulation time
 ---------------
 
+CI cost with the extracted periphery
+   .ci/run on a clean clone of commit b254f57 with an empty HOME took 4,386 s of wall time and
+   about 520 CPU-minutes on 8 cores (``time`` around ``make test``), against 3,254 s and 384
+   CPU-minutes at commit ef9e65f. The extracted assist select, header and power control in every
+   macro bench, the six-write write_energy schedule (about 7 CPU-minutes a run) and column_write's
+   plate lines with the other columns' units (about 0.7 CPU-minutes a run, 55 runs and the two
+   assist-select faults' reruns) account for the growth. The 220 CPU-minutes that a 2-core machine
+   needs are not met (signoff/pending, ci_cpu_budget).
+
 Main job without a drawn column
    On a fresh clone ``make pattern`` stopped at once, because nothing had drawn
    build/layout/column.gds yet, and with the layout in place it also ran the two mismatch samples of
